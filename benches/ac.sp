@@ -1,0 +1,49 @@
+SALVO ac bench: closed-loop -3 dB bandwidth from the selected input through the mux to the pad
+* The port with in0 selected at {vcm} through 1 kOhm, 10 pF at the pad; small-signal AC from the
+* source. The bandwidth is where |v(pad)/v(source)| falls 3 dB below its value at 1 kHz.
+* Printed: f3db_mhz, peak_db (largest gain over the 1 kHz value, a sign of low phase margin).
+.include $ROOT/cells/salvo_core.sp
+.include $ROOT/cells/salvo_port.sp
+.param vcm=0.9
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref0 nrefd 0 10u
+XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vpd pdn 0 0
+Viref nrefo iref 0
+
+V0 s_in0 0 {vcm} ac 1
+V1 s_in1 0 0.7
+V2 s_in2 0 1.1
+V3 s_in3 0 1.5
+R0 s_in0 in0 1k
+R1 s_in1 in1 1k
+R2 s_in2 in2 1k
+R3 s_in3 in3 1k
+Vhi c_hi 0 {vdd}
+Rena c_hi en_amp 1k
+Renm c_hi en_mux 1k
+Rhold 0 hold 1k
+Rs0 0 s0 1k
+Rs1 0 s1 1k
+
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Cpad pad 0 10p
+
+.control
+op
+ac dec 50 1k 1G
+let g = db(v(pad)/v(s_in0))
+meas ac g0 find g at=1e3
+let gm3 = g0 - 3
+meas ac f3 when g=gm3 fall=1
+meas ac gpk max g
+let fm = f3/1e6
+let pk = gpk - g0
+echo "f3db_mhz = $&fm"
+echo "peak_db = $&pk"
+.endc
+.end

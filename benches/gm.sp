@@ -1,0 +1,132 @@
+SALVO gm bench: input-stage transconductance against common mode, 0 V to VDD, up and down
+* Input, summing and output stages with the bias block, as a follower closed at DC only: a
+* bench inductor ties out to inm and a bench capacitor holds inm at AC ground, so the DC point
+* is the follower's (the summing stage's 80 dB cannot rail; review R4) while the AC response
+* from inp is open loop. 0 V ammeters sit between the input stage's drains and the fold nodes.
+* gm = |(idn1 - idn2) - (idp1 - idp2)| per volt at inp, at 1 kHz (the N and P pairs' drain
+* currents add in the summing stage with these signs).
+* The common mode is stepped 0 V to VDD in 49 points. The tail currents come from two DC sweeps
+* of the follower, up and down (each point starts from the last: a bistable branch shows as a
+* difference), from the drain currents of the tail devices (schematic device probes).
+* Printed: ratio (gm max/min over 0 V to VDD), ratio_mid (over 0.4 to 1.4 V), gm_mid_us (at
+* VDD/2), itail_max_ratio (largest N or P tail current in either sweep over the tail current at
+* VDD/2 on the up sweep, i.e. in unit tails), sweep_diff_pct (largest difference of the tail
+* currents between the up and down sweeps, % of I_U).
+.param cm0=0.9
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref0 nrefd 0 10u
+XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 iref nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vhi c_hi 0 {vdd}
+Ren c_hi en 1k
+Rhold 0 hold 1k
+
+Vcm s_inp 0 {cm0} ac 1
+Rs s_inp inp 1k
+xbias iref en vbn vbp vcn vcp van vap vrn vrp bias_ok vdd vss salvo_bias
+xin inp inm dn1a dn2a dp1a dp2a vbn vbp vrn vrp vdd vss salvo_input
+Vpn1 dn1 dn1a 0
+Vpn2 dn2 dn2a 0
+Vpp1 dp1a dp1 0
+Vpp2 dp2a dp2 0
+xsum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss salvo_sum
+xout gp gn out en bias_ok vdd vss salvo_output
+xpad out pad hold vdd vss salvo_pad
+Cpad pad 0 10p
+* the follower closed at DC only (bench elements)
+Lf out inm 1e9
+Cf inm 0 1
+
+.control
+* const-plot accumulators (vectors made before the first analysis live in 'const' and are seen
+* from every later plot): gmin gmax gmin(0.4..1.4) gmax(0.4..1.4) gm(vdd/2) vdd
+let acc = vector(6)
+let acc[0] = 1
+let acc[1] = 0
+let acc[2] = 1
+let acc[3] = 0
+let npt = 49
+op
+let acc[5] = v(vdd)
+let dv = acc[5]/(npt - 1)
+let vtop = acc[5] + 1e-6
+let vbot = -1e-6
+let mdv = -dv
+* tail currents on DC sweeps up and down: N tail = tail device + the three NMOS 1:3 outputs,
+* P tail = tail device + the three PMOS 1:3 outputs
+dc Vcm 0 $&vtop $&dv
+let itn = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
+let itp = -(@m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id])
+dc Vcm $&op1.vtop $&op1.vbot $&op1.mdv
+let itn = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
+let itp = -(@m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id])
+* dc1 runs up, dc2 down (the down sweep reversed aligns it point by point)
+let nu = length(dc1.itn)
+let imid = 0.5*(dc1.itn[(nu-1)/2] + dc1.itp[(nu-1)/2])
+let tmax = vecmax(dc1.itn)
+if vecmax(dc1.itp) > tmax
+  let tmax = vecmax(dc1.itp)
+end
+if vecmax(dc2.itn) > tmax
+  let tmax = vecmax(dc2.itn)
+end
+if vecmax(dc2.itp) > tmax
+  let tmax = vecmax(dc2.itp)
+end
+let trat = tmax/imid
+echo "itail_max_ratio = $&trat"
+let rn = dc2.itn[nu-1:0]
+let rp = dc2.itp[nu-1:0]
+let dn = vecmax(abs(dc1.itn - rn))
+let dp = vecmax(abs(dc1.itp - rp))
+let dd = 100*dn/imid
+if dp > dn
+  let dd = 100*dp/imid
+end
+echo "sweep_diff_pct = $&dd"
+* gm at each common mode: op + ac at 1 kHz (the loop counter is a control variable, global
+* across plots; each ac makes a new plot)
+set k = 0
+repeat 49
+  let cm = $k*acc[5]/(npt - 1)
+  alter Vcm dc = $&cm
+  ac lin 1 1k 1k
+  let g = abs(real(i(Vpn1) - i(Vpn2) - i(Vpp1) + i(Vpp2)))
+  let gv = g[0]
+  let cmv = $k*acc[5]/(npt - 1)
+  if gv < acc[0]
+    let acc[0] = gv
+  end
+  if gv > acc[1]
+    let acc[1] = gv
+  end
+  if cmv >= 0.399
+    if cmv <= 1.401
+      if gv < acc[2]
+        let acc[2] = gv
+      end
+      if gv > acc[3]
+        let acc[3] = gv
+      end
+    end
+  end
+  if $k = 24
+    let acc[4] = gv
+  end
+  let kn = $k + 1
+  set k = "$&kn"
+end
+let r = acc[1]/acc[0]
+let r2 = acc[3]/acc[2]
+let gmn = 1e6*acc[0]
+let gmx = 1e6*acc[1]
+let gmd = 1e6*acc[4]
+echo "gm_mid_us = $&gmd"
+echo "gm_min_us = $&gmn"
+echo "gm_max_us = $&gmx"
+echo "ratio = $&r"
+echo "ratio_mid = $&r2"
+.endc
+.end

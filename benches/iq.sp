@@ -1,0 +1,55 @@
+SALVO iq bench: quiescent supply current of the whole port, from a transient
+* The port powers up from a 1 us supply ramp with in0 selected at {vcm}; the supply current
+* (vdd pin) plus the reference current into iref is averaged over 18-20 us. A transient, not
+* an operating point, so that a start-up that went wrong shows.
+* Printed: idd_ua (vdd pin plus iref), iref_ua, iq_out_ua (output-stage quiescent current, the
+* drain current of the output pfet, schematic device probe).
+.include $ROOT/cells/salvo_core.sp
+.include $ROOT/cells/salvo_port.sp
+.param vcm=0.9
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vss vss 0 0
+Iref0 nrefd 0 10u
+XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vpd pdn 0 0
+Viref nrefo iref 0
+
+V0 s_in0 0 {vcm}
+V1 s_in1 0 0.7
+V2 s_in2 0 1.1
+V3 s_in3 0 1.5
+R0 s_in0 in0 1k
+R1 s_in1 in1 1k
+R2 s_in2 in2 1k
+R3 s_in3 in3 1k
+Vena c_ena 0 pwl(0 0 1u {vdd})
+Vhold c_hold 0 pwl(0 0 1u {vdd} 3u {vdd} 3.005u 0)
+Rena c_ena en_amp 1k
+Renm c_ena en_mux 1k
+Rhold c_hold hold 1k
+Rs0 0 s0 1k
+Rs1 0 s1 1k
+
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Cpad pad 0 10p
+
+.save i(Vdd) i(Viref) @m.xdut.xcore.xout.xmop.msky130_fd_pr__pfet_01v8[id]
+.control
+tran 10n 20u 0 20n
+let idd = -i(Vdd)
+let iin = i(Viref)
+meas tran iddq avg idd from=18u to=20u
+meas tran irq avg iin from=18u to=20u
+let tot = 1e6*(iddq + irq)
+let ir = 1e6*irq
+echo "idd_ua = $&tot"
+echo "iref_ua = $&ir"
+let iop = -@m.xdut.xcore.xout.xmop.msky130_fd_pr__pfet_01v8[id]
+meas tran iqo avg iop from=18u to=20u
+let iqu = 1e6*iqo
+echo "iq_out_ua = $&iqu"
+.endc
+.end

@@ -1,0 +1,55 @@
+SALVO iref-absent bench: the port with its reference current off and the amplifier enabled (review R10)
+* The transceiver's reference source is turned off by its pd (the kit pfet mirror's switch),
+* while en_amp and en_mux are high and hold is low: the case the review found undefined. The
+* bias diode stays on, bias_ok must fall, and the output stage must hold both output devices
+* off. Printed after 20 us of a transient from a supply ramp: idd_ua (vdd pin), bias_ok_v,
+* out_v (the buffer's output, ahead of the pad network), gp_v and gn_v (output device gates).
+.include $ROOT/cells/salvo_core.sp
+.include $ROOT/cells/salvo_port.sp
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vss vss 0 0
+Iref0 nrefd 0 10u
+XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pd high: the reference source is off
+Vpd c_pd 0 pwl(0 0 1u {vdd})
+Rpd c_pd pdn 1k
+Viref nrefo iref 0
+
+V0 s_in0 0 0.9
+V1 s_in1 0 0.7
+V2 s_in2 0 1.1
+V3 s_in3 0 1.5
+R0 s_in0 in0 1k
+R1 s_in1 in1 1k
+R2 s_in2 in2 1k
+R3 s_in3 in3 1k
+Vena c_ena 0 pwl(0 0 1u {vdd})
+Rena c_ena en_amp 1k
+Renm c_ena en_mux 1k
+Rhold 0 hold 1k
+Rs0 0 s0 1k
+Rs1 0 s1 1k
+
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Cpad pad 0 10p
+
+.save i(Vdd) v(xdut.bias_ok) v(xdut.out) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vdd)
+.control
+tran 10n 20u 0 50n
+let idd = -i(Vdd)
+meas tran iddq avg idd from=18u to=20u
+meas tran okv avg v(xdut.bias_ok) from=18u to=20u
+meas tran outv avg v(xdut.out) from=18u to=20u
+meas tran gpv avg v(xdut.xcore.gp) from=18u to=20u
+meas tran gnv avg v(xdut.xcore.gn) from=18u to=20u
+let iu = 1e6*iddq
+echo "idd_ua = $&iu"
+echo "bias_ok_v = $&okv"
+echo "out_v = $&outv"
+echo "gp_v = $&gpv"
+echo "gn_v = $&gnv"
+.endc
+.end

@@ -1,0 +1,55 @@
+SALVO noise bench: integrated output noise at the pad, 10 kHz to 10 MHz, through the mux
+* The port at its operating point with in0 selected and held at {vcm} through the source's
+* 1 kOhm; 10 pF at the pad. .noise from the bench source to the pad over 10 kHz to 10 MHz;
+* ngspice integrates the output spectrum over the analysed band (onoise_total, V rms).
+* Printed: vn_int_uvrms (10 kHz to 10 MHz), vn_1mhz_nvrthz (spot noise at 1 MHz).
+* The 1 kOhm source resistors are the bench's (the transceiver nodes' impedance) and their
+* noise is counted: it is part of what the pad shows.
+.include $ROOT/cells/salvo_core.sp
+.include $ROOT/cells/salvo_port.sp
+.param vcm=0.9
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* reference: the transceiver's 10 uA source, a kit pfet mirror (pd low)
+Iref0 nrefd 0 10u
+XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vpd pdn 0 0
+Viref nrefo iref 0
+
+V0 s_in0 0 {vcm} ac 1
+V1 s_in1 0 0.7
+V2 s_in2 0 1.1
+V3 s_in3 0 1.5
+R0 s_in0 in0 1k
+R1 s_in1 in1 1k
+R2 s_in2 in2 1k
+R3 s_in3 in3 1k
+* controls: code 00, mux and amplifier on, hold off (static levels through 1 kOhm)
+Vhi c_hi 0 {vdd}
+Rena c_hi en_amp 1k
+Renm c_hi en_mux 1k
+Rhold 0 hold 1k
+Rs0 0 s0 1k
+Rs1 0 s1 1k
+
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Cpad pad 0 10p
+
+.control
+op
+let vo = v(pad)
+echo "pad_dc_v = $&vo"
+noise v(pad) V0 dec 40 10k 10MEG
+setplot noise2
+let vint = 1e6*onoise_total
+echo "vn_int_uvrms = $&vint"
+setplot noise1
+let sp = onoise_spectrum
+meas noise spot find sp at=1e6
+let spn = 1e9*spot
+echo "vn_1mhz_nvrthz = $&spn"
+.endc
+.end

@@ -1,0 +1,44 @@
+SALVO offset bench: input offset, pad against the selected input, at 0.9 V
+* The port powers up with in0 selected at 0.9 V through 1 kOhm; the pad's difference from the
+* source, averaged over 18-20 us of a transient, is the offset (systematic plus this sample's
+* mismatch). Printed: vos_mv.
+.include $ROOT/cells/salvo_core.sp
+.include $ROOT/cells/salvo_port.sp
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vss vss 0 0
+Iref0 nrefd 0 10u
+XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vpd pdn 0 0
+Viref nrefo iref 0
+
+V0 s_in0 0 0.9
+V1 s_in1 0 0.7
+V2 s_in2 0 1.1
+V3 s_in3 0 1.5
+R0 s_in0 in0 1k
+R1 s_in1 in1 1k
+R2 s_in2 in2 1k
+R3 s_in3 in3 1k
+Vena c_ena 0 pwl(0 0 1u {vdd})
+Vhold c_hold 0 pwl(0 0 1u {vdd} 3u {vdd} 3.005u 0)
+Rena c_ena en_amp 1k
+Renm c_ena en_mux 1k
+Rhold c_hold hold 1k
+Rs0 0 s0 1k
+Rs1 0 s1 1k
+
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Cpad pad 0 10p
+
+.save v(pad) v(s_in0)
+.control
+tran 10n 20u 0 20n
+let d = v(pad) - v(s_in0)
+meas tran vos avg d from=18u to=20u
+let vm = 1000*vos
+echo "vos_mv = $&vm"
+.endc
+.end

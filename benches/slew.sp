@@ -1,0 +1,185 @@
+SALVO slew bench: summing-branch currents over the common mode, rail slew against mid-rail slew, recovery
+* The port with in0 selected, fed through 1 kOhm, 10 pF at the pad. The source runs:
+*   0-5 us     power-up at 0.1 V (hold released at 3 us)
+*   5-85 us    slow ramp 0.1 -> 1.7 -> 0.1 V (0.04 V/us): the reference of branch and supply current
+*              against the input
+*   85-92 us   fast ramps 0.1 -> 1.7 -> 0.1 V in 200 ns each (8 V/us, near the mid-rail slew rate),
+*              so the summing branches see the slewing currents with the common mode moving
+*   92-132 us  steps with 2 ns edges, 4 us apart: mid-rail 0.65 <-> 1.15 V; top rail
+*              1.25 <-> vdd-0.05 V; bottom rail 0.55 <-> 0.05 V; full range 0.05 <-> vdd-0.05 V
+* The three summing branches are read from their kit sense resistors: the left branch (floating
+* current source) from v(isl)-v(isr), the right branch's top end from v(irt1)-v(irt2) and its
+* bottom end from v(irb1)-v(irb2); each is compared with its own value on the slow ramp at
+* vdd/2, so the resistors' corner spread cancels.
+* Printed: ibranch_min_pct (least branch current anywhere after power-up, % of its mid-rail value),
+* sr_mid_rise / sr_mid_fall and the rail slews (V/us, 30-70 % of each step at the pad),
+* sr_rail_over_mid (worst rail and edge over mid-rail slew of the same edge), idd_rec_err_pct
+* (largest difference between the supply current 2 us after a step and the slow ramp's at that
+* input, R1 latch check).
+.include $ROOT/cells/salvo_core.sp
+.include $ROOT/cells/salvo_port.sp
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vss vss 0 0
+Iref0 nrefd 0 10u
+XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vpd pdn 0 0
+Viref nrefo iref 0
+
+.param vt={vdd-0.05}
+V0 s_in0 0 pwl(0 0.1 5u 0.1 45u 1.7 85u 0.1
++ 85.0u 0.1 85.2u 1.7 88.2u 1.7 88.4u 0.1
++ 92u 0.1 92.002u 0.65 96u 0.65 96.002u 1.15 100u 1.15 100.002u 0.65
++ 104u 0.65 104.002u 1.25 108u 1.25 108.002u {vt} 112u {vt} 112.002u 1.25
++ 116u 1.25 116.002u 0.55 120u 0.55 120.002u 0.05 124u 0.05 124.002u 0.55
++ 128u 0.55 128.002u 0.05 129u 0.05 129.002u {vt} 131u {vt} 131.002u 0.05)
+V1 s_in1 0 0.7
+V2 s_in2 0 1.1
+V3 s_in3 0 1.5
+R0 s_in0 in0 1k
+R1 s_in1 in1 1k
+R2 s_in2 in2 1k
+R3 s_in3 in3 1k
+Vena c_ena 0 pwl(0 0 1u {vdd})
+Vhold c_hold 0 pwl(0 0 1u {vdd} 3u {vdd} 3.005u 0)
+Rena c_ena en_amp 1k
+Renm c_ena en_mux 1k
+Rhold c_hold hold 1k
+Rs0 0 s0 1k
+Rs1 0 s1 1k
+
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Cpad pad 0 10p
+
+.save v(pad) v(s_in0) v(vdd) i(Vdd) v(xdut.isl) v(xdut.isr) v(xdut.irt1) v(xdut.irt2) v(xdut.irb1) v(xdut.irb2)
+.control
+tran 2n 133u 0 10n
+let idd = -i(Vdd)
+let vddv = vecmax(v(vdd))
+let bl = v(xdut.isl) - v(xdut.isr)
+let bt = v(xdut.irt1) - v(xdut.irt2)
+let bb = v(xdut.irb1) - v(xdut.irb2)
+* mid-rail reference on the slow up-ramp: input at vdd/2
+let vmid = vddv/2
+let tmid = 5u + (vmid - 0.1)/0.04e6
+let tm1 = tmid - 0.2u
+let tm2 = tmid + 0.2u
+meas tran blmid avg bl from=$&tm1 to=$&tm2
+meas tran btmid avg bt from=$&tm1 to=$&tm2
+meas tran bbmid avg bb from=$&tm1 to=$&tm2
+meas tran blmin min bl from=5u to=133u
+meas tran btmin min bt from=5u to=133u
+meas tran bbmin min bb from=5u to=133u
+let pl = 100*blmin/blmid
+let pt = 100*btmin/btmid
+let pb = 100*bbmin/bbmid
+echo "ibranch_left_min_pct = $&pl"
+echo "ibranch_rtop_min_pct = $&pt"
+echo "ibranch_rbot_min_pct = $&pb"
+let pmin = pl
+if pt < pmin
+  let pmin = pt
+end
+if pb < pmin
+  let pmin = pb
+end
+echo "ibranch_min_pct = $&pmin"
+* slew at the pad, 30-70 % of each step
+let vtop = vddv - 0.05
+meas tran dmr trig v(pad) val=0.80 rise=1 td=96u targ v(pad) val=1.00 rise=1 td=96u
+meas tran dmf trig v(pad) val=1.00 fall=1 td=100u targ v(pad) val=0.80 fall=1 td=100u
+let a30 = 1.25 + 0.3*(vtop - 1.25)
+let a70 = 1.25 + 0.7*(vtop - 1.25)
+meas tran dtr trig v(pad) val=$&a30 rise=1 td=108u targ v(pad) val=$&a70 rise=1 td=108u
+meas tran dtf trig v(pad) val=$&a70 fall=1 td=112u targ v(pad) val=$&a30 fall=1 td=112u
+meas tran dbf trig v(pad) val=0.40 fall=1 td=120u targ v(pad) val=0.20 fall=1 td=120u
+meas tran dbr trig v(pad) val=0.20 rise=1 td=124u targ v(pad) val=0.40 rise=1 td=124u
+let srmr = 0.2/dmr/1e6
+let srmf = 0.2/dmf/1e6
+let srtr = 0.4*(vtop - 1.25)/dtr/1e6
+let srtf = 0.4*(vtop - 1.25)/dtf/1e6
+let srbf = 0.2/dbf/1e6
+let srbr = 0.2/dbr/1e6
+echo "sr_mid_rise = $&srmr"
+echo "sr_mid_fall = $&srmf"
+echo "sr_top_rise = $&srtr"
+echo "sr_top_fall = $&srtf"
+echo "sr_bot_rise = $&srbr"
+echo "sr_bot_fall = $&srbf"
+let q1 = srtr/srmr
+let q2 = srtf/srmf
+let q3 = srbr/srmr
+let q4 = srbf/srmf
+let q = q1
+if q2 < q
+  let q = q2
+end
+if q3 < q
+  let q = q3
+end
+if q4 < q
+  let q = q4
+end
+echo "sr_rail_over_mid = $&q"
+* supply current 2 us after each step against the slow ramp's at the step's final input
+let ts = vector(10)
+let vf = vector(10)
+let ts[0] = 92u
+let vf[0] = 0.65
+let ts[1] = 96u
+let vf[1] = 1.15
+let ts[2] = 100u
+let vf[2] = 0.65
+let ts[3] = 108u
+let vf[3] = vtop
+let ts[4] = 112u
+let vf[4] = 1.25
+let ts[5] = 120u
+let vf[5] = 0.05
+let ts[6] = 124u
+let vf[6] = 0.55
+let ts[7] = 128u
+let vf[7] = 0.05
+let ts[8] = 129u
+let vf[8] = vtop
+let ts[9] = 131u
+let vf[9] = 0.05
+let emax = 0
+let k = 0
+while k < 10
+  let t1 = ts[k] + 1.8u
+  let t2 = ts[k] + 2.0u
+  meas tran istep avg idd from=$&t1 to=$&t2
+  * the slow up-ramp passes vf at tr; inputs below 0.1 V or above 1.7 V take the ramp's ends
+  let vr = vf[k]
+  if vr < 0.1
+    let vr = 0.1
+  end
+  if vr > 1.7
+    let vr = 1.7
+  end
+  let tr = 5u + (vr - 0.1)/0.04e6
+  let tr1 = tr - 0.2u
+  let tr2 = tr + 0.2u
+  if tr1 < 4.8u
+    let tr1 = 4.8u
+    let tr2 = 5.0u
+  end
+  meas tran iramp avg idd from=$&tr1 to=$&tr2
+  let e = 100*abs(istep - iramp)/iramp
+  let iu1 = 1e6*istep
+  let iu2 = 1e6*iramp
+  set nm = "idd_step$&k"
+  echo "{$nm}_ua = $&iu1"
+  set nm = "idd_ramp$&k"
+  echo "{$nm}_ua = $&iu2"
+  if e > emax
+    let emax = e
+  end
+  let k = k + 1
+end
+echo "idd_rec_err_pct = $&emax"
+.endc
+.end

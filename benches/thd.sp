@@ -1,0 +1,49 @@
+SALVO thd bench: 1.0 Vpp, 100 kHz sine at {vcm} through the mux to the pad, 10 pF, nominal matching
+* The port powers up, in0 is selected, and the source (1 kOhm) carries a 0.5 V-amplitude sine
+* around {vcm} from 5 us. The pad waveform of the last four whole periods (10 us each) is
+* written to thd_pad.txt on an even 5 ns grid; measure/thd.py takes the coherent FFT and
+* prints thd_dbc (harmonics 2 to 9 against the fundamental).
+.include $ROOT/cells/salvo_core.sp
+.include $ROOT/cells/salvo_port.sp
+.param vcm=0.9
+.options reltol=1e-5 vntol=1e-7
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vss vss 0 0
+Iref0 nrefd 0 10u
+XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vpd pdn 0 0
+Viref nrefo iref 0
+
+V0 s_in0 0 sin({vcm} 0.5 100k 5u 0 0)
+V1 s_in1 0 0.7
+V2 s_in2 0 1.1
+V3 s_in3 0 1.5
+R0 s_in0 in0 1k
+R1 s_in1 in1 1k
+R2 s_in2 in2 1k
+R3 s_in3 in3 1k
+Vena c_ena 0 pwl(0 0 1u {vdd})
+Vhold c_hold 0 pwl(0 0 1u {vdd} 3u {vdd} 3.005u 0)
+Rena c_ena en_amp 1k
+Renm c_ena en_mux 1k
+Rhold c_hold hold 1k
+Rs0 0 s0 1k
+Rs1 0 s1 1k
+
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Cpad pad 0 10p
+
+.save v(pad)
+.control
+tran 5n 65u 0 5n
+linearize v(pad)
+set wr_singlescale
+set wr_vecnames
+wrdata thd_pad.txt v(pad)
+let vpk = vecmax(v(pad))
+echo "pad_max_v = $&vpk"
+.endc
+.end

@@ -1,0 +1,81 @@
+* salvo_mux: 4:1 CMOS transmission-gate mux with a static 2-to-4 decoder.
+* s1 s0 = 00 selects in0, 01 in1, 10 in2, 11 in3; en low opens all four gates.
+* Decoder: input inverter pairs on s0, s1, en; NAND2 of the select literals gives the active-low
+* decode dkb, an inverter gives dk; the last stage of each gate driver is a NAND2 (dk, en_d) that
+* drives the PMOS gate pgk and a NOR2 (dkb, en_b) that drives the NMOS gate ngk, so en enters every
+* driver last and both gates of a TG come from complementary outputs of that one stage.
+* TG: nfet_01v8_lvt (lower threshold with body effect, about 0.2 V overdrive at mid-rail,
+* ss, 1.71 V, -40 C) in parallel with a wide pfet_01v8, both at L = 0.15 um (shortest, most
+* conductance per unit of junction). Sizes from benches/mux.sp (R_on sweep 0 to VDD, four codes).
+* Logic devices: nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 (minimum; drivers load a TG gate of
+* about 20 fF, edges well under 1 ns).
+
+.subckt salvo_mux in0 in1 in2 in3 s0 s1 en out vdd vss
+
+* ---- input buffers: each pin sees one minimum inverter; _b inverted, _d re-driven true ----
+XIs0a s0b s0  vdd vss salvo_mux_inv
+XIs0b s0d s0b vdd vss salvo_mux_inv
+XIs1a s1b s1  vdd vss salvo_mux_inv
+XIs1b s1d s1b vdd vss salvo_mux_inv
+XIena en_b en  vdd vss salvo_mux_inv
+XIenb en_d en_b vdd vss salvo_mux_inv
+
+* ---- decode of s1 s0 (active low dkb, then dk) ----
+XD0 d0b s1b s0b vdd vss salvo_mux_nand2
+XD1 d1b s1b s0d vdd vss salvo_mux_nand2
+XD2 d2b s1d s0b vdd vss salvo_mux_nand2
+XD3 d3b s1d s0d vdd vss salvo_mux_nand2
+XE0 d0 d0b vdd vss salvo_mux_inv
+XE1 d1 d1b vdd vss salvo_mux_inv
+XE2 d2 d2b vdd vss salvo_mux_inv
+XE3 d3 d3b vdd vss salvo_mux_inv
+
+* ---- last stage: en is the last input of every gate driver (R9) ----
+* pgk = NOT(dk AND en), ngk = dk AND en = NOT(dkb OR en_b): complementary.
+XP0 pg0 d0 en_d vdd vss salvo_mux_nand2
+XN0 ng0 d0b en_b vdd vss salvo_mux_nor2
+XP1 pg1 d1 en_d vdd vss salvo_mux_nand2
+XN1 ng1 d1b en_b vdd vss salvo_mux_nor2
+XP2 pg2 d2 en_d vdd vss salvo_mux_nand2
+XN2 ng2 d2b en_b vdd vss salvo_mux_nor2
+XP3 pg3 d3 en_d vdd vss salvo_mux_nand2
+XN3 ng3 d3b en_b vdd vss salvo_mux_nor2
+
+* ---- transmission gates ----
+XT0 in0 out ng0 pg0 vdd vss salvo_mux_tg
+XT1 in1 out ng1 pg1 vdd vss salvo_mux_tg
+XT2 in2 out ng2 pg2 vdd vss salvo_mux_tg
+XT3 in3 out ng3 pg3 vdd vss salvo_mux_tg
+
+.ends salvo_mux
+
+* One transmission gate: a, b the signal ends, ng/pg the NMOS/PMOS gates.
+* nfet_01v8_lvt W = 8 um: R_on of the N side near mid-rail at ss_cold; pfet_01v8 W = 16 um
+* (about twice the N width for its lower mobility) holds R_on near the top rail.
+* Junctions single-finger: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um.
+.subckt salvo_mux_tg a b ng pg vdd vss
+XMn a ng b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp a pg b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends salvo_mux_tg
+
+* Minimum inverter: y = NOT a.
+.subckt salvo_mux_inv y a vdd vss
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends salvo_mux_inv
+
+* NAND2: y = NOT(a AND b); b is the input next to the output (the late input in the last stage).
+.subckt salvo_mux_nand2 y a b vdd vss
+XMn1 y b x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 x a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends salvo_mux_nand2
+
+* NOR2: y = NOT(a OR b); b is the input next to the output.
+.subckt salvo_mux_nor2 y a b vdd vss
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMp2 y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends salvo_mux_nor2

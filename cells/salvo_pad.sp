@@ -1,0 +1,3 @@
+* placeholder
+.subckt salvo_pad out pad hold vdd vss
+.ends salvo_pad

@@ -1,0 +1,61 @@
+* salvo_sum: folded summing stage of the SALVO buffer (Hogervorst summing circuit).
+* Cascoded pfet mirror on top and cascoded lvt nfet mirror below, both with their inputs in the
+* left branch. N pair drains fold into the top, P pair drains into the bottom: dn1/dp1 (the +
+* input's devices) go to the RIGHT folds so that the output follows inp.
+* Left branch: floating current source (FCS, MF1 pfet + MF2 nfet, gates at vap/van) sets
+* I_b = 75 uA. Right branch: class-AB control (MA1 pfet + MA2 nfet, gates at vap/van) between
+* u (irt2) and gn (irb1). R5 level shift: the output pfet gate gp is u minus V_GS of an
+* nfet_01v8_lvt follower (MLR, drain at vdd, own p-well with body at source) carrying a fixed
+* 40 uA, so the P side of the translinear loop reads
+*   vdd - vap = V_SG(out p) - V_GS(lvt follower) + V_SG(MA1)
+* and no node sits two PMOS V_SG below vdd. The top mirror's input is taken through the same
+* follower (MLL, 10 uA) so that the FCS sees the class-AB's voltages. The follower current comes
+* from vdd, not from a branch, so both summing branches carry I_b alone.
+* Fold nodes sit about 0.25 V from their rails (set by vcp/vcn). Clamps MKT/MKB feed a right fold
+* only when it is pulled far from its rail (the starving edge of design-review R1).
+* Sense resistors: isl-isr (left), irt1-irt2 and irb1-irb2 (right), res_high_po_1p41 l=2 (~0.74 kOhm tt).
+* Bias (salvo_bias_ab): vcp, vcn wide-swing cascode gates; van, vap translinear replicas.
+* The follower sinks (MS*) are copies of the vcn bias diode (10 uA each).
+.subckt salvo_sum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss
+* --- top pfet mirror (input = left), L = 0.35 as the output pfet so the FCS tracks it; W/L 100 for
+* about 0.15 V overdrive at 87.5 uA, V_SD near 0.25 V
+XMP1 dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.35 nf=4 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMP2 dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.35 nf=4 ad=10.15 as=10.15 pd=70.58 ps=70.58
+* top cascodes, gate vcp
+XMPC1 isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* --- bottom lvt nfet mirror (input = left), L = 0.5 as the output nfet, about 0.15 V overdrive
+XMN1 dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* bottom cascodes, gate vcn
+XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* --- input stage drains: + input's devices to the right folds
+* (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
+* --- left branch: sense resistor, FCS, top-mirror follower
+XRL isl isr vss sky130_fd_pr__res_high_po_1p41 l=2
+XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+* lvt follower into the top mirror gate (10 uA), a quarter of MLR
+XMLL vdd isr xl xl sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* --- right branch: sense resistors, class-AB control, level-shift follower
+XRT irt1 irt2 vss sky130_fd_pr__res_high_po_1p41 l=2
+XRB irb1 irb2 vss sky130_fd_pr__res_high_po_1p41 l=2
+* gn is the class-AB's bottom end (irb1) seen through a short gate resistor (no DC current,
+* about 0.13 kOhm), so irb1 and gn stay two ports of one node at DC
+XRG irb1 gn vss sky130_fd_pr__res_high_po_5p73 l=1
+* class-AB pfet: 15 units of 2/0.25 (short L: low pfet threshold, keeps vap off vss at ss_cold) (replica in salvo_bias_ab: 4 units at 10 uA -> 37.5 uA here)
+XMA1 irb1 vap irt2 irt2 sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* class-AB nfet: 15 units of 1/0.5 (replica: 4 units at 10 uA)
+XMA2 irt2 van irb1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* level shift: lvt follower u -> gp, 40 uA from four vcn-copy sinks (replica: W/4 at 10 uA)
+XMLR vdd irt2 gp gp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMSR2 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMSR3 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMSR4 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* --- R1 starving clamps on the right folds (off at 0.25 V from the rail, on beyond about 0.45 V)
+XMKT vdd vdd dn1 dn1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKB dp1 dp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends salvo_sum
