@@ -44,16 +44,16 @@ XRRP rp1 ibp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
 * vcn/vcp: single diodes giving the cascode gate plus about 0.25 V for the mirror (wide swing);
 * the four level-shift sinks in salvo_sum are copies of the vcn diode.
 .subckt salvo_bias_ab i1n i2p i3n i4p i5p vcn vcp van vap vdd vss
-XMBN i1n vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN i1n vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 XRF1 i1n vcn vss sky130_fd_pr__res_high_po_0p35 l=10
-XMBP i2p vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP i2p vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRF2 i2p vcp vss sky130_fd_pr__res_high_po_0p35 l=10
 XMRN2 i3n van n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRF3 i3n van vss sky130_fd_pr__res_high_po_0p35 l=10
-XMRP1 p2 i4p vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.35 nf=10 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMRP1 p2 i4p vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMRL p2 p2 i4p i4p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMRP2 i5p vap p2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP2 i5p vap p2 p2 sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRF5 i5p vap vss sky130_fd_pr__res_high_po_0p35 l=10
 XCF1 p2 vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends salvo_bias_ab

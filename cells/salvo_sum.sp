@@ -19,17 +19,17 @@
 .subckt salvo_sum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss
 * --- top pfet mirror (input = left), L = 0.35 as the output pfet so the FCS tracks it; W/L 100 for
 * about 0.15 V overdrive at 87.5 uA, V_SD near 0.25 V
-XMP1 dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.35 nf=4 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMP2 dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.35 nf=4 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMP1 dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.7 nf=8 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMP2 dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.7 nf=8 ad=10.15 as=10.15 pd=70.58 ps=70.58
 * top cascodes, gate vcp
-XMPC1 isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPC1 isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * --- bottom lvt nfet mirror (input = left), L = 0.5 as the output nfet, about 0.15 V overdrive
-XMN1 dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMN1 dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * bottom cascodes, gate vcn
-XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * --- input stage drains: + input's devices to the right folds
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower
