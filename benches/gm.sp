@@ -15,10 +15,12 @@ SALVO gm bench: input-stage transconductance against common mode, 0 V to VDD, up
 .param cm0=0.9
 
 Vdd vdd 0 {vdd}
+* the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
+Vddr vddr 0 {vdd}
 Vss vss 0 0
 Iref0 nrefd 0 10u
-XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 iref nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr1 nrefd nrefd vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 iref nrefd vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vhi c_hi 0 {vdd}
 Ren c_hi en 1k
 Rhold 0 hold 1k
@@ -32,12 +34,15 @@ Vpn2 dn2 dn2a 0
 Vpp1 dp1a dp1 0
 Vpp2 dp2a dp2 0
 xsum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss salvo_sum
-xout gp gn out en bias_ok vdd vss salvo_output
+xout gp gn out en bias_ok vdd vss irt2 salvo_output
 xpad out pad hold vdd vss salvo_pad
 Cpad pad 0 10p
 * the follower closed at DC only (bench elements)
 Lf out inm 1e9
 Cf inm 0 1
+
+.save all @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
+.save @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id]
 
 .control
 * const-plot accumulators (vectors made before the first analysis live in 'const' and are seen
@@ -58,10 +63,10 @@ let mdv = -dv
 * P tail = tail device + the three PMOS 1:3 outputs
 dc Vcm 0 $&vtop $&dv
 let itn = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
-let itp = -(@m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id])
+let itp = @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id]
 dc Vcm $&op1.vtop $&op1.vbot $&op1.mdv
 let itn = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
-let itp = -(@m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id])
+let itp = @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id]
 * dc1 runs up, dc2 down (the down sweep reversed aligns it point by point)
 let nu = length(dc1.itn)
 let imid = 0.5*(dc1.itn[(nu-1)/2] + dc1.itp[(nu-1)/2])
@@ -77,14 +82,21 @@ if vecmax(dc2.itp) > tmax
 end
 let trat = tmax/imid
 echo "itail_max_ratio = $&trat"
-let rn = dc2.itn[nu-1:0]
-let rp = dc2.itp[nu-1:0]
-let dn = vecmax(abs(dc1.itn - rn))
-let dp = vecmax(abs(dc1.itp - rp))
-let dd = 100*dn/imid
-if dp > dn
-  let dd = 100*dp/imid
+let dmax = 0
+let j = 0
+while j < nu
+  let jr = nu - 1 - j
+  let d1 = abs(dc1.itn[j] - dc2.itn[jr])
+  let d2 = abs(dc1.itp[j] - dc2.itp[jr])
+  if d1 > dmax
+    let dmax = d1
+  end
+  if d2 > dmax
+    let dmax = d2
+  end
+  let j = j + 1
 end
+let dd = 100*dmax/imid
 echo "sweep_diff_pct = $&dd"
 * gm at each common mode: op + ac at 1 kHz (the loop counter is a control variable, global
 * across plots; each ac makes a new plot)
@@ -94,7 +106,7 @@ repeat 49
   alter Vcm dc = $&cm
   ac lin 1 1k 1k
   let g = abs(real(i(Vpn1) - i(Vpn2) - i(Vpp1) + i(Vpp2)))
-  let gv = g[0]
+  let gv = g
   let cmv = $k*acc[5]/(npt - 1)
   if gv < acc[0]
     let acc[0] = gv

@@ -3,17 +3,20 @@ SALVO iq bench: quiescent supply current of the whole port, from a transient
 * (vdd pin) plus the reference current into iref is averaged over 18-20 us. A transient, not
 * an operating point, so that a start-up that went wrong shows.
 * Printed: idd_ua (vdd pin plus iref), iref_ua, iq_out_ua (output-stage quiescent current, the
-* drain current of the output pfet, schematic device probe).
+* drain current of the output nfet, schematic device probe; at DC no current leaves by the pad, so it
+* equals the output pfet's).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .param vcm=0.9
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
+* the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
+Vddr vddr 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
 Iref0 nrefd 0 10u
-XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr1 nrefd nrefd vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vpd pdn 0 0
 Viref nrefo iref 0
 
@@ -36,7 +39,7 @@ Rs1 0 s1 1k
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
 Cpad pad 0 10p
 
-.save i(Vdd) i(Viref) @m.xdut.xcore.xout.xmop.msky130_fd_pr__pfet_01v8[id]
+.save i(Vdd) i(Viref) @m.xdut.xcore.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
 tran 10n 20u 0 20n
 let idd = -i(Vdd)
@@ -47,7 +50,7 @@ let tot = 1e6*(iddq + irq)
 let ir = 1e6*irq
 echo "idd_ua = $&tot"
 echo "iref_ua = $&ir"
-let iop = -@m.xdut.xcore.xout.xmop.msky130_fd_pr__pfet_01v8[id]
+let iop = @m.xdut.xcore.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran iqo avg iop from=18u to=20u
 let iqu = 1e6*iqo
 echo "iq_out_ua = $&iqu"

@@ -10,12 +10,14 @@ SALVO noise bench: integrated output noise at the pad, 10 kHz to 10 MHz, through
 .param vcm=0.9
 
 Vdd vdd 0 {vdd}
+* the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
+Vddr vddr 0 {vdd}
 Vss vss 0 0
 * reference: the transceiver's 10 uA source, a kit pfet mirror (pd low)
 Iref0 nrefd 0 10u
-XMr1 nrefd nrefd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 nrefo nrefd nsw vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsw nsw pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr1 nrefd nrefd vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 nrefo nrefd nsw vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw nsw pdn vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vpd pdn 0 0
 Viref nrefo iref 0
 
@@ -46,10 +48,10 @@ noise v(pad) V0 dec 40 10k 10MEG
 setplot noise2
 let vint = 1e6*onoise_total
 echo "vn_int_uvrms = $&vint"
-setplot noise1
-let sp = onoise_spectrum
-meas noise spot find sp at=1e6
-let spn = 1e9*spot
+* spot noise: a second analysis at 1 MHz alone
+noise v(pad) V0 lin 1 1MEG 1MEG
+setplot noise3
+let spn = 1e9*onoise_spectrum
 echo "vn_1mhz_nvrthz = $&spn"
 .endc
 .end

@@ -20,7 +20,7 @@
 + vdd vss
 xin  inp inm dn1 dn2 dp1 dp2 vbn vbp vrn vrp vdd vss salvo_input
 xsum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss salvo_sum
-xout gp gn out en ok vdd vss salvo_output
+xout gp gn out en ok vdd vss irt2 salvo_output
 * estimated wire loads: input-stage drains to the fold nodes (about 120 um each)
 Cwdn1 dn1 vss 12f
 Cwdn2 dn2 vss 12f

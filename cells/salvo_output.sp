@@ -1,18 +1,22 @@
 * salvo_output: class-AB common-source output stage of the SALVO buffer.
 * MOP/MON: output devices, sized for a saturation voltage under 70 mV at I_Q = 100 uA
 * (weak/moderate inversion; BSIM vdsat 69 mV at W=400 l=0.35 tt, so 480 here).
-* CM1 (out to gp side) and CM2 (out to gn side): cap_mim_m3_1 32 x 32 um (about 2 pF each),
+* CM1 (out to the p side) and CM2 (out to gn side): cap_mim_m3_1 32 x 32 um (about 2 pF each),
 * set by the noise budget (integrated output noise goes as kT/Cc); each with a res_high_po
 * nulling resistor (1p41, l=1, about 0.5 kOhm at tt, near 1/gm of the output devices).
 * en, ok: unless both are high, MSWP pulls gp to vdd and MSWN pulls gn to vss (output off).
-.subckt salvo_output gp gn out en ok vdd vss
+* cpn: the node CM1 returns to, the class-AB control's top end (irt2 in salvo_sum), ahead of the
+* lvt level-shift follower that drives gp. On gp itself CM1's current would flow through the
+* follower rather than the summing node: no Miller action on the p side and a rising slew set by
+* the follower's 35 uA sink (docs/failures.md). The port list is the plan's with cpn added last.
+.subckt salvo_output gp gn out en ok vdd vss cpn
 * output pfet: L 0.5 so that V_SG exceeds the lvt level shift by the top cascode headroom
 XMOP out gp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=174 as=174 pd=1200.58 ps=1200.58
 * output nfet (lvt, L 0.5; replica in salvo_bias_ab at W/10 and 10 uA)
 XMON out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * split Miller capacitors with nulling resistors
 XRZ1 out zp vss sky130_fd_pr__res_high_po_1p41 l=1
-XCM1 zp gp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCM1 zp cpn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRZ2 out zn vss sky130_fd_pr__res_high_po_1p41 l=1
 XCM2 zn gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * enable: nd = NAND(en, ok); on = NOT(nd). Minimum-size static gates.
