@@ -7,20 +7,27 @@
 SHELL := /bin/bash
 CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
-PYTHON ?= python3
-BENCHES := function noise ac loop gm slew thd iq offset mux
+VENV := build/venv
+BENCHES := function noise ac loop gm slew thd iq offset mux irefoff
 
-.PHONY: all test signoff $(BENCHES) venv clean
+.PHONY: all test signoff corners-sweep $(BENCHES) clean
 
 all: test
 
-$(BENCHES):
+$(BENCHES): $(VENV)/bin/python
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the tests run in a venv made from requirements.txt (numpy, pytest); any non-zero pytest
+# exit, 5 (no test collected) included, fails the target
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
-signoff:
+test: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: $(VENV)/bin/python
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml|*/dev_*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; \

@@ -3,15 +3,19 @@ SALVO slew bench: summing-branch currents over the common mode, rail slew agains
 *   0-5 us     power-up at 0.1 V (hold released at 3 us)
 *   5-85 us    slow ramp 0.1 -> 1.7 -> 0.1 V (0.04 V/us): the reference of branch and supply current
 *              against the input
-*   85-92 us   fast ramps 0.1 -> 1.7 -> 0.1 V in 200 ns each (8 V/us, near the mid-rail slew rate),
-*              so the summing branches see the slewing currents with the common mode moving
+*   85-92 us   fast ramps 0.1 -> 1.7 V and back in 200 ns each (8 V/us, about 0.9 of the mid-rail
+*              slew rate at tt), so the summing branches carry the slewing current while the
+*              common mode crosses both rails, in both directions
 *   92-132 us  steps with 2 ns edges, 4 us apart: mid-rail 0.65 <-> 1.15 V; top rail
 *              1.25 <-> vdd-0.05 V; bottom rail 0.55 <-> 0.05 V; full range 0.05 <-> vdd-0.05 V
 * The three summing branches are read from their kit sense resistors: the left branch (floating
 * current source) from v(isl)-v(isr), the right branch's top end from v(irt1)-v(irt2) and its
 * bottom end from v(irb1)-v(irb2); each is compared with its own value on the slow ramp at
 * vdd/2, so the resistors' corner spread cancels.
-* Printed: ibranch_min_pct (least branch current anywhere after power-up, % of its mid-rail value),
+* Printed: ibranch_min_pct (least current of the three branch ends over the slow and the fast
+* common-mode ramps, both directions, % of its mid-rail value); ibranch_step_min_pct (the same
+* during the full steps, where the right branch starves by design for the worse edge: printed,
+* not held; recovery is held by idd_rec_err_pct);
 * sr_mid_rise / sr_mid_fall and the rail slews (V/us, 30-70 % of each step at the pad),
 * sr_rail_over_mid (worst rail and edge over mid-rail slew of the same edge), idd_rec_err_pct
 * (largest difference between the supply current 2 us after a step and the slow ramp's at that
@@ -71,9 +75,23 @@ let tm2 = tmid + 0.2u
 meas tran blmid avg bl from=$&tm1 to=$&tm2
 meas tran btmid avg bt from=$&tm1 to=$&tm2
 meas tran bbmid avg bb from=$&tm1 to=$&tm2
-meas tran blmin min bl from=5u to=133u
-meas tran btmin min bt from=5u to=133u
-meas tran bbmin min bb from=5u to=133u
+meas tran blmin min bl from=5u to=92u
+meas tran btmin min bt from=5u to=92u
+meas tran bbmin min bb from=5u to=92u
+meas tran blsmin min bl from=92u to=133u
+meas tran btsmin min bt from=92u to=133u
+meas tran bbsmin min bb from=92u to=133u
+let ps1 = 100*blsmin/blmid
+let ps2 = 100*btsmin/btmid
+let ps3 = 100*bbsmin/bbmid
+let psmin = ps1
+if ps2 < psmin
+  let psmin = ps2
+end
+if ps3 < psmin
+  let psmin = ps3
+end
+echo "ibranch_step_min_pct = $&psmin"
 let pl = 100*blmin/blmid
 let pt = 100*btmin/btmid
 let pb = 100*bbmin/bbmid

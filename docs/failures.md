@@ -3,3 +3,57 @@
 Each design failure met while building SALVO: what failed, its cause, and the fix. Figures name
 the run that made them (bench, corner, schematic or extracted). Newest last.
 
+## Input stage (salvo_input), first cut, on its own block bench (schematic)
+
+1. **No overlap of the two pairs at ss_cold.** The first sizing left a dead band at mid-rail
+   at ss, 1.71 V, -40 C (design review R2): with the P pair's V_SG near 1.2 V at L = 1 um and
+   the lvt N pair's V_GS, the two pairs and their tails did not fit under 1.71 V.
+   Fix: forward bias of the P pair's n-well (XRW, XMW: about 0.35 V below its sources), longer-L
+   tails at low saturation voltage, and the trips vrn, vrp retuned from replica diodes.
+2. **Rail gm twice the mid-rail gm with a weak-inversion P pair.** W/L 340/0.15 at 12.5 uA is in
+   weak inversion, where gm grows with current, so the 4 I_U rail gm was about 2x.
+   Fix: 1.36 kOhm res_high_po degeneration in each P source (XRD1, XRD2).
+3. **gm ratio 1.44 with an 8/1 N pair.** Fix: 4/1 lvt devices with 0.5 kOhm degeneration
+   (XRN1, XRN2).
+4. **The upward DC sweep of the input stage latched at CM 1.69 V** (tails at 9.2 I_U) while the
+   summing stage was still a bench stand-in. Not met again since the real summing stage is in
+   place: the gm bench's up and down sweeps agree (gm bench, tt, schematic: sweep_diff_pct
+   about 1e-6 %, itail_max_ratio 3.79).
+
+## Whole port (salvo_port), schematic, typical corner
+
+5. **Pad error 4.25 mV at the 0.3 V input** (function bench, tt, schematic; limit 3 mV).
+   Cause: a systematic mismatch of the summing stage's mirrors. The bottom lvt mirror (L 0.5 um)
+   sat at 0.24 V V_DS, near its 0.16 V saturation voltage, and its cascode drains differ by
+   about 0.2 V between the left branch (mirror gate) and the right (gn): the copy was 0.4 %
+   off, 0.37 uA, which the pairs must balance. The top mirror at L 0.35 added 0.12 %.
+   Fix: both summing mirrors and their cascodes at twice the length and width (bottom 24/1,
+   cascodes 20/1; top 70/0.7, cascodes 60/0.7). Function bench, tt: worst error 1.25 mV.
+6. **The supply-current figures counted the bench's reference diode.** The bench's 10 uA
+   reference mirror ran from the port's vdd, so iq read 10 uA high and the iref-absent run read
+   10 uA (limit 5). Fix (bench): the reference source runs from its own supply (the
+   transceiver's). irefoff bench, tt: 0.011 uA.
+7. **Rising slew held at 15 V/us at every common mode, rail slew 0.98 of mid-rail** (slew bench,
+   tt, schematic; limit at least 1.0). Cause: CM1 returned to gp, the output of the lvt
+   level-shift follower, so its current flowed through the follower and not the summing node;
+   a rising edge was set by the follower's fixed 35 uA sink (2 pF x 15 V/us = 30 uA), and CM1
+   gave no Miller action on the p side.
+   Attempt: twice the follower sink (eight copies, 70 uA): rising slew 27 V/us, rail over mid
+   0.957, supply current up 35 uA. Reverted.
+   Fix: CM1 returns to irt2, the class-AB control's top end ahead of the follower (salvo_output
+   port cpn). Slew bench, tt: rail over mid 1.09; loop bench, tt: phase margin 75 deg at
+   0.2, 0.9 and 1.6 V, unity gain 7.3 to 8.4 MHz; noise 127 uVrms at 0.9 V.
+8. **Branch minimum read on the full steps, -3 %.** The first slew bench took the least branch
+   current over the whole run, steps included, where the right branch starves for the worse
+   edge by design (architecture, section 2). The specification's row is across the common-mode
+   sweep. Fix (bench): the minimum is over the slow ramp and the fast ramps (8 V/us, both
+   directions); the steps' minimum is printed as ibranch_step_min_pct and the recovery after
+   them is held by the latch_recovery row.
+
+## Benches (measurement faults)
+
+9. **gm bench: tail probes unread and a negative tail ratio.** Device probes in a DC sweep need
+   .save; the pfet's drain-current probe is positive for a pfet conducting from source to
+   drain, and the bench had negated it. Fixed in benches/gm.sp.
+10. **noise bench: spot noise not measured.** ngspice's meas does not run on a noise analysis.
+    Fix: a second .noise at 1 MHz alone gives the spot figure.
