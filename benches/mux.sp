@@ -1,4 +1,4 @@
-salvo_mux bench: on-resistance over 0 to VDD for the four codes, capacitance seen by the source, off isolation
+salvo_mux bench: on-resistance over 0 to VDD for the four codes, capacitance seen by the source, crosstalk
 * Inputs through 1 kOhm (the transceiver node's source impedance); select and en pins at static
 * levels through 1 kOhm; each out loaded by 0.3 pF (kit MIM, 12 x 12 um), the estimated buffer input.
 *
@@ -9,8 +9,10 @@ salvo_mux bench: on-resistance over 0 to VDD for the four codes, capacitance see
 * a huge R_on. Unselected inputs sit at 0 V through 1 kOhm (widest drop across the open gates).
 * cin_ff: the capacitance the selected source sees at the in0 pin (code 00, en high) minus that of
 * the same MIM load alone, at 1 MHz, worst over the input at 0, VDD/4, VDD/2, 3 VDD/4, VDD.
-* off_isolation_db: en low, all four inputs driven together with 1 V AC, |v(out)| at 1 MHz, worst
-* over the same five input levels.
+* crosstalk_db: code 00 selected, in0 held at the DC level through 1 kOhm, in1 to in3 driven
+* together with 1 V AC through 1 kOhm each, |v(out)| at 1 MHz, worst over the same five levels.
+* (With en low and out held by nothing but a capacitor, out floats on the open gates' leakage:
+* that figure said nothing about the port and is not taken.)
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -65,13 +67,14 @@ XCc oc vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 Rr csrc ir 1k
 XCr ir vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* ---- off isolation (en low) ----
+* ---- crosstalk from the three unselected inputs (code 00) ----
+Vs0 s0src 0 0.9
+Ri0 s0src ii0 1k
 Vi isrc 0 0.9 ac 1
-Ri0 isrc ii0 1k
 Ri1 isrc ii1 1k
 Ri2 isrc ii2 1k
 Ri3 isrc ii3 1k
-Xi ii0 ii1 ii2 ii3 lo lo lo oi vdd vss salvo_mux
+Xi ii0 ii1 ii2 ii3 lo lo hi oi vdd vss salvo_mux
 XCi oi vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .control
@@ -132,6 +135,7 @@ foreach frac 0 0.25 0.5 0.75 1
   let vdc = vv * $frac
   alter vc dc = $&vdc
   alter vi dc = $&vdc
+  alter vs0 dc = $&vdc
   ac lin 1 1meg 1meg
   let w = 2*pi*frequency
   let yc = ((v(csrc)-v(ic))/1k)/v(ic)
@@ -167,7 +171,7 @@ if ac5.isodb > isomax
   let isomax = ac5.isodb
 end
 echo "cin_ff = $&cmax"
-echo "off_isolation_db = $&isomax"
+echo "crosstalk_db = $&isomax"
 rusage time
 .endc
 .end

@@ -4,9 +4,9 @@
 * decode dkb, an inverter gives dk; the last stage of each gate driver is a NAND2 (dk, en_d) that
 * drives the PMOS gate pgk and a NOR2 (dkb, en_b) that drives the NMOS gate ngk, so en enters every
 * driver last and both gates of a TG come from complementary outputs of that one stage.
-* TG: nfet_01v8_lvt (lower threshold with body effect, about 0.2 V overdrive at mid-rail,
-* ss, 1.71 V, -40 C) in parallel with a wide pfet_01v8, both at L = 0.15 um (shortest, most
-* conductance per unit of junction). Sizes from benches/mux.sp (R_on sweep 0 to VDD, four codes).
+* TG: nfet_01v8_lvt in parallel with a wide pfet_01v8, both at L = 0.15 um, each with its body
+* switched to the input while closed (salvo_mux_tg below). Sizes from benches/mux.sp (R_on sweep
+* 0 to VDD, four codes, at ss_cold).
 * Logic devices: nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 (minimum; drivers load a TG gate of
 * about 20 fF, edges well under 1 ns).
 
@@ -49,13 +49,34 @@ XT3 in3 out ng3 pg3 vdd vss salvo_mux_tg
 
 .ends salvo_mux
 
-* One transmission gate: a, b the signal ends, ng/pg the NMOS/PMOS gates.
-* nfet_01v8_lvt W = 8 um: R_on of the N side near mid-rail at ss_cold; pfet_01v8 W = 16 um
-* (about twice the N width for its lower mobility) holds R_on near the top rail.
-* Junctions single-finger: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um.
+* One transmission gate with switched bodies: a is the input (the transceiver node), b the
+* common output, ng/pg the NMOS/PMOS gates. Each switch sits in its own well; while the gate is
+* closed its well is tied to a, so neither device has body effect (at ss_cold, 1.71 V, -40 C the
+* fixed-body gate left both devices in weak inversion around a = 1.0 V: 6.9 kOhm, review R6;
+* docs/failures.md). While the gate is open the wells return to vss and vdd, and the junctions
+* to b stay reverse biased for any a and b in 0 to VDD.
+* nfet_01v8_lvt W = 16 um, pfet_01v8 W = 32 um (twice, for the hole mobility), both at the
+* shortest L = 0.15 um (the pfet's threshold rises with L in this kit); two and four fingers.
+* Junctions of multi-finger devices: ad = as = W * 0.29 / 2 um2, pd = ps = W + 2 * 0.29 um.
 .subckt salvo_mux_tg a b ng pg vdd vss
-XMn a ng b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp a pg b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMn a ng b pw sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp a pg b nw sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* body switches (minimum, they carry only well leakage). Closed: each well goes to a through a
+* small CMOS pair, so that it is held at any a from 0 to VDD (one nfet alone lets the well float
+* with a near vdd). Open: pw to vss, nw to vdd.
+XMnb1 pw ng a pw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnb2 pw pg a nw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnb3 pw pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpb1 nw pg a nw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpb2 nw ng a pw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpb3 nw ng vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* well junctions, estimated from the well outlines (isolated p-well over deep n-well at vdd,
+* 10 x 4 um; n-well to substrate, 10 x 5 um): about 20 and 25 fF at mid-rail from the kit's
+* junction capacitances. They are estimates like the wire loads and leave once the mux is drawn.
+* (The kit's parasitic well-diode models stalled ngspice's operating point with the supply at
+* 0 V, so the junctions stand here as their capacitance.)
+Cwpw pw vdd 20f
+Cwnw nw vss 25f
 .ends salvo_mux_tg
 
 * Minimum inverter: y = NOT a.

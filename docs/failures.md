@@ -50,6 +50,25 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
    directions); the steps' minimum is printed as ibranch_step_min_pct and the recovery after
    them is held by the latch_recovery row.
 
+## Whole port at the four corners (first full `signoff run signoff/salvo.toml`, schematic)
+
+11. **Mux on-resistance 6.9 kOhm at ss_cold** (mux bench, limit 1.5 kOhm; worst at a = 1.05 V).
+    Cause: with fixed bodies (p-well at vss, n-well at vdd) both switches are in weak inversion
+    around 1.0 to 1.05 V at 1.71 V, -40 C: the lvt nfet's threshold rises by the body effect of
+    about 1 V source-to-body, the pfet's by about 0.65 V.
+    Attempt 1: five times the widths (40 and 80 um): 2.2 kOhm, input capacitance 379 fF. Not kept.
+    Attempt 2: switched bodies (each well tied to the input while the gate is closed, to its rail
+    while open) with the kit's parasitic well-diode models beside them: the whole port's
+    operating point at 0 V supply did not converge (the diode models stall ngspice's DC solution
+    even alone with a resistor). The wells' junctions now stand as their estimated capacitance.
+    Attempt 3: the well tied to the input through one nfet only: the well floats with the input
+    near vdd and the mux bench's DC sweep did not converge. Fix: each well goes to the input
+    through a small CMOS pair.
+    Result (mux bench): 748 Ohm at ss_cold, 198 at tt, 127 at ff_hot; input capacitance 167 to
+    187 fF. The bench's en-low isolation figure left out (the output node floated on the open
+    gates' leakage: -7 dB at ff_hot with either design); crosstalk from the three unselected
+    inputs with code 00 selected is printed instead (-61 dB at ff_hot, -92 dB at tt).
+
 ## Benches (measurement faults)
 
 9. **gm bench: tail probes unread and a negative tail ratio.** Device probes in a DC sweep need
