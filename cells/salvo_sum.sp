@@ -13,35 +13,40 @@
 * from vdd, not from a branch, so both summing branches carry I_b alone.
 * Fold nodes sit about 0.25 V from their rails (set by vcp/vcn). Clamps MKT/MKB feed a right fold
 * only when it is pulled far from its rail (the starving edge of design-review R1).
-* Sense resistors: isl-isr (left), irt1-irt2 and irb1-irb2 (right), res_high_po_1p41 l=2 (~0.74 kOhm tt).
+* Sense resistors: isl-isr (left), irt1-irt2 and irb1-irb2 (right), res_high_po_1p41 l=0.5 (~0.19 kOhm
+* tt, about 15 mV at I_b). Short, since each sits in a cascode's drain headroom: at l=2 irb1-irb2
+* (55 mV) put the right bottom cascode in triode at the hot corners (docs/failures.md).
 * Bias (salvo_bias_ab): vcp, vcn wide-swing cascode gates; van, vap translinear replicas.
 * The follower sinks (MS*) are copies of the vcn bias diode (10 uA each).
 .subckt salvo_sum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss
-* --- top pfet mirror (input = left), L = 0.35 as the output pfet so the FCS tracks it; W/L 100 for
-* about 0.15 V overdrive at 87.5 uA, V_SD near 0.25 V
+* --- top pfet mirror (input = left), W/L 70/0.7: vdsat about 0.16 V at 87.5 uA, V_SD near 0.25 V
 XMP1 dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.7 nf=8 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XMP2 dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.7 nf=8 ad=10.15 as=10.15 pd=70.58 ps=70.58
 * top cascodes, gate vcp
 XMPC1 isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* --- bottom lvt nfet mirror (input = left), L = 0.5 as the output nfet, about 0.15 V overdrive
+* --- bottom lvt nfet mirror (input = left), W/L 24/1: vdsat 0.15 to 0.17 V at 87 to 120 uA
 XMN1 dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* bottom cascodes, gate vcn
+* bottom cascodes, gate vcn. The right one's drain is gn - I_b R_B (0.47 V at ff_hot), the left one's
+* the mirror gate bl (0.6 V): vcn (salvo_bias_ab) leaves each mirror about 0.27 V (ff_hot) and the right
+* cascode about 0.2 V (vdsat 0.16), so it stays saturated and the mirror drains agree within 7 mV.
 XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * --- input stage drains: + input's devices to the right folds
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower
-XRL isl isr vss sky130_fd_pr__res_high_po_1p41 l=2
+XRL isl isr vss sky130_fd_pr__res_high_po_1p41 l=0.5
 XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=200.58 ps=200.58
-* lvt follower into the top mirror gate (10 uA), a quarter of MLR
+* lvt follower into the top mirror gate (10 uA): ten times MLR's current density, whose higher
+* V_GS sets isl within 20 mV of irt1, so the top mirror's two drains agree (both top cascodes
+* run near triode at the hot corners and would pass a difference on)
 XMLL vdd isr xl xl sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * --- right branch: sense resistors, class-AB control, level-shift follower
-XRT irt1 irt2 vss sky130_fd_pr__res_high_po_1p41 l=2
-XRB irb1 irb2 vss sky130_fd_pr__res_high_po_1p41 l=2
+XRT irt1 irt2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+XRB irb1 irb2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 * gn is the class-AB's bottom end (irb1) seen through a short gate resistor (no DC current,
 * about 0.13 kOhm), so irb1 and gn stay two ports of one node at DC
 XRG irb1 gn vss sky130_fd_pr__res_high_po_5p73 l=1
@@ -51,10 +56,10 @@ XMA1 irb1 vap irt2 irt2 sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=3 ad=8.7 as=8.7 p
 XMA2 irt2 van irb1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * level shift: lvt follower u -> gp, 40 uA from four vcn-copy sinks (replica: W/4 at 10 uA)
 XMLR vdd irt2 gp gp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-XMSR2 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-XMSR3 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-XMSR4 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMSR2 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMSR3 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMSR4 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * --- R1 starving clamps on the right folds (off at 0.25 V from the rail, on beyond about 0.45 V)
 XMKT vdd vdd dn1 dn1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKB dp1 dp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -76,3 +76,32 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
    drain, and the bench had negated it. Fixed in benches/gm.sp.
 10. **noise bench: spot noise not measured.** ngspice's meas does not run on a noise analysis.
     Fix: a second .noise at 1 MHz alone gives the spot figure.
+
+## Summing stage at the hot corners (function bench, schematic)
+
+12. **Pad error 6.52 mV at ff_hot and 3.66 mV at ss_hot** (function bench; limit 5 mV at every
+    corner), worst at the 0.3 V input; a DC sweep of the follower (gm bench's netlist, ff_hot)
+    read out minus input -9.1 mV at CM 0.4 V and -3.9 mV at 0.9 V.
+    Cause: the right bottom cascode XMNC2 in triode. Its drain is gn less the sense resistor's
+    drop (0.48 - 0.055 = 0.43 V at ff_hot), the left cascode's is the mirror gate bl (0.63 V);
+    with vcn leaving the bottom mirror 0.31 V of V_DS (vdsat 0.17), XMNC2 had 0.12 V (vdsat
+    0.16). The 0.2 V between the two cascode drains reached the mirror drains as 31 mV (7 mV at
+    tt), and the lvt mirror copied 0.75 % low: MN2 0.9 uA under MN1 at CM 0.4 V, which the pairs
+    must balance (their gm there about 80 uS). The top mirror added 0.14 to 0.26 uA the same way
+    (both top cascodes near triode, drains 10 to 20 mV apart); the clamps MKT, MKB 10 and 55 nA.
+    Attempt 1: the vcn diode and its sink copies at twice the width (vcn 0.14 V lower): fold
+    drains agreed within 3 mV but the mirror sat at its saturation edge; DC sweep, tt: -4.5 mV
+    at CM 0.4 V (was -1.7). Not kept.
+    Attempt 2: a 2.6 kOhm res_high_po between bl and the left cascode's drain, so that both
+    cascode drains sit equally low: both cascodes in triode, still 17 to 22 mV between the mirror
+    drains at ff_hot; DC sweep -6.5 mV at ff_hot. Not kept.
+    Attempt 3: bottom mirror and cascodes at twice the width: their lower V_GS raised the fold
+    nodes and squeezed the cascode further; DC sweep up to +31 mV at ss_hot. Not kept.
+    Fix: the vcn diode and its five copies at W/L 1.6/4 (vcn about 60 mV lower) and the three
+    sense resistors at l=0.5 (15 mV each, not 55): the right bottom cascode keeps 0.19 to
+    0.23 V at the hot corners, the bottom mirror 0.27 V; the top cascodes gain about 8 mV.
+    Function bench (schematic), worst pad error, before -> after: tt 1.25 -> 1.14 mV, ss_cold
+    0.67 -> 1.05, ss_hot 3.66 -> 2.10 (at the 1.5 V input, set by the top mirror), ff_hot
+    6.52 -> 1.92. Offset bench, tt, 3-sigma: -23.95 -> -23.51 mV. Left: rail_slew at tt fell
+    from 1.08 to 1.02 (bottom-rail rising edge 11.0 -> 10.2 V/us; limit 1.0, still met); at
+    ff_hot it stays 0.86, missed before and after.
