@@ -76,3 +76,48 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
    drain, and the bench had negated it. Fixed in benches/gm.sp.
 10. **noise bench: spot noise not measured.** ngspice's meas does not run on a noise analysis.
     Fix: a second .noise at 1 MHz alone gives the spot figure.
+
+## Rail slew at the hot corners (slew bench, schematic); not yet fixed
+
+12. **rail_slew 0.923 at ss_hot and 0.861 at ff_hot** (limit at least 1.0; tt 1.094, ss_cold
+    1.036). The worse edge is the top rail's rising one at both: sr_top_rise 8.03 against
+    sr_mid_rise 8.70 V/us (ss_hot), 10.07 against 11.70 (ff_hot). Device currents over the
+    30-70 % window (a copy of the slew deck saving drain currents) show the cause in the input
+    stage, not in the summing stage: the right branch does not starve in the window (right top
+    cascode 31 to 45 uA), the clamps MKT/MKB carry nothing and the summing stage passes the pairs'
+    net current to the Miller capacitors unchanged.
+    - ff_hot: the P-side trip sits near 1.7 V. vrp is vdd minus a weak-inversion pfet V_SG, which
+      is 0.26 V when fast and hot (vrp 1.63 V; 0.40 V at ss_hot, 0.51 tt, 0.76 ss_cold). The
+      top step's window (1.43 to 1.67 V) lies below the trip: Mrp carries 2.6 to 11.7 uA, the P
+      pair still conducts and the N tail is 1.1 to 2 I_U, a mid-rail step. At vdd - 0.05 V the
+      N tail reaches only 3.2 I_U.
+    - ss_hot: the trip is 1.3 V with about 0.4 V of handover, so the N tail is 2.6 to 3.1 I_U in
+      the window (1.37 to 1.54 V). The top step is 0.41 V at 1.71 V against 0.5 V at mid-rail,
+      and in the window neither stage is slew-limited: the 4/1 N pair at 60 to 80 uA is still
+      linear (MN2 carries 13 to 29 uA at 0.12 to 0.29 V of differential input), so the figure
+      goes as step times large-signal gm, and the gm at the top equals the mid-rail gm (gm
+      bench, ss_hot: 188 to 221 uS against 202).
+    - The starving edge of R1/R13 is not the worse one: at the bottom rail the starving (falling)
+      edge is 1.36 to 1.38 of mid-rail; the rising one is 1.00 (ss_hot) and 1.035 (ff_hot).
+13. **Attempt 1: a second P-side switch Mrv (one pair unit beside Mrp) with its gate at van**
+    (vss-referenced, 1.07 V ff_hot to 1.31 V ss_cold), so that the P trip is the lower of the
+    two: about van when hot or fast, Mrp's at ss_cold. Slew, schematic: ff_hot 0.984 (top rise
+    16.9 V/us, 1.42 of mid-rail; bottom rise now the worse edge), ss_hot 0.956 (top fall 6.90
+    against mid fall 7.22: the 1.15 V start of the mid step now sits in the handover). With the
+    N pair's degeneration halved or cut to a fifth as well: ss_hot 0.977, 0.990. Not kept.
+14. **Attempt 2: Mrv and the N pair at W/L 8/1** (steers its 4 I_U within the window). Slew,
+    schematic: tt 1.099, ss_cold 1.013, ss_hot 1.019, ff_hot 1.034 (bottom rise the worse edge at
+    every corner); latch_recovery 2.4 to 4.2 %, branch_min 36 to 55 %; loop 71.7 to 76.7 deg
+    (tt, ff_hot); noise 115.6 (tt) and 125.6 uVrms (ff_hot); iq 425.7 uA (tt), iq_out 90 and 111
+    uA; function 1.25 mV (tt); bandwidth 9.4 and 9.9 MHz; thd -55.9 dBc at ff_hot (was -52.1).
+    But the gm bench at tt misses gm_ratio: 20.5 (1.536 before). Two causes, each shown alone at
+    tt: the gm at the top rail rises to 295 uS against 152 to 180 at the bottom (W/L 6/1 without
+    Mrv: 1.77), and with Mrv the DC-closed follower of the gm bench lands on odd points near the
+    N trip (gm 14 to 162 uS at 0.56 to 0.71 V; Mrv alone with the 4/1 pair: ratio 5.1).
+    Attempt 3: Mrv and W/L 6/1: slew ss_hot 1.0095, gm_ratio at tt 6.98. Not kept; the cells
+    are as before.
+    Still open: the top-rail gm cannot rise much above the bottom's 150 to 180 uS (gm_ratio at
+    most 1.6), so the rail window needs the full 4 I_U (a lower P trip when hot that leaves the
+    mid-rail step and the gm bench's operating points alone, e.g. its own vss-referenced bias
+    line rather than van) and the bottom rail's rising edge needs the same look at the N trip
+    (about 0.6 V, next to the bottom step's 0.55 V start).
