@@ -50,6 +50,14 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
    directions); the steps' minimum is printed as ibranch_step_min_pct and the recovery after
    them is held by the latch_recovery row.
 
+## Benches (measurement faults)
+
+9. **gm bench: tail probes unread and a negative tail ratio.** Device probes in a DC sweep need
+   .save; the pfet's drain-current probe is positive for a pfet conducting from source to
+   drain, and the bench had negated it. Fixed in benches/gm.sp.
+10. **noise bench: spot noise not measured.** ngspice's meas does not run on a noise analysis.
+    Fix: a second .noise at 1 MHz alone gives the spot figure.
+
 ## Whole port at the four corners (first full `signoff run signoff/salvo.toml`, schematic)
 
 11. **Mux on-resistance 6.9 kOhm at ss_cold** (mux bench, limit 1.5 kOhm; worst at a = 1.05 V).
@@ -68,14 +76,6 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     187 fF. The bench's en-low isolation figure left out (the output node floated on the open
     gates' leakage: -7 dB at ff_hot with either design); crosstalk from the three unselected
     inputs with code 00 selected is printed instead (-61 dB at ff_hot, -92 dB at tt).
-
-## Benches (measurement faults)
-
-9. **gm bench: tail probes unread and a negative tail ratio.** Device probes in a DC sweep need
-   .save; the pfet's drain-current probe is positive for a pfet conducting from source to
-   drain, and the bench had negated it. Fixed in benches/gm.sp.
-10. **noise bench: spot noise not measured.** ngspice's meas does not run on a noise analysis.
-    Fix: a second .noise at 1 MHz alone gives the spot figure.
 
 ## Summing stage at the hot corners (function bench, schematic)
 
