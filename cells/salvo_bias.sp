@@ -13,16 +13,18 @@ XRF4 ibp2 vrp vss sky130_fd_pr__res_high_po_0p35 l=10
 XMBN ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * vbp: diode of the P tail unit (270/1 at 27 uA), scaled to 10 uA: 100/1.
 XMBP ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-* vrn: replica of an N pair device at its mid-rail current density (4/1 at 12.5 uA -> 3.2/1
+* vrn: replica of an N pair device at its mid-rail current density (8/1 at 12.5 uA -> 6.4/1
 * at 10 uA), body at its source as in the pair, over RRN (sets the N-side trip above the
 * lowest CM at which the N tail stays saturated; 2.7 kOhm).
-XMRNR ibn2 ibn2 rn1 rn1 sky130_fd_pr__nfet_01v8_lvt w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMRNR ibn2 ibn2 rn1 rn1 sky130_fd_pr__nfet_01v8_lvt w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 XRRN rn1 vss vss sky130_fd_pr__res_high_po_0p35 l=2
-* vrp: replica of a P pair device (L 0.15), at half the pair's mid-rail current density
-* (2 x 272/0.15 at 10 uA): its well is at vdd, not forward biased like the pair's, and the
-* wider replica gives back about 40 mV of that. RRP (0.7 kOhm) sets the P-side trip below the
-* highest CM at which the P tail stays saturated. Trips run: 0.66/1.29 V tt, 0.71/0.95 ss_cold.
-XMRPR rp1 rp1 vdd vdd sky130_fd_pr__pfet_01v8 w=544 l=0.15 nf=1 ad=157.76 as=157.76 pd=1088.58 ps=1088.58
+* vrp: replica of a P pair device, W/L 272/0.15 at 10 uA: four times Mrp's current density at
+* 12.5 uA, so that its V_SG falls less with temperature than the pair's and the P-side trip keeps
+* about 0.1 V below the highest CM at which the P tail stays saturated at the hot corners too;
+* L 0.15 (below the pair's 0.18) gives back the level. Its well is at vdd, not forward biased
+* like the pair's. RRP (0.7 kOhm). Trips (CM where the switch carries half the tail):
+* 0.62/1.23 V tt, 0.67/0.92 ss_cold, 0.63/1.23 ss_hot, 0.57/1.50 ff_hot.
+XMRPR rp1 rp1 vdd vdd sky130_fd_pr__pfet_01v8 w=272 l=0.15 nf=1 ad=78.88 as=78.88 pd=544.58 ps=544.58
 XRRP rp1 ibp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
 .ends salvo_bias_in
 * salvo_bias_ab: cascode and class-AB bias lines of the SALVO summing stage.

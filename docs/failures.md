@@ -76,3 +76,37 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
    drain, and the bench had negated it. Fixed in benches/gm.sp.
 10. **noise bench: spot noise not measured.** ngspice's meas does not run on a noise analysis.
     Fix: a second .noise at 1 MHz alone gives the spot figure.
+
+## Input-stage gm flatness at the corners (gm bench, schematic)
+
+12. **gm_ratio 1.82 at ss_cold and 2.58 at ff_hot** (limit 1.6; tt 1.54, ss_hot 1.30). Where:
+    the minimum sat at CM 0 V at both corners (ss_cold 166 uS against 200 to 222 uS over the rest
+    of the P-only range; ff_hot 83 uS against 130 to 146 uS), the maximum at the N-side handover
+    at ss_cold (302 uS at 0.78 V, both switches partly on) and with the N pair alone near vdd at
+    ff_hot (214 uS at 1.77 V). Cause: the P pair at L 0.15 has gds 0.09 to 0.14 of its gm; the
+    bench's follower is open at AC, the right fold nodes swing 1.5 V per volt of input (2.4 V at
+    CM 0 V, where the output stage saturates), and the pair's gds against that swing took up to
+    40 % of its gm. At ff_hot and CM 0 V the pair's V_SG (0.41 V, forward-biased well, weak
+    inversion) left it 67 mV of V_SD over the 0.34 V fold node: triode.
+    Attempt 1: P pair, Mrp and the vrp replica at L 0.18 (and 0.25): ff_hot 1.29, tt 1.27 away
+    from the ends, but at ss_cold the trips closed to 0.77/0.88 V (9 f_n f_p 1.21, 409 uS at
+    0.82 V, ratio 1.99). Not kept.
+    Attempt 2: the ss_cold window widened by a stronger forward well bias (XRW l=300, near 0.6 V)
+    and a replica well biased alike: ss_cold 1.42, but at CM = vdd, ss_hot, Mrp no longer held
+    the P tail in saturation (26 mV across it, N tail 2.2 I_U, 148 uS); 0.6 V forward on the
+    well at 85 C would also inject into the substrate. Not kept.
+    Attempt 3: N pair 8/1 (lower V_GS: N trip 0.65 V at ss_cold) with XRN l=3.5, P source
+    degeneration l=0.6: gm_ratio 1.43 ss_cold, 1.39 ff_hot, 1.30 tt, 1.41 ss_hot, but the tails
+    at the rails fell to 2.7 to 3.2 I_U (tail devices at 36 to 55 mV). Not kept.
+    Fix: attempt 3 with Mrn 24/1 (sn 60 to 75 mV at CM 0 V), Mrp at L 0.16 and the vrp replica
+    272/0.15 at four times Mrp's current density (its V_SG falls less with temperature, so the
+    P trip keeps its distance from the P tail's limit at the hot corners). Trips 0.67/0.92 V
+    ss_cold, 0.62/1.23 tt, 0.63/1.23 ss_hot, 0.57/1.50 ff_hot. gm bench, schematic: gm_ratio
+    1.526 ss_cold, 1.296 tt, 1.348 ss_hot, 1.403 ff_hot; tail_max 2.52 / 3.81 / 3.58 / 3.87;
+    ratio_mid 1.32 / 1.15 / 1.19 / 1.19 (stretch 1.12 still missed); mismatch at tt worst
+    1.269. The same gds against the fold swing stays in the P pair at L 0.18: the CM 0 V point is
+    still the lowest at ss_cold, tt and ff_hot.
+    Rest of the port at tt, schematic: noise 115 uVrms at 0.9 V (was 127); loop phase margin
+    73.4 to 75.3 deg (was 75); function error 0.74 mV (was 1.25); slew bench rail_slew 1.18
+    (was 1.09), latch_recovery 4.4 %, branch_min 44.5 %; thd -65.9 dBc at tt (was -63.4) and
+    -57.1 dBc at ff_hot (was -52.1, limit -55).
