@@ -44,11 +44,12 @@ XRRP rp1 ibp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
 * Each diode's gate is fed from its drain through a res_high_po (about 11 kOhm): with the gate
 * capacitance of the lines it filters the bias noise; at DC the line equals the diode's drain.
 * vcn/vcp: single diodes giving the cascode gate plus about 0.25 V for the mirror (wide swing);
-* the vcn diode at W/L 1.6/4 (not 1.2/4) so the bottom mirror's V_DS is about 0.27 V, not 0.31 (ff_hot),
-* and the right bottom cascode keeps its saturation at ff_hot and ss_hot (docs/failures.md);
+* the vcn diode at W/L 2/4 (vcn 0.85 V at tt) against the 80/1 bottom cascodes: the bottom mirror's
+* V_DS is 0.21 V at ss_cold and 0.30 V at ff_hot, the right bottom cascode keeps 0.15 V of V_DS
+* against its vdsat of 0.11 V at ff_hot, and the P pair keeps its headroom at CM 0 V (docs/failures.md);
 * the four level-shift sinks in salvo_sum are copies of the vcn diode.
 .subckt salvo_bias_ab i1n i2p i3n i4p i5p vcn vcp van vap vdd vss
-XMBN i1n vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMBN i1n vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRF1 i1n vcn vss sky130_fd_pr__res_high_po_0p35 l=10
 XMBP i2p vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRF2 i2p vcp vss sky130_fd_pr__res_high_po_0p35 l=10

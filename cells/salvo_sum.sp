@@ -28,11 +28,14 @@ XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=
 * --- bottom lvt nfet mirror (input = left), W/L 24/1: vdsat 0.15 to 0.17 V at 87 to 120 uA
 XMN1 dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* bottom cascodes, gate vcn. The right one's drain is gn - I_b R_B (0.47 V at ff_hot), the left one's
-* the mirror gate bl (0.6 V): vcn (salvo_bias_ab) leaves each mirror about 0.27 V (ff_hot) and the right
-* cascode about 0.2 V (vdsat 0.16), so it stays saturated and the mirror drains agree within 7 mV.
-XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bottom cascodes, gate vcn. The right one's drain is gn - I_b R_B (0.45 V at ff_hot), the left one's
+* the mirror gate bl (0.6 V). W/L 80/1 (moderate inversion, vdsat 0.07 to 0.11 V): on the bottom
+* rail's rising edge the right one carries I_b + 4 I_U, and at 20/1 its V_GS rose 40 mV, pulled dp1
+* to 0.13 V and the right mirror device into triode at ss_cold (9 uA of the slew current lost,
+* rail_slew 0.91, docs/failures.md). Quiescent, vcn leaves each mirror 0.21 V (ss_cold) to 0.30 V
+* (ff_hot), and the right cascode 0.15 V of V_DS against its 0.11 V vdsat at ff_hot.
+XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * --- input stage drains: + input's devices to the right folds
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower
@@ -43,7 +46,7 @@ XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd
 * V_GS sets isl within 20 mV of irt1, so the top mirror's two drains agree (both top cascodes
 * run near triode at the hot corners and would pass a difference on)
 XMLL vdd isr xl xl sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- right branch: sense resistors, class-AB control, level-shift follower
 XRT irt1 irt2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 XRB irb1 irb2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
@@ -56,10 +59,10 @@ XMA1 irb1 vap irt2 irt2 sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=3 ad=8.7 as=8.7 p
 XMA2 irt2 van irb1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * level shift: lvt follower u -> gp, 40 uA from four vcn-copy sinks (replica: W/4 at 10 uA)
 XMLR vdd irt2 gp gp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMSR2 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMSR3 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMSR4 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR2 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR3 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR4 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- R1 starving clamps on the right folds (off at 0.25 V from the rail, on beyond about 0.45 V)
 XMKT vdd vdd dn1 dn1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKB dp1 dp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

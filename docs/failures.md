@@ -184,3 +184,64 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     73.4 to 75.3 deg (was 75); function error 0.74 mV (was 1.25); slew bench rail_slew 1.18
     (was 1.09), latch_recovery 4.4 %, branch_min 44.5 %; thd -65.9 dBc at tt (was -63.4) and
     -57.1 dBc at ff_hot (was -52.1, limit -55).
+
+## Rail slew at ss_cold (slew bench, schematic)
+
+17. **rail_slew 0.908 at ss_cold** (limit at least 1.0; tt 1.127, ss_hot 1.065, ff_hot 1.174).
+    The worse edge is the bottom rail's rising one: sr_bot_rise 9.24 against sr_mid_rise
+    10.18 V/us. A copy of the slew deck saving device currents over the 30-70 % windows
+    (schematic, ss_cold) shows three terms, none of them the class-AB control, the level-shift
+    follower (MLR keeps 33 uA, gp moves 60 mV) or the output stage (MOP gives 186 uA):
+    - the bottom summing mirror: on that edge the right bottom cascode carries I_b plus the P
+      pair's 4 I_U (116 uA against 70 quiescent); at W/L 20/1 its V_GS rose 40 mV, dp1 fell from
+      0.17 to 0.13 V and the right mirror device went into triode: 118.4 uA against 127.7 in
+      the left one, 9 uA of about 50 uA of net slew current lost at the window's start, 4 uA
+      at its end (1 uA on the mid-rail edge);
+    - the P pair at 4 I_U over its 1.6 kOhm (tt; 1.69 at ss_cold) source resistors is not fully
+      steered in the window: MP1 still carries 2.3 to 17 uA of about 62, so the figure goes as
+      the rail's large-signal gm, not its tail;
+    - the mid-rail step (0.65 to 1.15 V) crosses both trips at ss_cold (0.67 and 0.92 V): Mrp
+      diverts 8 to 17 uA of the P tail during the step and the N tail runs at 37 to 67 uA, so
+      it gets the handover's gm (gm bench, ss_cold: 326 to 352 uS between 0.6 and 0.9 V, 252 to
+      270 on the P side).
+    The P tail at the bottom rail is 68 uA, not 4 I_U (80 uA at ss_cold): MTN has 60 mV across
+    it there (17.1 uA against 20.3 saturated). The measurement is sound: both steps are 0.5 V,
+    the same 30-70 % window, and the falling bottom edge (the starving one of R1/R13) is 1.34 of
+    mid-rail. The same mirror term sits on top: at ss_hot the top rail's falling edge loses
+    12 uA in the top mirror (MP2 110.6 against 122.9 uA), and that edge binds there (1.065).
+18. **Attempts not kept** (slew and gm benches, schematic):
+    - bottom cascodes 80/1 alone (fold nodes 70 mV higher): rail_slew 1.008 ss_cold, 1.211 tt,
+      1.035 ss_hot, 1.171 ff_hot, but gm_ratio 1.589 at ss_cold: the CM 0 V point fell to
+      223 uS (the fold swing of the gm bench's open follower against the P pair's smaller V_SD).
+      With the top cascodes at 120/0.7 as well: 1.106 at ss_hot, but gm_ratio 1.394 tt and
+      1.376 ff_hot (the CM = vdd point, N pair's headroom).
+    - bottom mirror 48/1 with cascodes 40/1 and P degeneration l=0.45 (0p35): 1.038 at ss_cold,
+      but 0.912 at ss_hot (falling edges 6.0 and 6.6 V/us, from 8.4 and 7.8).
+    - Mrn 48/1 or 96/1 (sn higher, the N tail saturated at the bottom rail): the N trip moves up
+      into the P trip, handover gm 422 and 499 uS, gm_ratio 1.74 and 2.04, rail_slew 0.96 and
+      0.90 at ss_cold (the mid step gains more).
+    - MTN 160/1 with its diode 64/1: sr_top_rise 10.83 to 9.42 V/us at ss_cold (0.969).
+    - P degeneration 1.31 kOhm (0p69 l=1.67) with the fix below: 1.057 at ss_cold, but gm_ratio
+      1.534 at ss_hot, where mismatch adds about 0.05 (1.442 nominal, 1.495 worst sample before).
+19. **Fix**: bottom cascodes MNC1/MNC2 at 80/1 (vdsat 0.07 to 0.11 V: dp1 falls 28 mV, not 40,
+    at I_b + 4 I_U), the vcn diode and its five copies at 2/4 (fold nodes 30 to 45 mV higher
+    than before, not 70: mirror V_DS 0.21 V ss_cold to 0.30 V ff_hot; right cascode 0.15 V of
+    V_DS against vdsat 0.11 at ff_hot, 0.19 before against 0.19), and the P pair's source
+    resistors res_high_po_0p69 l=1.8 (1.37 kOhm tt, 1.50 ss_cold; 0p35 l=0.6 before).
+    Schematic, before -> after:
+    - slew: rail_slew ss_cold 0.908 -> 1.044 (sr_bot_rise 9.24 -> 10.65, sr_mid_rise 10.18 ->
+      10.21), tt 1.127 -> 1.219, ss_hot 1.065 -> 1.044 (top falling edge 8.29 against mid 7.95),
+      ff_hot 1.174 -> 1.157; branch_min 42.1 / 43.7 / 39.6 / 52.5 -> 43.4 / 44.9 / 39.4 / 51.2 %
+      (ss_cold / tt / ss_hot / ff_hot); latch_recovery 4.61 / 4.37 / 2.25 / 4.14 -> 4.57 / 4.33 /
+      2.20 / 4.04 %.
+    - gm: gm_ratio ss_cold 1.400 -> 1.425 (mismatch, worst of 10: 1.481 -> 1.516), ff_hot
+      1.264 -> 1.353 (mismatch worst 1.461 after), ss_hot 1.442 -> 1.511
+      (mismatch worst 1.495 -> 1.568, the least margin left), tt 1.246 -> 1.320 (mismatch worst
+      1.409 after); tail_max 2.55 -> 2.56
+      (ss_cold), 3.87 -> 3.87 (ff_hot). Stretch gm_flat_mid: ss_cold 1.320 -> 1.264, ff_hot
+      1.099 -> 1.140 and tt 1.117 -> 1.157 (now missed there too), ss_hot 1.142 -> 1.175.
+    - loop phase margin: ss_cold 72.4 to 76.7 deg after; ff_hot 72.4-73.6 -> 70.6-72.0 deg.
+    - thd at 0.9 V: ss_cold -61.85 -> -63.08 dBc, ff_hot -61.45 -> -62.83 dBc.
+    - function: ss_hot 2.40 -> 2.76 mV (1.5 V input), tt 0.35 mV after.
+    - after only: noise ff_hot 125.5 uVrms (0.9 V), iq tt 425.7 uA, iq_out 89.9 uA, bandwidth
+      ss_hot 8.52 to 10.07 MHz.
