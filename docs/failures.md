@@ -240,8 +240,10 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
       1.409 after); tail_max 2.55 -> 2.56
       (ss_cold), 3.87 -> 3.87 (ff_hot). Stretch gm_flat_mid: ss_cold 1.320 -> 1.264, ff_hot
       1.099 -> 1.140 and tt 1.117 -> 1.157 (now missed there too), ss_hot 1.142 -> 1.175.
-    - loop phase margin: ss_cold 72.4 to 76.7 deg after; ff_hot 72.4-73.6 -> 70.6-72.0 deg.
-    - thd at 0.9 V: ss_cold -61.85 -> -63.08 dBc, ff_hot -61.45 -> -62.83 dBc.
-    - function: ss_hot 2.40 -> 2.76 mV (1.5 V input), tt 0.35 mV after.
+    - loop phase margin: ff_hot 72.4-73.6 -> 70.6-72.0 deg; after: ss_cold 72.4-76.7, tt
+      72.4-75.5, ss_hot 74.1-77.3 deg.
+    - thd at 0.9 V: ss_cold -61.85 -> -63.08 dBc, ff_hot -61.45 -> -62.83 dBc; tt -66.75 after.
+    - function: ss_hot 2.40 -> 2.76 mV (1.5 V input); after: tt 0.35, ss_cold 0.44, ff_hot
+      1.08 mV.
     - after only: noise ff_hot 125.5 uVrms (0.9 V), iq tt 425.7 uA, iq_out 89.9 uA, bandwidth
       ss_hot 8.52 to 10.07 MHz.
