@@ -17,8 +17,8 @@ would still have been released.
 **Handled.** The project's row ``latch_recovery`` (signoff/salvo.toml) holds
 ``slew.idd_rec_err_pct`` to at most 10 % at every corner: the supply current 1.8 to 2.0 us after
 each of ten steps (mid-rail both edges; top rail both edges; bottom rail both edges; full range
-both edges) against the slow ramp's supply current at the same input. Slew bench, tt, schematic:
-3.2 %. Corner figures: docs/review.md, row R1.
+both edges) against the slow ramp's supply current at the same input. Slew bench in the CI run
+(``signoff run signoff/salvo.toml``), schematic: 4.3 % at tt, 2.2 to 4.6 % over the four corners.
 
 Case 2: the branch sense read the branch that cannot starve
 -----------------------------------------------------------
@@ -32,7 +32,8 @@ drain asks more than I_b.
 irt1-irt2 at the top and irb1-irb2 at the bottom, besides isl-isr in the left. The slew bench
 reports the least of the three currents, each against its own mid-rail value, over the slow ramp
 (0.04 V/us) and fast ramps 0.1 to 1.7 V and back at 8 V/us, about 0.9 of the mid-rail slew rate
-at tt, in both directions (``ibranch_min_pct``, row ``branch_min``). Slew bench, tt, schematic:
-46 %, at the right branch's top end; the left branch stays at 90 %. During the full steps the
+at tt, in both directions (``ibranch_min_pct``, row ``branch_min``). Slew bench in the CI run,
+schematic: 44.9 % at tt, 39.4 to 51.2 % over the four corners, each time at one of the right
+branch's ends (top 42 to 55 %, bottom 39 to 51 %); the left branch stays at 88 to 91 %. During the full steps the
 right branch starves for the worse edge, as the plan's current table says it must; that minimum
 is printed as ``ibranch_step_min_pct`` and the recovery after it is held by case 1's row.
