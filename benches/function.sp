@@ -7,6 +7,7 @@ SALVO function bench: the whole port from a supply ramp, each select code in tur
 * worst err_mv) and the supply current at the end of each code (idd<k>_ua; latch check, R1).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
+.include $ROOT/benches/iref_source.sp
 
 .param tr=1u tb=4u tw=10u te=5n
 * supply ramp 0 -> vdd in 1 us
@@ -16,10 +17,7 @@ Vddr vddr 0 pwl(0 0 {tr} {vdd})
 Vss vss 0 0
 
 * reference: the transceiver's 10 uA source, a kit pfet mirror that pd turns off (pd low here)
-Iref0 nrefd 0 10u
-XMr1 nrefd nrefd vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 nrefo nrefd nsw vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsw nsw pdn vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref nrefo pdn vddr salvo_tb_iref
 Vpd pdn 0 0
 Viref nrefo iref 0
 

@@ -7,16 +7,14 @@ SALVO iq bench: quiescent supply current of the whole port, from a transient
 * equals the output pfet's).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
+.include $ROOT/benches/iref_source.sp
 .param vcm=0.9
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 * the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
 Vddr vddr 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
-Iref0 nrefd 0 10u
-XMr1 nrefd nrefd vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 nrefo nrefd nsw vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsw nsw pdn vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref nrefo pdn vddr salvo_tb_iref
 Vpd pdn 0 0
 Viref nrefo iref 0
 
