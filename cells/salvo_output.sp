@@ -1,6 +1,7 @@
 * salvo_output: class-AB common-source output stage of the SALVO buffer.
-* MOP/MON: output devices, sized for a saturation voltage under 70 mV at I_Q = 100 uA
-* (weak/moderate inversion; BSIM vdsat 69 mV at W=400 l=0.35 tt, so 480 here).
+* MOP/MON: output devices, sized for a saturation voltage under 70 mV at I_Q = 100 uA (weak to
+* moderate inversion, review R12): pfet 600/0.5, lvt nfet 120/0.5. BSIM vdsat at the quiescent
+* point of the iq bench's transient (tt, about 94 uA): 67 mV (pfet), 66 mV (nfet).
 * CM1 (out to the p side) and CM2 (out to gn side): cap_mim_m3_1 32 x 32 um (about 2 pF each),
 * set by the noise budget (integrated output noise goes as kT/Cc); each with a res_high_po
 * nulling resistor (1p41, l=1, about 0.5 kOhm at tt, near 1/gm of the output devices).
