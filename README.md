@@ -79,8 +79,8 @@ which includes the locked limits `signoff/salvo.limits.toml`). Its last line is 
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then it prints `signoff/pending`).
 
-.ci/run on a clean clone with an empty HOME took 93 s on 8 cores on 2026-12-24 (tests 2 s,
-sign-off 83 s); it ends SIGNOFF OPEN, the open items being those in signoff/pending.
+.ci/run on a clean clone with an empty HOME took 86 s on 8 cores on 2026-12-24 (tests 2 s,
+sign-off 77 s); it ends SIGNOFF OPEN, the open items being those in signoff/pending.
 
 ## Documents
 
