@@ -46,7 +46,7 @@ XRRP rp1 ibp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
 * vcn/vcp: single diodes giving the cascode gate plus about 0.25 V for the mirror (wide swing);
 * the vcn diode at W/L 2/4 (vcn 0.85 V at tt) against the 80/1 bottom cascodes: the bottom mirror's
 * V_DS is 0.21 V at ss_cold and 0.30 V at ff_hot, the right bottom cascode keeps 0.15 V of V_DS
-* against its vdsat of 0.11 V at ff_hot, and the P pair keeps its headroom at CM 0 V (docs/failures.md);
+* against its vdsat of 0.11 V at ff_hot, and the P pair keeps its headroom at CM 0 V (doc/failures.md);
 * the four level-shift sinks in salvo_sum are copies of the vcn diode.
 .subckt salvo_bias_ab i1n i2p i3n i4p i5p vcn vcp van vap vdd vss
 XMBN i1n vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

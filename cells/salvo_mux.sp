@@ -53,7 +53,7 @@ XT3 in3 out ng3 pg3 vdd vss salvo_mux_tg
 * common output, ng/pg the NMOS/PMOS gates. Each switch sits in its own well; while the gate is
 * closed its well is tied to a, so neither device has body effect (at ss_cold, 1.71 V, -40 C the
 * fixed-body gate left both devices in weak inversion around a = 1.0 V: 6.9 kOhm, review R6;
-* docs/failures.md). While the gate is open the wells return to vss and vdd, and the junctions
+* doc/failures.md). While the gate is open the wells return to vss and vdd, and the junctions
 * to b stay reverse biased for any a and b in 0 to VDD.
 * nfet_01v8_lvt W = 16 um, pfet_01v8 W = 32 um (twice, for the hole mobility), both at the
 * shortest L = 0.15 um (the pfet's threshold rises with L in this kit); two and four fingers.

@@ -9,7 +9,7 @@
 * cpn: the node CM1 returns to, the class-AB control's top end (irt2 in salvo_sum), ahead of the
 * lvt level-shift follower that drives gp. On gp itself CM1's current would flow through the
 * follower rather than the summing node: no Miller action on the p side and a rising slew set by
-* the follower's 35 uA sink (docs/failures.md). The port list is the plan's with cpn added last.
+* the follower's 35 uA sink (doc/failures.md). The port list is the plan's with cpn added last.
 .subckt salvo_output gp gn out en ok vdd vss cpn
 * output pfet: L 0.5 so that V_SG exceeds the lvt level shift by the top cascode headroom
 XMOP out gp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=174 as=174 pd=1200.58 ps=1200.58

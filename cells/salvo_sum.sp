@@ -15,7 +15,7 @@
 * only when it is pulled far from its rail (the starving edge of design-review R1).
 * Sense resistors: isl-isr (left), irt1-irt2 and irb1-irb2 (right), res_high_po_1p41 l=0.5 (~0.19 kOhm
 * tt, about 15 mV at I_b). Short, since each sits in a cascode's drain headroom: at l=2 irb1-irb2
-* (55 mV) put the right bottom cascode in triode at the hot corners (docs/failures.md).
+* (55 mV) put the right bottom cascode in triode at the hot corners (doc/failures.md).
 * Bias (salvo_bias_ab): vcp, vcn wide-swing cascode gates; van, vap translinear replicas.
 * The follower sinks (MS*) are copies of the vcn bias diode (10 uA each).
 .subckt salvo_sum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss
@@ -32,7 +32,7 @@ XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd
 * the mirror gate bl (0.6 V). W/L 80/1 (moderate inversion, vdsat 0.07 to 0.11 V): on the bottom
 * rail's rising edge the right one carries I_b + 4 I_U, and at 20/1 its V_GS rose 40 mV, pulled dp1
 * to 0.13 V and the right mirror device into triode at ss_cold (9 uA of the slew current lost,
-* rail_slew 0.91, docs/failures.md). Quiescent, vcn leaves each mirror 0.21 V (ss_cold) to 0.30 V
+* rail_slew 0.91, doc/failures.md). Quiescent, vcn leaves each mirror 0.21 V (ss_cold) to 0.30 V
 * (ff_hot), and the right cascode 0.15 V of V_DS against its 0.11 V vdsat at ff_hot.
 XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=80.58 ps=80.58

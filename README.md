@@ -84,6 +84,6 @@ sign-off 77 s); it ends SIGNOFF OPEN, the open items being those in signoff/pend
 
 ## Documents
 
-- `docs/review.md`: the design review's findings R1 to R14, the run that shows each handled, status.
+- `doc/design_review.rst`: the design review's findings R1 to R14, the run that shows each handled, status.
 - `doc/design_review.rst`: the cases of the second review of the plan.
-- `docs/failures.md`: each design failure met, with its cause and fix.
+- `doc/failures.md`: each design failure met, with its cause and fix.
