@@ -4,7 +4,10 @@ SALVO function bench: the whole port from a supply ramp, each select code in tur
 * select change takes three edges (en_mux low, then s1 s0, then en_mux high; review R9). The
 * codes run 00 01 10 11 and back to 00, so the port sees three rising steps and one full falling
 * step. Printed: the pad error against the selected source at the end of each code (err<k>_mv,
-* worst err_mv) and the supply current at the end of each code (idd<k>_ua; latch check, R1).
+* worst err_mv), the supply current at the end of each code (idd<k>_ua; latch check, R1), and the
+* pad's highest voltage from 2 to 4 us, while hold is high, the amplifier on and the mux open:
+* hold turns the output devices off and the pad network's pull-down holds the pad low
+* (hold_pad_v; design review F3).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
@@ -57,6 +60,8 @@ Cpad pad 0 10p
 .control
 tran 10n 54u 0 20n
 let idd = -i(Vdd)
+meas tran holdmax max v(pad) from=2u to=3.99u
+echo "hold_pad_v = $&holdmax"
 let tb = 4u
 let tw = 10u
 let code = 0

@@ -6,7 +6,7 @@
 *        s0 s1     static select pins, 00..11 select in0..in3
 *        en_mux    high lets the selected gate close (a select change: en_mux low, then s1 s0, then high)
 *        en_amp    high turns on the bias branches and the core
-*        hold      high pulls the pad low
+*        hold      high turns the output devices off and pulls the pad low
 *        iref      10 uA reference current into the bias block (the transceiver's own source)
 *        pad       the bonded pad (10 pF outside)
 *        vdd vss
@@ -16,7 +16,7 @@
 .subckt salvo_port in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss
 xmux in0 in1 in2 in3 s0 s1 en_mux vin vdd vss salvo_mux
 xbias iref en_amp vbn vbp vcn vcp van vap vrn vrp bias_ok vdd vss salvo_bias
-xcore vin out out en_amp bias_ok vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
+xcore vin out out en_amp bias_ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
 + vdd vss salvo_core
 xpad out pad hold vdd vss salvo_pad
 * estimated wire loads: mux output to the core's input (about 300 um), core output to the pad

@@ -247,3 +247,13 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
       1.08 mV.
     - after only: noise ff_hot 125.5 uVrms (0.9 V), iq tt 425.7 uA, iq_out 89.9 uA, bandwidth
       ss_hot 8.52 to 10.07 MHz.
+
+## Review of the first circuit (F1 to F8): hold and the five corners (schematic)
+
+20. **hold did not hold the pad** (design review F3; function bench, tt, 1 to 4 us: hold high,
+    amplifier on, mux open). The pad sat at 1.78 V: the pad network's 20 kOhm pull-down could not
+    hold a pad that a live output stage drove, and with the mux open the buffer's input floated to
+    a rail. Fix: hold is a third input of the output stage's enable gate in salvo_output
+    (on = en AND ok AND NOT hold), so hold turns both output devices off as en and bias_ok do; the
+    core gains a port hold after ok. Function bench, tt, schematic: the pad's highest voltage from
+    2 to 4 us is 0.7 uV (hold_pad_v; project row hold_pad, at most 0.1 V at every corner).
