@@ -34,7 +34,7 @@ Vpn2 dn2 dn2a 0
 Vpp1 dp1a dp1 0
 Vpp2 dp2a dp2 0
 xsum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss salvo_sum
-xout gp gn out en bias_ok hold vdd vss irt2 salvo_output
+xout gp gn out en bias_ok hold vdd vss irt2 vss salvo_output
 xpad out pad hold vdd vss salvo_pad
 Cpad pad 0 10p
 * the follower closed at DC only (bench elements)

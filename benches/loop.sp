@@ -36,7 +36,7 @@ Rs1 0 s1 1k
 xmux in0 in1 in2 in3 s0 s1 en_mux vin vdd vss salvo_mux
 xbias iref en_amp vbn vbp vcn vcp van vap vrn vrp bias_ok vdd vss salvo_bias
 xcore vin inm out en_amp bias_ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
-+ vdd vss salvo_core
++ vss vdd vss salvo_core
 xpad out pad hold vdd vss salvo_pad
 * estimated wire loads as in salvo_port
 Cwvin vin vss 30f

@@ -11,6 +11,8 @@
 *        isl isr   ends of the left summing branch's sense resistor (the floating current source)
 *        irt1 irt2 ends of the right branch's top sense resistor
 *        irb1 irb2 ends of the right branch's bottom sense resistor
+*        son       the output nfet's source, tied to vss at the level above (a bench reads the
+*                  output stage's quiescent current there; review G3)
 *        vdd vss
 *
 * Wire loads: the C elements named Cw* are estimated wiring capacitance of the nets that run
@@ -18,10 +20,10 @@
 * 100 to 150 um). They are estimates, not devices, and leave this schematic once the core is
 * drawn and extracted.
 .subckt salvo_core inp inm out en ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
-+ vdd vss
++ son vdd vss
 xin  inp inm dn1 dn2 dp1 dp2 vbn vbp vrn vrp vdd vss salvo_input
 xsum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss salvo_sum
-xout gp gn out en ok hold vdd vss irt2 salvo_output
+xout gp gn out en ok hold vdd vss irt2 son salvo_output
 * estimated wire loads: input-stage drains to the fold nodes (about 120 um each)
 Cwdn1 dn1 vss 12f
 Cwdn2 dn2 vss 12f

@@ -12,12 +12,15 @@
 * cpn: the node CM1 returns to, the class-AB control's top end (irt2 in salvo_sum), ahead of the
 * lvt level-shift follower that drives gp. On gp itself CM1's current would flow through the
 * follower rather than the summing node: no Miller action on the p side and a rising slew set by
-* the follower's 35 uA sink (doc/failures.md). The port list is the plan's with hold after ok and cpn added last.
-.subckt salvo_output gp gn out en ok hold vdd vss cpn
+* the follower's 35 uA sink (doc/failures.md). The port list is the plan's with hold after ok, then cpn,
+* then son: the output nfet's source on its own port, tied to vss at the port level, so that a
+* bench reads the output stage's quiescent current there (review G3: device probes are renumbered
+* in the extracted core).
+.subckt salvo_output gp gn out en ok hold vdd vss cpn son
 * output pfet: L 0.5 so that V_SG exceeds the lvt level shift by the top cascode headroom
 XMOP out gp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=174 as=174 pd=1200.58 ps=1200.58
 * output nfet (lvt, L 0.5; replica in salvo_bias_ab at W/10 and 10 uA)
-XMON out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMON out gn son vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * split Miller capacitors with nulling resistors
 XRZ1 out zp vss sky130_fd_pr__res_high_po_1p41 l=1
 XCM1 zp cpn sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -17,7 +17,7 @@
 xmux in0 in1 in2 in3 s0 s1 en_mux vin vdd vss salvo_mux
 xbias iref en_amp vbn vbp vcn vcp van vap vrn vrp bias_ok vdd vss salvo_bias
 xcore vin out out en_amp bias_ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
-+ vdd vss salvo_core
++ vss vdd vss salvo_core
 xpad out pad hold vdd vss salvo_pad
 * estimated wire loads: mux output to the core's input (about 300 um), core output to the pad
 * network (about 200 um), bias bus lines (about 400 um each)
