@@ -38,12 +38,15 @@ XRRP rp1 ibp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
 * (4 units against 15 at 37.5 uA).
 * vap = vdd - V_SG(out p) + V_GS(lvt follower) - V_SG(class-AB p):
 *   MRP1 (output pfet at W/5) carries 20 uA into p2; MRL (lvt follower at W/4, body at source)
-*   drops from p2 to p1 with the 10 uA of i4p; MRP2 (class-AB pfet, 4 units) drops from p2 to vap
-*   with the 10 uA of i5p. MRP1's gate is p1, so the loop MRP1 -> p2 -> MRL -> p1 sets
+*   drops from p2 to p1 with the 10 uA of i4p; MRP2 (the lvt class-AB pfet's replica, 12/0.35
+*   against 42/0.35 at 35 uA) drops from p2 to vap with the 10 uA of i5p. MRP1's gate is p1, so the loop MRP1 -> p2 -> MRL -> p1 sets
 *   p1 = vdd - V_SG(out p at 20 uA / (W/5)). Cf1 holds that local loop stable.
 * Each diode's gate is fed from its drain through a res_high_po (about 11 kOhm): with the gate
 * capacitance of the lines it filters the bias noise; at DC the line equals the diode's drain.
 * vcn/vcp: single diodes giving the cascode gate plus about 0.25 V for the mirror (wide swing);
+* the vcp diode at W/L 1/0.6 leaves the top mirror 0.17 to 0.21 V and the 120/0.7 top cascodes the
+* rest of the top headroom (at 0.42/0.6 the mirror took 0.26 V and the cascodes were in triode at
+* fs_hot);
 * the vcn diode at W/L 2/4 (vcn 0.85 V at tt) against the 80/1 bottom cascodes: the bottom mirror's
 * V_DS is 0.21 V at ss_cold and 0.30 V at ff_hot, the right bottom cascode keeps 0.15 V of V_DS
 * against its vdsat of 0.11 V at ff_hot, and the P pair keeps its headroom at CM 0 V (doc/failures.md);
@@ -51,14 +54,14 @@ XRRP rp1 ibp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
 .subckt salvo_bias_ab i1n i2p i3n i4p i5p vcn vcp van vap vdd vss
 XMBN i1n vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRF1 i1n vcn vss sky130_fd_pr__res_high_po_0p35 l=10
-XMBP i2p vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBP i2p vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRF2 i2p vcp vss sky130_fd_pr__res_high_po_0p35 l=10
 XMRN2 i3n van n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRF3 i3n van vss sky130_fd_pr__res_high_po_0p35 l=10
 XMRP1 p2 i4p vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMRL p2 p2 i4p i4p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMRP2 i5p vap p2 p2 sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRL p2 p2 i4p i4p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMRP2 i5p vap p2 p2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRF5 i5p vap vss sky130_fd_pr__res_high_po_0p35 l=10
 XCF1 p2 vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends salvo_bias_ab

@@ -8,23 +8,35 @@
 * nfet_01v8_lvt follower (MLR, drain at vdd, own p-well with body at source) carrying a fixed
 * 40 uA, so the P side of the translinear loop reads
 *   vdd - vap = V_SG(out p) - V_GS(lvt follower) + V_SG(MA1)
-* and no node sits two PMOS V_SG below vdd. The top mirror's input is taken through the same
+* and no node sits two PMOS V_SG below vdd. Top headroom: the right top cascode's drain sits at
+* irt1 = vdd - V_SG(out p) + V_GS(MLR) + I_b R_T, so V_SG(out p) - V_GS(MLR) must hold the top
+* mirror's and the top cascode's V_SD. The pfet V_SG falls about 0.3 V from -40 to 85 C, the lvt
+* V_GS far less: hot corners are short of top headroom (both top cascodes were in triode at
+* fs_hot and ff_hot, 10 mV error at the 1.5 V input), cold corners short of vap (0.04 V at
+* sf_cold, the vap sink in triode, MA1 at a third of its current). MA1 and MF1 are lvt pfets
+* (vap up by about 0.5 V at every corner) and MLR runs at low current density (V_GS 65 mV
+* lower), which buys the top back (doc/failures.md, review F1). The top mirror's input is taken through the same
 * follower (MLL, 10 uA) so that the FCS sees the class-AB's voltages. The follower current comes
 * from vdd, not from a branch, so both summing branches carry I_b alone.
 * Fold nodes sit about 0.25 V from their rails (set by vcp/vcn). Clamps MKT/MKB feed a right fold
 * only when it is pulled far from its rail (the starving edge of design-review R1).
-* Sense resistors: isl-isr (left), irt1-irt2 and irb1-irb2 (right), res_high_po_1p41 l=0.5 (~0.19 kOhm
-* tt, about 15 mV at I_b). Short, since each sits in a cascode's drain headroom: at l=2 irb1-irb2
-* (55 mV) put the right bottom cascode in triode at the hot corners (doc/failures.md).
+* Sense resistors: isl-isr (left), irt1-irt2 and irb1-irb2 (right), res_high_po_5p73 l=0.5 (a few
+* mV at I_b). Short and wide, since each sits in a cascode's drain headroom: at l=2 irb1-irb2
+* (55 mV) put the right bottom cascode in triode at the hot corners, and the 1p41 width still
+* took 40 mV of the top headroom at fs_hot (doc/failures.md).
 * Bias (salvo_bias_ab): vcp, vcn wide-swing cascode gates; van, vap translinear replicas.
 * The follower sinks (MS*) are copies of the vcn bias diode (10 uA each).
 .subckt salvo_sum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss
-* --- top pfet mirror (input = left), W/L 70/0.7: vdsat about 0.16 V at 87.5 uA, V_SD near 0.25 V
-XMP1 dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.7 nf=8 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMP2 dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.7 nf=8 ad=10.15 as=10.15 pd=70.58 ps=70.58
-* top cascodes, gate vcp
-XMPC1 isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* --- top pfet mirror (input = left), W/L 140/0.7: vdsat 0.11 to 0.15 V at 60 to 120 uA, V_SD
+* 0.17 to 0.21 V over the five corners (op at 0.3 and 1.5 V input). At 70/0.7 its vdsat (0.19 V at
+* fs_hot) and the cascode's left the cascode in triode. Twice the width raises its noise current
+* (integrated noise 125 -> 131 uVrms worst) but doubles the gate area (offset 19.5 -> 18.6 mV).
+XMP1 dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.7 nf=16 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMP2 dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.7 nf=16 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* top cascodes, gate vcp: W/L 120/0.7, vdsat 0.09 to 0.14 V; V_SD 0.17 V or more at every corner
+* (at 60/0.7 they sat at 0.06 V in triode at fs_hot)
+XMPC1 isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.7 nf=16 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.7 nf=16 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * --- bottom lvt nfet mirror (input = left), W/L 24/1: vdsat 0.15 to 0.17 V at 87 to 120 uA
 XMN1 dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -39,26 +51,28 @@ XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.
 * --- input stage drains: + input's devices to the right folds
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower
-XRL isl isr vss sky130_fd_pr__res_high_po_1p41 l=0.5
-XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XRL isl isr vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=8 ad=13.05 as=13.05 pd=90.58 ps=90.58
 XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=200.58 ps=200.58
 * lvt follower into the top mirror gate (10 uA): ten times MLR's current density, whose higher
 * V_GS sets isl within 20 mV of irt1, so the top mirror's two drains agree (both top cascodes
 * run near triode at the hot corners and would pass a difference on)
-XMLL vdd isr xl xl sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLL vdd isr xl xl sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- right branch: sense resistors, class-AB control, level-shift follower
-XRT irt1 irt2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-XRB irb1 irb2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+XRT irt1 irt2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRB irb1 irb2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
 * gn is the class-AB's bottom end (irb1) seen through a short gate resistor (no DC current,
 * about 0.13 kOhm), so irb1 and gn stay two ports of one node at DC
 XRG irb1 gn vss sky130_fd_pr__res_high_po_5p73 l=1
-* class-AB pfet: 15 units of 2/0.25 (short L: low pfet threshold, keeps vap off vss at ss_cold) (replica in salvo_bias_ab: 4 units at 10 uA -> 37.5 uA here)
-XMA1 irb1 vap irt2 irt2 sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* class-AB pfet: lvt 42/0.35 (replica MRP2 in salvo_bias_ab, 12/0.35 at 10 uA -> 35 uA here). lvt
+* keeps vap 0.4 V or more off vss at the cold corners; as a regular pfet (30/0.25) vap fell to
+* 0.04 V at sf_cold and this device carried 9 uA (review F1)
+XMA1 irb1 vap irt2 irt2 sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 nf=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
 * class-AB nfet: 15 units of 1/0.5 (replica: 4 units at 10 uA)
 XMA2 irt2 van irb1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * level shift: lvt follower u -> gp, 40 uA from four vcn-copy sinks (replica: W/4 at 10 uA)
-XMLR vdd irt2 gp gp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMLR vdd irt2 gp gp sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSR2 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSR3 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
