@@ -11,7 +11,20 @@ SALVO gm bench: input-stage transconductance against common mode, 0 V to VDD, up
 * Printed: ratio (gm max/min over 0 V to VDD), ratio_mid (over 0.4 to 1.4 V), gm_mid_us (at
 * VDD/2), itail_max_ratio (largest N or P tail current in either sweep over the tail current at
 * VDD/2 on the up sweep, i.e. in unit tails), sweep_diff_pct (largest difference of the tail
-* currents between the up and down sweeps, % of I_U).
+* currents between the up and down sweeps, % of I_U);
+* itail_bot_ratio, itail_top_ratio: the active pair's tail at each rail in unit tails, the less
+* of the two sweeps (P tail at CM 0 V, N tail at CM = VDD; the 1:3 technique aims at 4), and
+* itail_min_rail_ratio, the smaller of the two (review F5);
+* bp_junction_ua: the current that the P pair's forward-biased well junctions (sources of XMP1,
+* XMP2, XMRP into the n-well bp) inject, the largest over the up sweep, and bp_junction_mid_ua at
+* VDD/2 (review F7). By the current law at bp it is XMW's drain current less the well bias's own
+* current through XRW (schematic device probes), which leaves by XMW to vss.
+* The three core stages are this bench's own includes, not cells of the configuration: gm is held
+* on the schematic, also once the core is drawn and extracted (the configuration then supplies the
+* bias block and pad network alone).
+.include $ROOT/cells/salvo_input.sp
+.include $ROOT/cells/salvo_sum.sp
+.include $ROOT/cells/salvo_output.sp
 .param cm0=0.9
 
 Vdd vdd 0 {vdd}
@@ -43,6 +56,7 @@ Cf inm 0 1
 
 .save all @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
 .save @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id]
+.save @m.xin.xmw.msky130_fd_pr__nfet_01v8[id] @r.xin.xrw.x0.rbody[i]
 
 .control
 * const-plot accumulators (vectors made before the first analysis live in 'const' and are seen
@@ -64,6 +78,8 @@ let mdv = -dv
 dc Vcm 0 $&vtop $&dv
 let itn = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
 let itp = @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id]
+* the well's junction current: XMW's drain current less the current that XRW brings from tp
+let ijw = @m.xin.xmw.msky130_fd_pr__nfet_01v8[id] - @r.xin.xrw.x0.rbody[i]
 dc Vcm $&op1.vtop $&op1.vbot $&op1.mdv
 let itn = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
 let itp = @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id]
@@ -82,6 +98,28 @@ if vecmax(dc2.itp) > tmax
 end
 let trat = tmax/imid
 echo "itail_max_ratio = $&trat"
+* the tail at each rail: P tail at CM 0 V (first point up, last point down), N tail at CM = VDD
+let tbot = dc1.itp[0]
+if dc2.itp[nu-1] < tbot
+  let tbot = dc2.itp[nu-1]
+end
+let ttop = dc1.itn[nu-1]
+if dc2.itn[0] < ttop
+  let ttop = dc2.itn[0]
+end
+let rbot = tbot/imid
+let rtop = ttop/imid
+let rrail = rbot
+if rtop < rrail
+  let rrail = rtop
+end
+echo "itail_bot_ratio = $&rbot"
+echo "itail_top_ratio = $&rtop"
+echo "itail_min_rail_ratio = $&rrail"
+let ijmax = 1e6*vecmax(dc1.ijw)
+let ijmid = 1e6*dc1.ijw[(nu-1)/2]
+echo "bp_junction_ua = $&ijmax"
+echo "bp_junction_mid_ua = $&ijmid"
 let dmax = 0
 let j = 0
 while j < nu

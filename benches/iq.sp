@@ -2,11 +2,13 @@ SALVO iq bench: quiescent supply current of the whole port, from a transient
 * The port powers up from a 1 us supply ramp with in0 selected at {vcm}; the supply current
 * (vdd pin) plus the reference current into iref is averaged over 18-20 us. A transient, not
 * an operating point, so that a start-up that went wrong shows.
+* The port's blocks are instantiated one by one, as in salvo_port, so that a 0 V ammeter (Vson,
+* bench equipment) carries the wire from the core's port son (the output nfet's source) to vss:
+* it reads the output stage's current at a port, which stays the same once the core is drawn and
+* extracted (device probes inside the core do not: its devices are renumbered; review G3).
 * Printed: idd_ua (vdd pin plus iref), iref_ua, iq_out_ua (output-stage quiescent current, the
-* drain current of the output nfet, schematic device probe; at DC no current leaves by the pad, so it
-* equals the output pfet's).
+* current out of son; at DC no current leaves by the pad, so it equals the output pfet's).
 .include $ROOT/cells/salvo_core.sp
-.include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
 .param vcm=0.9
 
@@ -34,10 +36,27 @@ Rhold c_hold hold 1k
 Rs0 0 s0 1k
 Rs1 0 s1 1k
 
-Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+* the blocks of salvo_port; the core's son goes to vss through the ammeter Vson
+xmux in0 in1 in2 in3 s0 s1 en_mux vin vdd vss salvo_mux
+xbias iref en_amp vbn vbp vcn vcp van vap vrn vrp bias_ok vdd vss salvo_bias
+xcore vin out out en_amp bias_ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
++ son vdd vss salvo_core
+Vson son vss 0
+xpad out pad hold vdd vss salvo_pad
+* estimated wire loads as in salvo_port
+Cwvin vin vss 30f
+Cwout out vss 20f
+Cwbn vbn vss 40f
+Cwbp vbp vss 40f
+Cwcn vcn vss 40f
+Cwcp vcp vss 40f
+Cwan van vss 40f
+Cwap vap vss 40f
+Cwrn vrn vss 40f
+Cwrp vrp vss 40f
 Cpad pad 0 10p
 
-.save i(Vdd) i(Viref) @m.xdut.xcore.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id]
+.save i(Vdd) i(Viref) i(Vson)
 .control
 tran 10n 20u 0 20n
 let idd = -i(Vdd)
@@ -48,7 +67,7 @@ let tot = 1e6*(iddq + irq)
 let ir = 1e6*irq
 echo "idd_ua = $&tot"
 echo "iref_ua = $&ir"
-let iop = @m.xdut.xcore.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id]
+let iop = i(Vson)
 meas tran iqo avg iop from=18u to=20u
 let iqu = 1e6*iqo
 echo "iq_out_ua = $&iqu"
