@@ -9,16 +9,21 @@ SALVO gm bench: input-stage transconductance against common mode, 0 V to VDD, up
 * of the follower, up and down (each point starts from the last: a bistable branch shows as a
 * difference), from the drain currents of the tail devices (schematic device probes).
 * Printed: ratio (gm max/min over 0 V to VDD), ratio_mid (over 0.4 to 1.4 V), gm_mid_us (at
-* VDD/2), itail_max_ratio (largest N or P tail current in either sweep over the tail current at
-* VDD/2 on the up sweep, i.e. in unit tails), sweep_diff_pct (largest difference of the tail
-* currents between the up and down sweeps, % of I_U);
-* itail_bot_ratio, itail_top_ratio: the active pair's tail at each rail in unit tails, the less
-* of the two sweeps (P tail at CM 0 V, N tail at CM = VDD; the 1:3 technique aims at 4), and
-* itail_min_rail_ratio, the smaller of the two (review F5);
+* VDD/2), itail_max_ratio (largest N or P tail current in either sweep in unit tails),
+* sweep_diff_pct (largest difference of the tail currents between the up and down sweeps, % of
+* I_U); itail_bot_ratio, itail_top_ratio: the active pair's tail at each rail in unit tails, the
+* less of the two sweeps (P tail at CM 0 V, N tail at CM = VDD; the 1:3 technique aims at 4),
+* and itail_min_rail_ratio, the smaller of the two (review F5); itail_bot_ua, itail_top_ua: the
+* same in uA.
+* The unit tail I_U (iu_ua) is the mean of the two tail devices' own currents at VDD/2 on the up
+* sweep: MTN, and MTP less the well bias it feeds through XRW. The mean of the whole N and P
+* tails at VDD/2 (iu_sum_ua, printed) is no unit at the cold corners: VDD/2 lies inside the
+* P-side handover there, and it reads about 1.6 times the tail devices' current (doc/failures.md).
 * bp_junction_ua: the current that the P pair's forward-biased well junctions (sources of XMP1,
 * XMP2, XMRP into the n-well bp) inject, the largest over the up sweep, and bp_junction_mid_ua at
 * VDD/2 (review F7). By the current law at bp it is XMW's drain current less the well bias's own
-* current through XRW (schematic device probes), which leaves by XMW to vss.
+* current through XRW (schematic device probes), which leaves by XMW to vss. bp_fwd_mid_mv: the
+* well's forward bias below the pair's common source tp at VDD/2.
 * The three core stages are this bench's own includes, not cells of the configuration: gm is held
 * on the schematic, also once the core is drawn and extracted (the configuration then supplies the
 * bias block and pad network alone).
@@ -74,18 +79,21 @@ let vtop = acc[5] + 1e-6
 let vbot = -1e-6
 let mdv = -dv
 * tail currents on DC sweeps up and down: N tail = tail device + the three NMOS 1:3 outputs,
-* P tail = tail device + the three PMOS 1:3 outputs
+* P tail = tail device + the three PMOS 1:3 outputs, less the well bias that leaves tp by XRW
 dc Vcm 0 $&vtop $&dv
 let itn = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
-let itp = @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id]
+let itp = @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id] - @r.xin.xrw.x0.rbody[i]
 * the well's junction current: XMW's drain current less the current that XRW brings from tp
 let ijw = @m.xin.xmw.msky130_fd_pr__nfet_01v8[id] - @r.xin.xrw.x0.rbody[i]
+* the tail devices alone
+let itd = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] - @r.xin.xrw.x0.rbody[i]
 dc Vcm $&op1.vtop $&op1.vbot $&op1.mdv
 let itn = @m.xin.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm1.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm2.msky130_fd_pr__nfet_01v8[id] + @m.xin.xmm3.msky130_fd_pr__nfet_01v8[id]
-let itp = @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id]
+let itp = @m.xin.xmtp.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq1.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq2.msky130_fd_pr__pfet_01v8[id] + @m.xin.xmq3.msky130_fd_pr__pfet_01v8[id] - @r.xin.xrw.x0.rbody[i]
 * dc1 runs up, dc2 down (the down sweep reversed aligns it point by point)
 let nu = length(dc1.itn)
-let imid = 0.5*(dc1.itn[(nu-1)/2] + dc1.itp[(nu-1)/2])
+let imid = 0.5*dc1.itd[(nu-1)/2]
+let isum = 0.5*(dc1.itn[(nu-1)/2] + dc1.itp[(nu-1)/2])
 let tmax = vecmax(dc1.itn)
 if vecmax(dc1.itp) > tmax
   let tmax = vecmax(dc1.itp)
@@ -116,10 +124,20 @@ end
 echo "itail_bot_ratio = $&rbot"
 echo "itail_top_ratio = $&rtop"
 echo "itail_min_rail_ratio = $&rrail"
+let iuu = 1e6*imid
+let ius = 1e6*isum
+let tbu = 1e6*tbot
+let ttu = 1e6*ttop
+echo "iu_ua = $&iuu"
+echo "iu_sum_ua = $&ius"
+echo "itail_bot_ua = $&tbu"
+echo "itail_top_ua = $&ttu"
 let ijmax = 1e6*vecmax(dc1.ijw)
 let ijmid = 1e6*dc1.ijw[(nu-1)/2]
 echo "bp_junction_ua = $&ijmax"
 echo "bp_junction_mid_ua = $&ijmid"
+let vfw = 1e3*(dc1.v(xin.tp)[(nu-1)/2] - dc1.v(xin.bp)[(nu-1)/2])
+echo "bp_fwd_mid_mv = $&vfw"
 let dmax = 0
 let j = 0
 while j < nu
