@@ -257,3 +257,25 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     (on = en AND ok AND NOT hold), so hold turns both output devices off as en and bias_ok do; the
     core gains a port hold after ok. Function bench, tt, schematic: the pad's highest voltage from
     2 to 4 us is 0.7 uV (hold_pad_v; project row hold_pad, at most 0.1 V at every corner).
+
+## Benches ahead of the drawn core (schematic)
+
+21. **The gm bench lost its cells** (design review G2). gm bench, tt, schematic, with a scratch
+    copy of signoff/salvo.toml whose cells list held salvo_mux, salvo_bias and salvo_pad only (the
+    list once the drawn salvo_core replaces the three stages): ngspice stopped at "unknown subckt
+    ... salvo_input" and every gm row was not measured. Cause: the bench took salvo_input,
+    salvo_sum and salvo_output from the configuration's cells list. Fix: the bench includes the
+    three schematics itself; with the scratch list it prints the same figures as with the full
+    one (tt: ratio 1.3203, tail_max 4.0433, and the same 10 mismatch samples, 1.2725 to 1.4091).
+22. **The gm bench's unit tail was no unit at the cold corners** (gm bench, five corners,
+    schematic; design review F5). The unit I_U was the mean of the whole N and P tails at VDD/2 on
+    the up sweep. At ss_cold and sf_cold VDD/2 (0.855 V) lies inside the P-side handover (trip
+    0.92 V at ss_cold): Mrp already carries part of the P tail into the NMOS 1:3 mirror, so that
+    mean was 34.8 and 33.8 uA against 22.3 and 22.4 uA in the tail devices themselves, and every
+    tail read about 1.6 times too low in unit tails. Row tail_max (review R8, at most 4.2) read
+    2.56 at ss_cold where the N tail at the top rail is 4.11 tail-device currents. Fix: I_U is the
+    mean of the tail devices' own currents at VDD/2 (MTN; MTP less the well bias through XRW), and
+    the P tail leaves out that well bias. itail_max_ratio before -> after: tt 3.81 -> 4.04,
+    ss_cold 2.56 -> 4.11, sf_cold 2.62 -> 4.07, fs_hot 3.67 -> 3.87, ff_hot 3.87 -> 4.02 (all
+    met; 2 % margin at ss_cold; 4.00 to 4.12 over the 10 mismatch samples at tt, where the row
+    does not sample).
