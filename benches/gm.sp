@@ -18,7 +18,7 @@ SALVO gm bench: input-stage transconductance against common mode, 0 V to VDD, up
 * The unit tail I_U (iu_ua) is the mean of the two tail devices' own currents at VDD/2 on the up
 * sweep: MTN, and MTP less the well bias it feeds through XRW. The mean of the whole N and P
 * tails at VDD/2 (iu_sum_ua, printed) is no unit at the cold corners: VDD/2 lies inside the
-* P-side handover there, and it reads about 1.6 times the tail devices' current (doc/failures.md).
+* P-side handover there, and it reads 1.5 to 1.6 times the tail devices' current (doc/failures.md).
 * bp_junction_ua: the current that the P pair's forward-biased well junctions (sources of XMP1,
 * XMP2, XMRP into the n-well bp) inject, the largest over the up sweep, and bp_junction_mid_ua at
 * VDD/2 (review F7). By the current law at bp it is XMW's drain current less the well bias's own

@@ -272,7 +272,7 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     the up sweep. At ss_cold and sf_cold VDD/2 (0.855 V) lies inside the P-side handover (trip
     0.92 V at ss_cold): Mrp already carries part of the P tail into the NMOS 1:3 mirror, so that
     mean was 34.8 and 33.8 uA against 22.3 and 22.4 uA in the tail devices themselves, and every
-    tail read about 1.6 times too low in unit tails. Row tail_max (review R8, at most 4.2) read
+    tail read 1.5 to 1.6 times too low in unit tails. Row tail_max (review R8, at most 4.2) read
     2.56 at ss_cold where the N tail at the top rail is 4.11 tail-device currents. Fix: I_U is the
     mean of the tail devices' own currents at VDD/2 (MTN; MTP less the well bias through XRW), and
     the P tail leaves out that well bias. itail_max_ratio before -> after: tt 3.81 -> 4.04,
