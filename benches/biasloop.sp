@@ -11,8 +11,8 @@ SALVO bias-loop bench: step response of salvo_bias_ab's local loop MRP1 -> p2 ->
 * In the loop's two-pole picture (p2: MRP1's drain with Cf1; p1: MRP1's gate, driven by the
 * follower MRL), the response of p2 to a current into p1 has the closed loop's two poles and no
 * zero, (g_mL - g_mP1)/D(s); MRL's C_gs and MRP1's C_gd add a small feed-through (p2 first moves
-* the wrong way). A two-pole loop overshoots 23 % at 45 deg of phase margin, 4.7 % at 65 deg,
-* 1.2 % at 70 deg. The response of p1 carries the zero g_mL/C_p2 as well and overshoots more at
+* the wrong way). A two-pole loop overshoots 23 % at 45 deg of phase margin, 8.8 % at 60 deg,
+* 1.4 % at 70 deg. The response of p1 carries the zero g_mL/C_p2 as well and overshoots more at
 * the same margin: printed, not held.
 * Printed, the worse of the two edges: os_p2_pct (overshoot of p2 beyond its final value, % of its
 * change), ring_p2_pct (the largest swing past the final value on the far side after that peak,
