@@ -67,6 +67,8 @@ Cf inm 0 1
 * const-plot accumulators (vectors made before the first analysis live in 'const' and are seen
 * from every later plot): gmin gmax gmin(0.4..1.4) gmax(0.4..1.4) gm(vdd/2) vdd
 let acc = vector(6)
+* operating-point search state at each common mode: cm, found, tries; nudges in all
+let st = vector(4)
 let acc[0] = 1
 let acc[1] = 0
 let acc[2] = 1
@@ -155,11 +157,35 @@ end
 let dd = 100*dmax/imid
 echo "sweep_diff_pct = $&dd"
 * gm at each common mode: op + ac at 1 kHz (the loop counter is a control variable, global
-* across plots; each ac makes a new plot)
+* across plots; each ac makes a new plot). Each op starts from nothing, and in about one mismatch
+* sample in ten one point of the 49 finds no operating point by gmin or source stepping; ngspice
+* then falls back to a transient op, which leaves the DC follower open (inm held by Cf) and a gm
+* near zero (ratio 842 at tt, sample 3). So the op is checked first: the follower closed means
+* out equals inm within 1 mV. If not, the common mode moves up by 0.5 mV and the op is tried
+* again, up to four times; then the run stops with an error. gm_op_nudges counts the moves.
 set k = 0
+let st[3] = 0
 repeat 49
-  let cm = $k*acc[5]/(npt - 1)
-  alter Vcm dc = $&cm
+  let st[0] = $k*acc[5]/(npt - 1)
+  let st[1] = 0
+  let st[2] = 0
+  while st[1] < 0.5
+    let cm = st[0]
+    alter Vcm dc = $&cm
+    op
+    let dcerr = abs(v(out) - v(inm))
+    if dcerr < 1e-3
+      let st[1] = 1
+    else
+      let st[0] = st[0] + 0.5e-3
+      let st[2] = st[2] + 1
+      let st[3] = st[3] + 1
+      if st[2] > 4
+        echo "error: gm bench: no operating point with the follower closed near cm = $&cm"
+        let st[1] = 1
+      end
+    end
+  end
   ac lin 1 1k 1k
   let g = abs(real(i(Vpn1) - i(Vpn2) - i(Vpp1) + i(Vpp2)))
   let gv = g
@@ -196,5 +222,7 @@ echo "gm_min_us = $&gmn"
 echo "gm_max_us = $&gmx"
 echo "ratio = $&r"
 echo "ratio_mid = $&r2"
+let nn = st[3]
+echo "gm_op_nudges = $&nn"
 .endc
 .end

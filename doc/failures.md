@@ -279,3 +279,46 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     ss_cold 2.56 -> 4.11, sf_cold 2.62 -> 4.07, fs_hot 3.67 -> 3.87, ff_hot 3.87 -> 4.02 (all
     met; 2 % margin at ss_cold; 4.00 to 4.12 over the 10 mismatch samples at tt, where the row
     does not sample).
+
+## The two new corners (schematic; review F1)
+
+23. **Top headroom at the hot corners, vap at the cold ones** (review F1; `signoff run
+    signoff/salvo.toml`, five corners, schematic). Misses as landed: function 10.4 mV at the 1.5 V
+    input, thd -53.3 dBc and rail_slew 1.000 at fs_hot; gm_ratio 1.658, branch_min 24.1 % and
+    latch_recovery 9.9 % at sf_cold. Operating points of the whole port (0.3, 0.9 and 1.5 V
+    input, five corners) gave two causes in salvo_sum and salvo_bias_ab:
+    - The right top cascode's drain sits at irt1 = vdd - V_SG(output pfet) + V_GS(lvt level
+      shift) + I_b R_T. A pfet's V_SG falls about 0.3 V from -40 to 85 C, the lvt follower's far
+      less, so at fs_hot both top cascodes ran at V_SD 0.06 V against vdsat 0.23 V (in triode at
+      every input; 0.09 V at ff_hot, 0.13 V at tt): the summing stage lost its top cascode gain.
+    - vap = vdd - V_SG(out p) + V_GS(follower) - V_SG(class-AB p) fell to 0.04 V at sf_cold and
+      0.13 V at ss_cold: the vap replica's sink ran in triode and MA1 carried 9 uA instead of 29.
+    Fix (one change, kept): MA1, MF1 and their replica MRP2 are lvt pfets (V_SG about 0.5 V
+    lower: vap 0.41 V at sf_cold, 0.54 V at ss_cold); the level shift MLR runs at a sixth of its
+    current density (240/0.5, replica MRL 60/0.5, MLL 6/0.5 to keep I_b; V_GS 65 mV lower); the
+    top mirror 140/0.7 and the top cascodes 120/0.7 (vdsat 0.11 to 0.15 and 0.09 to 0.14 V); the
+    sense resistors res_high_po_5p73 (40 mV less drop at fs_hot); the vcp diode 1/0.6 (the mirror
+    gets 0.17 to 0.21 V, the cascode the rest). Top cascode V_SD at fs_hot 0.17 to 0.22 V. Whole
+    run after (schematic): function 0.60 mV worst (ff_hot), thd -62.9 dBc worst (ss_cold), branch_min
+    34.0 % (ss_cold), gm_ratio 1.537 (sf_cold), latch_recovery 6.3 % (sf_cold), rail_slew 1.006
+    (fs_hot, still thin), phase margin 72.6 deg, bandwidth 8.5 MHz, noise 133.7 / 137.0 uVrms
+    (was 125.5 / 129.8: the wider top mirror), iq 447.7 uA (was 425.7).
+24. **Offset with four times the mirrors' gate area** (review F6, the one attempt at the offset
+    stretch row; offset bench at tt, 30 samples, and gm bench at sf_cold with 10 samples,
+    schematic, on top of entry 23). Top mirror 200/1 and bottom mirror 48/2 (four times the gate
+    area of 70/0.7 and 24/1 at the same W/L): offset -11.5 / +11.3 mV at three sigma (was -18.6 /
+    +17.6; stretch 10), but gm_ratio 1.653 at sf_cold (limit 1.6) and 1.654 in a tt mismatch
+    sample. Top mirror alone at 200/1: -16.3 mV, gm_ratio 1.566 (1.613 in a sf_cold sample);
+    bottom alone at 48/2: -14.0 mV, gm_ratio 1.619. The gm bench reads the pairs' currents into
+    the fold nodes, where the mirrors' output conductance against the short-L P pair's (340/0.18,
+    31 kOhm) takes part of the signal current near the bottom rail. Not kept: the binding gm
+    ratio goes first. The offset row stays a missed stretch row (-18.6 / +17.6 mV).
+25. **The gm bench's operating point fell back to a transient op** (gm bench, tt, mismatch
+    sample 3 and later sample 9, schematic, after entry 23). One of the 49 points found no
+    operating point by gmin or source stepping; ngspice's transient op then left the DC follower
+    open (inm held at 0.8 mV by the bench's 1 F, out at 1.8 V) and the point's gm near zero: ratio
+    842 and 141. Any small change of the circuit or of the common mode (0.5 mV) converges, so it
+    is the Newton start, not a second state (the up and down sweeps agree). Fix in the bench: each
+    point's op is checked (out equals inm within 1 mV) and the common mode moves up by 0.5 mV, at
+    most four times, before the run stops with an error; gm_op_nudges prints the moves (tt: 0 in
+    the nominal run, 1 and 3 in two of ten samples).
