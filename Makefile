@@ -4,13 +4,17 @@
 #   make test          the measurement code's tests (pytest)
 #   make signoff       signoff run on each configuration in signoff/ (the sign-off; minutes)
 #   make corners-sweep each block's shortest bench at the specification's crossings (outside CI)
+#   make layout        the drawn core: build/gds/salvo_core.gds (Magic's device generators, klayout.db)
+#   make layout-png    doc/salvo_core_layout.png from that GDS
 SHELL := /bin/bash
 CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
 VENV := build/venv
 BENCHES := function noise ac loop gm slew thd iq offset mux irefoff
+# the Python with the klayout module (the machine's $PYTHON_EXE)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test signoff corners-sweep $(BENCHES) clean
+.PHONY: all test signoff corners-sweep layout layout-png $(BENCHES) clean
 
 all: test
 
@@ -27,7 +31,7 @@ $(VENV)/bin/python: requirements.txt
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: $(VENV)/bin/python
+signoff: $(VENV)/bin/python layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml|*/dev_*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; \
@@ -37,6 +41,15 @@ signoff: $(VENV)/bin/python
 corners-sweep:
 	@for c in tt ss_cold ss_hot ff_hot; do for b in gm mux; do \
 	  signoff sim $(CONFIG) $$b --corner $$c; done; done
+
+# the drawn core (its configuration signoff/salvo_core.toml reads build/gds/salvo_core.gds)
+layout: build/gds/salvo_core.gds
+
+build/gds/salvo_core.gds: layout/salvo_core.py
+	$(KLAYOUT_PY) layout/salvo_core.py
+
+layout-png: build/gds/salvo_core.gds
+	$(KLAYOUT_PY) layout/plot_layout.py
 
 clean:
 	rm -rf build spec

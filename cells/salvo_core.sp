@@ -15,24 +15,9 @@
 *                  output stage's quiescent current there; review G3)
 *        vdd vss
 *
-* Wire loads: the C elements named Cw* are estimated wiring capacitance of the nets that run
-* between the three stages in the planned floorplan (about 0.1 fF/um of metal 1/2 over
-* 100 to 150 um). They are estimates, not devices, and leave this schematic once the core is
-* drawn and extracted.
 .subckt salvo_core inp inm out en ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
 + son vdd vss
 xin  inp inm dn1 dn2 dp1 dp2 vbn vbp vrn vrp vdd vss salvo_input
 xsum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss salvo_sum
 xout gp gn out en ok hold vdd vss irt2 son salvo_output
-* estimated wire loads: input-stage drains to the fold nodes (about 120 um each)
-Cwdn1 dn1 vss 12f
-Cwdn2 dn2 vss 12f
-Cwdp1 dp1 vss 12f
-Cwdp2 dp2 vss 12f
-* summing stage to output-device gates (about 150 um each)
-Cwgp gp vss 15f
-Cwgn gn vss 15f
-* output node: output devices, Miller capacitors and the feedback wire to inm (about 200 um)
-Cwout out vss 20f
-Cwinm inm vss 10f
 .ends salvo_core

@@ -1,0 +1,73 @@
+SALVO core_loop bench: phase margin of the drawn core alone in unity gain, pad network and 10 pF
+* The extracted salvo_core (signoff supplies it) biased by salvo_bias's schematic from the bench's
+* 10 uA reference, its output into salvo_pad's kit devices and 10 pF on the pad. en is en_amp,
+* ok is salvo_bias's bias_ok (as in salvo_port), hold low, son to vss (the port level ties it).
+* inp from a source at {vcm} through 1 kOhm (a real source impedance in place of the mux).
+* A Tian probe breaks the feedback wire between the core's output (a) and its inverting input
+* (b), as in benches/loop.sp: Vi in series (b = a + vi) and Ii injecting into b. Run 1 (Vi ac 1,
+* Ii 0) gives the voltage loop gain Tv = -v(a)/v(b); run 2 (Vi 0, Ii ac 1) the current loop gain
+* Ti = -iy/ix, iy the current from a into b, ix = iy + 1 the current into the load.
+* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2).
+* Printed: pm_deg (180 deg plus the phase of T where |T| = 1), ugf_mhz.
+.include $ROOT/cells/salvo_bias.sp
+.include $ROOT/cells/salvo_pad.sp
+.include $ROOT/benches/iref_source.sp
+.param vcm=0.9
+
+Vdd vdd 0 {vdd}
+* the reference source runs from its own supply (the transceiver's)
+Vddr vddr 0 {vdd}
+Vss vss 0 0
+Xref nrefo pdn vddr salvo_tb_iref
+Vpd pdn 0 0
+Viref nrefo iref 0
+
+Vin s_in 0 {vcm}
+Rin s_in vin 1k
+Vhi c_hi 0 {vdd}
+Rena c_hi en_amp 1k
+Rhold 0 hold 1k
+
+xbias iref en_amp vbn vbp vcn vcp van vap vrn vrp bias_ok vdd vss salvo_bias
+xcore vin inm out en_amp bias_ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
++ vss vdd vss salvo_core
+xpad out pad hold vdd vss salvo_pad
+* estimated wire loads between the blocks, as in salvo_port: input (about 300 um), core output to
+* the pad network (about 200 um), bias bus lines (about 400 um each)
+Cwvin vin vss 30f
+Cwout out vss 20f
+Cwbn vbn vss 40f
+Cwbp vbp vss 40f
+Cwcn vcn vss 40f
+Cwcp vcp vss 40f
+Cwan van vss 40f
+Cwap vap vss 40f
+Cwrn vrn vss 40f
+Cwrp vrp vss 40f
+Cpad pad 0 10p
+
+* Tian probe: a = out, b = inm
+Vi inm out dc 0 ac 1
+Ii 0 inm dc 0 ac 0
+
+.control
+op
+ac dec 40 1k 1G
+let tv = -v(out)/v(inm)
+alter Vi acmag = 0
+alter Ii acmag = 1
+ac dec 40 1k 1G
+let iy = -i(Vi)
+let ti = -iy/(iy + 1)
+let tv2 = ac1.tv
+let t = (tv2*ti - 1)/(tv2 + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+let pm = 180 + phu
+let ugfm = ugf/1e6
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugfm"
+.endc
+.end

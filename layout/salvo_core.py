@@ -1,0 +1,600 @@
+"""salvo_core layout: builds build/gds/salvo_core.gds from cells/salvo_core.sp's three stages.
+
+Run with $PYTHON_EXE (klayout.db); `make layout`. Magic's kit device generators draw each
+transistor, resistor and MIM array (a Tcl file written to build/gds and run in batch); this script
+places them at fixed coordinates and draws straight straps:
+
+  channel P   horizontal metal4 tracks, one per net                       (top)
+  row P       pfets: the P pair's well, the vdd well, XMF1's and XMA1's wells
+  row N       nfets and poly resistors; four isolated p-wells over deep n-well
+  channel N   horizontal metal4 tracks, one per net                       (bottom)
+  MIM arrays CM1, CM2 on the right, between the two channels.
+
+Each device has its fingers strapped on metal2 (drains above it, sources below it), its gates on
+metal1 bars (joined at its left), its guard ring (the generator's tap ring, the body) on the right;
+each terminal rises on its own metal3 stub to its net's track. A net with pins in both channels
+is joined by a metal3 riser at the left edge. Sizes are the named constants below; each names the
+schematic device that it draws.
+"""
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+TOP = "salvo_core"
+
+# ---- sizes: (finger width, length, fingers) of each drawn unit, and the schematic device it draws
+# salvo_input XMN1, XMN2 (lvt 8/1): each two halves of 4/1, quad A B B A with dummies
+N_PAIR = (4.0, 1.0, 1)
+# salvo_input XMRN (lvt 24/1), in the pair's isolated p-well
+N_RN = (8.0, 1.0, 3)
+# salvo_input XMTN (80/1)
+N_TN = (10.0, 1.0, 8)
+# salvo_input XMM0..XMM3 (30/1 units): each unit two halves of 15/1, one row 1 2 3 0 0 3 2 1
+N_MIR = (7.5, 1.0, 2)
+# salvo_input XMW (6.4/1)
+N_W = (6.4, 1.0, 1)
+# salvo_input XMP1, XMP2 (340/0.18): each two halves of 170/0.18, quad A B B A with dummies
+P_PAIR = (10.0, 0.18, 17)
+# salvo_input XMRP (340/0.16), in the pair's well
+P_RP = (10.0, 0.16, 34)
+# salvo_input XMTP (270/1)
+P_TP = (15.0, 1.0, 18)
+# salvo_input XMQ0..XMQ3 (60/1 units): each unit two halves of 30/1, one row 1 2 3 0 0 3 2 1
+P_MIR = (10.0, 1.0, 3)
+# salvo_sum XMP1, XMP2 (70/0.7): each four units of 17.5/0.7, interdigitated A B A B B A B A
+P_SUM = (8.75, 0.7, 2)
+# salvo_sum XMPC1, XMPC2 (60/0.7): each four units of 15/0.7, interdigitated
+P_SUMC = (7.5, 0.7, 2)
+# salvo_sum XMN1, XMN2 (lvt 24/1): each four units of 6/1, interdigitated
+N_SUM = (6.0, 1.0, 1)
+# salvo_sum XMNC1, XMNC2 (lvt 80/1): each four units of 20/1, interdigitated
+N_SUMC = (10.0, 1.0, 2)
+# salvo_sum XMF1 (64/0.25), XMF2 (lvt 100/0.5)
+P_F1 = (8.0, 0.25, 8)
+N_F2 = (10.0, 0.5, 10)
+# salvo_sum XMLL (lvt 1/0.5), XMSL1 and XMSR1..4 (lvt 2/4)
+N_LL = (1.0, 0.5, 1)
+N_SINK = (2.0, 4.0, 1)
+# salvo_sum XMA1 (30/0.25), XMA2 (lvt 15/0.5)
+P_A1 = (10.0, 0.25, 3)
+N_A2 = (5.0, 0.5, 3)
+# salvo_sum XMLR (lvt 40/0.5), XMKT and XMKB (lvt 2/0.5)
+N_LR = (10.0, 0.5, 4)
+N_K = (2.0, 0.5, 1)
+# salvo_output XMOP (600/0.5), XMON (lvt 120/0.5)
+P_OP = (15.0, 0.5, 40)
+N_ON = (10.0, 0.5, 12)
+# salvo_output gates: XG7 0.42/0.15, XG8 0.84/0.15, XG1 XG2 XG9 XG3 XG4 XG10 XG5 1/0.15,
+# XG6 2/0.15, XMSWP 4/0.15, XMSWN 2/0.15
+# poly resistors (kit PCell l): XRN1 XRN2 1p41 l=3.5; XRD1 XRD2 0p69 l=1.8; XRW 0p35 l=180 drawn
+# as a snake of 6 x 30; XRL XRT XRB 1p41 l=0.5; XRG 5p73 l=1; XRZ1 XRZ2 1p41 l=1
+R_N, R_D, R_S, R_G, R_Z = 3.5, 1.8, 0.5, 1.0, 1.0
+R_W = (30.6, 6)
+# salvo_output CM1, CM2 (cap_mim_m3_1 32 x 32 um): each four 16 x 16 units, 2 x 2
+C_UNIT = 16.0
+
+# ---- layout grid (um)
+TRACK_W, TRACK_PITCH, RAIL_W = 0.4, 0.8, 1.2     # metal4 tracks; vdd and vss wider
+STUB_W = 0.4                                     # metal3 stubs and risers
+GROUP_GAP = 2.5                                  # between wells of different nets
+DNW_IN = 2.4                                     # deep n-well edge to the devices' rings
+DNW_GAP = 7.0                                    # between deep n-wells (dnwell.3: 6.3)
+ROW_GAP = 7.0                                    # row N top to row P bottom (nwell to dnwell 4.5)
+
+NFET, NLVT, PFET = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"
+
+LAYERS = dict(nwell=(64, 20), dnwell=(64, 18), tap=(65, 44), nsdm=(93, 44), psdm=(94, 20),
+              licon=(66, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44),
+              m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20),
+              m4lbl=(71, 5), diff=(65, 20))
+
+
+def sn(v):
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+# ---------------------------------------------------------------------------- the netlist drawn
+def mos(name, model, size, d, g, s, b):
+    return dict(kind="mos", name=name, model=model, w=size[0], l=size[1], nf=size[2],
+                nets=dict(d=d, g=g, s=s, b=b))
+
+
+def dummy(model, size, b):
+    return mos("dummy", model, (size[0], size[1], 1), b, b, b, b)
+
+
+def res(name, model, l, a, z, snake=None):
+    return dict(kind="res", name=name, model=model, l=l, snake=snake, nets=dict(a=a, z=z, b="vss"))
+
+
+def groups():
+    """Rows of groups: (well, body, devices). well: sub (p substrate), nw (n-well), dnw (isolated
+    p-well over deep n-well), ring = substrate guard ring around the group."""
+    # -- row N, input stage
+    mir_n = [dummy(NFET, N_MIR, "vss")]
+    for u in "1230":
+        mir_n.append(mos(f"XMM{u}A", NFET, N_MIR, "xn" if u == "0" else "sn", "xn", "vss", "vss"))
+    for u in "0321":
+        mir_n.append(mos(f"XMM{u}B", NFET, N_MIR, "xn" if u == "0" else "sn", "xn", "vss", "vss"))
+    mir_n.append(dummy(NFET, N_MIR, "vss"))
+    # the N pair and XMRN: body at sn (the degenerated tail), so the pair's threshold does not
+    # move with common mode; hence the isolated p-well
+    npair = [dummy(NLVT, N_PAIR, "sn"),
+             mos("XMN1A", NLVT, N_PAIR, "dn1", "inp", "n1", "sn"),
+             mos("XMN2A", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
+             mos("XMN2B", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
+             mos("XMN1B", NLVT, N_PAIR, "dn1", "inp", "n1", "sn"),
+             dummy(NLVT, N_PAIR, "sn"),
+             mos("XMRN", NLVT, N_RN, "xp", "vrn", "sn", "sn")]
+    nsum = [dummy(NLVT, N_SUM, "vss")]
+    for u in "ABABBABA":
+        nsum.append(mos("XMN" + ("1" if u == "A" else "2"), NLVT, N_SUM,
+                        "dp2" if u == "A" else "dp1", "bl", "vss", "vss"))
+    nsum.append(dummy(NLVT, N_SUM, "vss"))
+    nsumc = [dummy(NLVT, N_SUMC, "vss")]
+    for u in "ABABBABA":
+        nsumc.append(mos("XMNC" + ("1" if u == "A" else "2"), NLVT, N_SUMC,
+                         "bl" if u == "A" else "irb2", "vcn", "dp2" if u == "A" else "dp1", "vss"))
+    nsumc.append(dummy(NLVT, N_SUMC, "vss"))
+    row_n = [
+        ("sub", "vss", [mos("XMTN", NFET, N_TN, "sn", "vbn", "vss", "vss"),
+                        mos("XMW", NFET, N_W, "bp", "vbn", "vss", "vss")] + mir_n +
+         [res("XRN1", "1p41", R_N, "n1", "sn"), res("XRN2", "1p41", R_N, "n2", "sn"),
+          res("XRD1", "0p69", R_D, "tp", "s1"), res("XRD2", "0p69", R_D, "tp", "s2"),
+          res("XRW", "0p35", 180, "tp", "bp", snake=R_W)]),
+        ("dnw", "sn", npair),
+        ("sub", "vss", nsum + nsumc + [
+            mos("XMF2", NLVT, N_F2, "isr", "van", "bl", "vss"),
+            mos("XMSL1", NLVT, N_SINK, "xl", "vcn", "vss", "vss")] +
+         [mos(f"XMSR{i}", NLVT, N_SINK, "gp", "vcn", "vss", "vss") for i in range(1, 5)] + [
+            mos("XMA2", NLVT, N_A2, "irt2", "van", "irb1", "vss"),
+            mos("XMKB", NLVT, N_K, "dp1", "dp1", "vss", "vss"),
+            res("XRL", "1p41", R_S, "isl", "isr"), res("XRT", "1p41", R_S, "irt1", "irt2"),
+            res("XRB", "1p41", R_S, "irb1", "irb2"), res("XRG", "5p73", R_G, "irb1", "gn")]),
+        # lvt followers and a clamp with body at source: their own isolated p-wells
+        ("dnw", "xl", [mos("XMLL", NLVT, N_LL, "vdd", "isr", "xl", "xl")]),
+        ("sub", "vss", [mos("XMON", NLVT, N_ON, "out", "gn", "son", "vss")]),
+        ("dnw", "gp", [mos("XMLR", NLVT, N_LR, "vdd", "irt2", "gp", "gp")]),
+        ("sub", "vss", [res("XRZ1", "1p41", R_Z, "out", "zp"), res("XRZ2", "1p41", R_Z, "out", "zn"),
+                        mos("XG7", NFET, (0.42, 0.15, 1), "hb", "hold", "vss", "vss"),
+                        mos("XG1", NFET, (1.0, 0.15, 1), "nd", "en", "x1", "vss"),
+                        mos("XG2", NFET, (1.0, 0.15, 1), "x1", "ok", "x2", "vss"),
+                        mos("XG9", NFET, (1.0, 0.15, 1), "x2", "hb", "vss", "vss"),
+                        mos("XG5", NFET, (1.0, 0.15, 1), "on", "nd", "vss", "vss"),
+                        mos("XMSWN", NFET, (2.0, 0.15, 1), "gn", "nd", "vss", "vss")]),
+        ("dnw", "dn1", [mos("XMKT", NLVT, N_K, "vdd", "vdd", "dn1", "dn1")]),
+    ]
+    # -- row P
+    ppair = [dummy(PFET, P_PAIR, "bp"),
+             mos("XMP1A", PFET, P_PAIR, "dp1", "inp", "s1", "bp"),
+             mos("XMP2A", PFET, P_PAIR, "dp2", "inm", "s2", "bp"),
+             mos("XMP2B", PFET, P_PAIR, "dp2", "inm", "s2", "bp"),
+             mos("XMP1B", PFET, P_PAIR, "dp1", "inp", "s1", "bp"),
+             dummy(PFET, P_PAIR, "bp"),
+             mos("XMRP", PFET, P_RP, "xn", "vrp", "tp", "bp")]
+    mir_p = [dummy(PFET, P_MIR, "vdd")]
+    for u in "1230":
+        mir_p.append(mos(f"XMQ{u}A", PFET, P_MIR, "xp" if u == "0" else "tp", "xp", "vdd", "vdd"))
+    for u in "0321":
+        mir_p.append(mos(f"XMQ{u}B", PFET, P_MIR, "xp" if u == "0" else "tp", "xp", "vdd", "vdd"))
+    mir_p.append(dummy(PFET, P_MIR, "vdd"))
+    psum = [dummy(PFET, P_SUM, "vdd")]
+    for u in "ABABBABA":
+        psum.append(mos("XMP" + ("1" if u == "A" else "2"), PFET, P_SUM,
+                        "dn2" if u == "A" else "dn1", "xl", "vdd", "vdd"))
+    psum.append(dummy(PFET, P_SUM, "vdd"))
+    psumc = [dummy(PFET, P_SUMC, "vdd")]
+    for u in "ABABBABA":
+        psumc.append(mos("XMPC" + ("1" if u == "A" else "2"), PFET, P_SUMC,
+                         "isl" if u == "A" else "irt1", "vcp", "dn2" if u == "A" else "dn1", "vdd"))
+    psumc.append(dummy(PFET, P_SUMC, "vdd"))
+    row_p = [
+        # the P pair and XMRP in their own forward-biased well at bp, a substrate ring around it
+        ("nw_ring", "bp", ppair),
+        ("nw", "vdd", [mos("XMTP", PFET, P_TP, "tp", "vbp", "vdd", "vdd")] + mir_p + psum + psumc),
+        ("nw", "isr", [mos("XMF1", PFET, P_F1, "bl", "vap", "isr", "isr")]),
+        ("nw", "irt2", [mos("XMA1", PFET, P_A1, "irb1", "vap", "irt2", "irt2")]),
+        ("nw", "vdd", [mos("XMOP", PFET, P_OP, "out", "gp", "vdd", "vdd"),
+                       mos("XG8", PFET, (0.84, 0.15, 1), "hb", "hold", "vdd", "vdd"),
+                       mos("XG3", PFET, (1.0, 0.15, 1), "nd", "en", "vdd", "vdd"),
+                       mos("XG4", PFET, (1.0, 0.15, 1), "nd", "ok", "vdd", "vdd"),
+                       mos("XG10", PFET, (1.0, 0.15, 1), "nd", "hb", "vdd", "vdd"),
+                       mos("XG6", PFET, (2.0, 0.15, 1), "on", "nd", "vdd", "vdd"),
+                       mos("XMSWP", PFET, (4.0, 0.15, 1), "gp", "on", "vdd", "vdd")]),
+    ]
+    caps = [("XCM1", "zp", "irt2"), ("XCM2", "zn", "gn")]
+    return row_n, row_p, caps
+
+
+# ---------------------------------------------------------------------------- Magic devices
+def cell_key(d):
+    if d["kind"] == "mos":
+        return f"D_{d['model']}_w{d['w']}_l{d['l']}_nf{d['nf']}".replace(".", "p")
+    if d["snake"]:
+        return f"D_res_{d['model']}_snake{d['snake'][0]}x{d['snake'][1]}".replace(".", "p")
+    return f"D_res_{d['model']}_l{d['l']}".replace(".", "p")
+
+
+def magic_devices(devs):
+    """Writes and runs the Tcl that draws each distinct device with the kit's generator."""
+    tcl = ["drc off", "proc gen {name dev params} {", "  load $name -force", "  box 0 0 0 0",
+           "  set p [sky130::${dev}_defaults]", "  foreach {k v} $params { dict set p $k $v }",
+           "  magic::gencell sky130::$dev I {*}$p", "}"]
+    seen = []
+    for d in devs:
+        key = cell_key(d)
+        if key in seen:
+            continue
+        seen.append(key)
+        if d["kind"] == "mos":
+            prm = f"w {d['w']} l {d['l']} nf {d['nf']} topc 1 botc 1 guard 1 viagr 100"
+            tcl.append(f"gen {key} sky130_fd_pr__{d['model']} {{{prm}}}")
+        elif d["kind"] == "res":
+            if d["snake"]:
+                prm = f"l {d['snake'][0]} nx {d['snake'][1]} snake 1 viagr 100"
+            else:
+                prm = f"l {d['l']} viagr 100"
+            tcl.append(f"gen {key} sky130_fd_pr__res_high_po_{d['model']} {{{prm}}}")
+    tcl.append(f"gen D_mim sky130_fd_pr__cap_mim_m3_1 {{w {C_UNIT} l {C_UNIT} nx 2 ny 2}}")
+    seen.append("D_mim")
+    tcl += ["load devlib -force"]
+    for i, key in enumerate(seen):
+        tcl += [f"box {i * 80}um 0 {i * 80}um 0", f"getcell {key}"]
+    tcl += [f"gds write {OUT}/salvo_core_devices.gds", "quit -noprompt"]
+    path = os.path.join(OUT, "salvo_core_devices.tcl")
+    with open(path, "w") as f:
+        f.write("\n".join(tcl) + "\n")
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, path],
+                       cwd=OUT, capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(f"{OUT}/salvo_core_devices.gds"):
+        sys.exit("magic failed:\n" + r.stdout[-3000:] + r.stderr[-3000:])
+
+
+# ---------------------------------------------------------------------------- drawing
+class Drawing:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.read(os.path.join(OUT, "salvo_core_devices.gds"))
+        self.top = self.ly.create_cell(TOP)
+        self.lay = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+        self.pins = {"P": [], "N": []}     # (net, x, [ys]) for each channel
+        self.geo = {}
+
+    def rect(self, k, x0, y0, x1, y1):
+        self.top.shapes(self.lay[k]).insert(db.DBox(sn(min(x0, x1)), sn(min(y0, y1)),
+                                                    sn(max(x0, x1)), sn(max(y0, y1))))
+
+    def via1(self, x, y):
+        self.rect("via1", x - .075, y - .075, x + .075, y + .075)
+        self.rect("m1", x - .13, y - .16, x + .13, y + .16)
+        self.rect("m2", x - .13, y - .16, x + .13, y + .16)
+
+    def via2(self, x, y):
+        self.rect("via2", x - .1, y - .1, x + .1, y + .1)
+        self.rect("m2", x - .185, y - .185, x + .185, y + .185)
+        self.rect("m3", x - .2, y - .2, x + .2, y + .2)
+
+    def via3(self, x, y):
+        self.rect("via3", x - .1, y - .1, x + .1, y + .1)
+        self.rect("m3", x - .2, y - .2, x + .2, y + .2)
+        self.rect("m4", x - .2, y - .2, x + .2, y + .2)
+
+    def mcon(self, x, y):
+        self.rect("mcon", x - .085, y - .085, x + .085, y + .085)
+        self.rect("m1", x - .145, y - .115, x + .145, y + .115)
+
+    def shapes(self, cell, key):
+        return [p.bbox().to_dtype(self.ly.dbu) for p in
+                db.Region(cell.begin_shapes_rec(self.lay[key])).merged().each()]
+
+    def analyse(self, key):
+        """Where the generator put the device's strips, gate pads, ring and terminals."""
+        if key in self.geo:
+            return self.geo[key]
+        cell = self.ly.cell(key)
+        g = {"cell": cell}
+        tap = self.shapes(cell, "tap")
+        g["ring"] = tap[0] if tap else None
+        m1 = self.shapes(cell, "m1")
+        rx1 = g["ring"].right
+        g["ringm1"] = [b for b in m1 if b.left > rx1 - 0.4][0]
+        rest = [b for b in m1 if b.left <= rx1 - 0.4]
+        diff = self.shapes(cell, "diff")
+        if diff:                                   # a transistor
+            dbox = diff[0]
+            g["diff"] = dbox
+            g["strips"] = sorted([b for b in rest if b.bottom >= dbox.bottom - .01 and
+                                  b.top <= dbox.top + .01], key=lambda b: b.left)
+            g["top"] = [b for b in rest if b.bottom >= dbox.top]
+            g["bot"] = [b for b in rest if b.top <= dbox.bottom]
+        else:                                      # a poly resistor: terminal pads
+            if rest:
+                g["terms"] = sorted(rest, key=lambda b: (b.bottom, b.left))
+            else:                                  # the snake: li terminals only
+                li = [b for b in self.shapes(cell, "li") if b.width() < 1.0 and b.height() < 3]
+                g["terms"] = sorted(li, key=lambda b: b.left)
+                g["li_terms"] = True
+        self.geo[key] = g
+        return g
+
+    def place(self, key, dx, dy):
+        cell = self.ly.cell(key)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(sn(dx), sn(dy)))))
+
+    # -- one device in its column; row N stubs run down, row P stubs up
+    def device(self, d, x, ybase, row):
+        key = cell_key(d)
+        g = self.analyse(key)
+        ring = g["ring"]
+        ox = sn(x + 1.1 - ring.left)
+        oy = sn(ybase - ring.bottom) if row == "N" else sn(ybase - ring.top)
+        self.place(key, ox, oy)
+        r = ring.moved(db.DVector(ox, oy))
+        xg, xb = sn(r.left - 0.6), sn(r.right + 0.6)
+        cy = sn(r.center().y)
+        nets = d["nets"]
+        pins = []
+        # body: the ring's right metal1
+        rm = g["ringm1"].moved(db.DVector(ox, oy))
+        xr = sn(rm.center().x)
+        self.via1(xr, cy)
+        self.rect("m2", xr - .13, cy - .2, xb + .2, cy + .2)
+        self.via2(xb, cy)
+        pins.append((nets["b"], xb, [cy]))
+        if d["kind"] == "mos":
+            cx = sn(g["diff"].moved(db.DVector(ox, oy)).center().x)
+            xd, xs = sn(cx - 0.4), sn(cx + 0.4)
+            yu, yl = sn(r.top + 0.55), sn(r.bottom - 0.55)
+            dx_, sx_ = [xd], [xs]
+            for k, s in enumerate(g["strips"]):
+                s = s.moved(db.DVector(ox, oy))
+                sx, sy = sn(s.center().x), sn(s.center().y)
+                self.via1(sx, sy)
+                if k % 2 == 0:
+                    self.rect("m2", sx - .13, sy, sx + .13, yu)
+                    dx_.append(sx)
+                else:
+                    self.rect("m2", sx - .13, yl, sx + .13, sy)
+                    sx_.append(sx)
+            self.rect("m2", min(dx_) - .2, yu - .2, max(dx_) + .2, yu + .2)
+            self.rect("m2", min(sx_) - .2, yl - .2, max(sx_) + .2, yl + .2)
+            self.via2(xd, yu)
+            self.via2(xs, yl)
+            pins.append((nets["d"], xd, [yu]))
+            pins.append((nets["s"], xs, [yl]))
+            gys = []
+            for side in ("top", "bot"):
+                pads = [p.moved(db.DVector(ox, oy)) for p in g[side]]
+                if not pads:
+                    continue
+                if side == "top":
+                    y0 = min(p.bottom for p in pads)
+                    y1 = y0 + 0.32
+                else:
+                    y1 = max(p.top for p in pads)
+                    y0 = y1 - 0.32
+                self.rect("m1", xg - .2, y0, max(p.right for p in pads), y1)
+                gy = sn((y0 + y1) / 2)
+                self.via1(xg, gy)
+                self.via2(xg, gy)
+                gys.append(gy)
+            pins.append((nets["g"], xg, gys))
+        else:
+            terms = [t.moved(db.DVector(ox, oy)) for t in g["terms"]]
+            cx = sn(r.center().x)
+            if g.get("li_terms"):                   # snake: both ends at the bottom
+                for t, net in zip(terms, (nets["a"], nets["z"])):
+                    tx = sn(t.center().x)
+                    self.rect("m1", t.left, t.bottom, t.right, t.top)
+                    for yy in (t.bottom + 0.3, t.center().y, t.top - 0.3):
+                        self.rect("mcon", tx - .085, yy - .085, tx + .085, yy + .085)
+                    ty = sn(t.center().y)
+                    self.via1(tx, ty)
+                    self.via2(tx, ty)
+                    pins.append((net, tx, [ty]))
+            else:                                   # straight: a below, z above
+                for t, net, tx in ((terms[0], nets["a"], sn(cx + 0.4)),
+                                   (terms[-1], nets["z"], sn(cx - 0.4))):
+                    ty = sn(t.center().y)
+                    self.rect("m1", sn(t.center().x), ty - .16, tx, ty + .16)
+                    self.via1(tx, ty)
+                    self.via2(tx, ty)
+                    pins.append((net, tx, [ty]))
+        for p in pins:
+            self.pins[row].append(p)
+        well = None
+        nw = self.shapes(g["cell"], "nwell")
+        if nw:
+            well = nw[0].moved(db.DVector(ox, oy))
+        return sn(xb + 0.5), r, well
+
+    def tap_ring(self, box, width, ptype, net, row, nwell=False):
+        """A tap ring inside box (a substrate guard ring, or a deep n-well's n-well ring), tied
+        on metal1 along the side facing the channel."""
+        x0, y0, x1, y1 = box.left, box.bottom, box.right, box.top
+        imp = "psdm" if ptype else "nsdm"
+        if nwell:
+            for b in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                      (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+                self.rect("nwell", *b)
+        t = 0.5
+        m = (width - t) / 2
+        tx0, ty0, tx1, ty1 = x0 + m, y0 + m, x1 - m, y1 - m
+        for b in ((tx0, ty0, tx1, ty0 + t), (tx0, ty1 - t, tx1, ty1),
+                  (tx0, ty0, tx0 + t, ty1), (tx1 - t, ty0, tx1, ty1)):
+            self.rect("tap", *b)
+            self.rect("li", *b)
+            self.rect(imp, b[0] - .125, b[1] - .125, b[2] + .125, b[3] + .125)
+        # licons around, mcons and metal1 on the side facing the channel
+        n = int((tx1 - tx0 - 1.6) / 0.5) + 1
+        yc = sn(ty0 + t / 2) if row == "N" else sn(ty1 - t / 2)
+        yo = sn(ty1 - t / 2) if row == "N" else sn(ty0 + t / 2)
+        for i in range(n):
+            xx = sn(tx0 + 0.8 + i * 0.5)
+            for yy in (yc, yo):
+                self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
+            self.rect("mcon", xx - .085, yc - .085, xx + .085, yc + .085)
+        n = int((ty1 - ty0 - 1.6) / 0.5) + 1
+        for i in range(n):
+            yy = sn(ty0 + 0.8 + i * 0.5)
+            for xx in (sn(tx0 + t / 2), sn(tx1 - t / 2)):
+                self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
+        self.rect("m1", tx0 + 0.3, yc - .16, tx1 - 0.3, yc + .16)
+        xp = sn(tx0 + 0.6)
+        self.via1(xp, yc)
+        self.via2(xp, yc)
+        self.pins[row].append((net, xp, [yc]))
+
+    def row(self, groups, x, ybase, row):
+        for well, body, devs in groups:
+            if well == "dnw":
+                x += DNW_GAP / 2
+                x0 = x
+                x += DNW_IN - 1.1 + 0.6
+            elif well == "nw_ring":
+                x += 2.0
+                x0 = x
+                x += 2.5
+            else:
+                x0 = x
+            boxes, wells = [], []
+            for d in devs:
+                x, r, w = self.device(d, x, ybase, row)
+                boxes.append(r)
+                if w:
+                    wells.append(w)
+            gb = boxes[0]
+            for b in boxes[1:]:
+                gb = gb + b
+            if wells:
+                wb = wells[0]
+                for b in wells[1:]:
+                    wb = wb + b
+                self.rect("nwell", wb.left, wb.bottom, wb.right, wb.top)
+            if well == "dnw":
+                dn = gb.enlarged(DNW_IN, DNW_IN)
+                self.rect("dnwell", dn.left, dn.bottom, dn.right, dn.top)
+                # n-well ring: 0.5 outside the deep n-well, 1.3 inside, tied to vdd
+                self.tap_ring(dn.enlarged(0.5, 0.5), 1.8, False, "vdd", row, nwell=True)
+                x = max(x, dn.right + 0.5) + DNW_GAP / 2
+            elif well == "nw_ring":
+                # the forward-biased well alone, with its own substrate guard ring at vss
+                gr = wb.enlarged(1.5, 1.5)
+                self.tap_ring(gr.enlarged(0.6, 0.6), 0.6, True, "vss", row)
+                x = max(x, gr.right + 0.6) + GROUP_GAP
+            else:
+                x += GROUP_GAP
+        return x
+
+    def caps(self, caps, x, yn, yp):
+        g = self.ly.cell("D_mim")
+        top4 = [b for b in self.shapes(g, "m4") if b.width() > 5]
+        bot4 = [b for b in self.shapes(g, "m4") if b.width() <= 5]
+        m3 = self.shapes(g, "m3")
+        bb = m3[0]
+        for b in m3[1:] + top4 + bot4:
+            bb = bb + b
+        for name, tnet, bnet in caps:
+            ox = sn(x + 1.0 - bb.left)
+            oy = sn((yn + yp) / 2 - bb.center().y)
+            self.place("D_mim", ox, oy)
+            v = db.DVector(ox, oy)
+            b = bb.moved(v)
+            ytop, ybot = sn(b.top + 1.0), sn(b.bottom - 1.0)
+            for t in top4:
+                t = t.moved(v)
+                self.rect("m4", t.left, t.top - 0.5, t.right, ytop + 0.4)
+            for t in bot4:
+                t = t.moved(v)
+                self.rect("m4", t.left, ybot - 0.4, t.right, t.bottom + 0.5)
+            self.rect("m4", b.left, ytop - 0.4, b.right, ytop + 0.4)
+            self.rect("m4", b.left, ybot - 0.4, b.right, ybot + 0.4)
+            xc = sn(b.center().x)
+            self.via3(xc, ytop)
+            self.via3(xc, ybot)
+            self.pins["P"].append((tnet, xc, [ytop]))
+            self.pins["N"].append((bnet, xc, [ybot]))
+            x = b.right + 3.0
+        return x
+
+    def channels(self, yn, yp, xleft):
+        """Tracks for each channel, stubs from pins to tracks, risers between channels."""
+        tracks = {}
+        for ch, y0, sgn in (("N", yn, -1), ("P", yp, 1)):
+            nets = sorted({p[0] for p in self.pins[ch]},
+                          key=lambda n: (n not in ("vdd", "vss"), n))
+            y = y0 + sgn * 1.0
+            tr = {}
+            for n in nets:
+                w = RAIL_W if n in ("vdd", "vss") else TRACK_W
+                y += sgn * w / 2
+                tr[n] = sn(y)
+                y += sgn * (w / 2 + TRACK_PITCH - TRACK_W)
+            tracks[ch] = tr
+        cross = sorted(set(tracks["N"]) & set(tracks["P"]))
+        riser = {n: sn(xleft - 1.0 - i * (STUB_W + 0.5)) for i, n in enumerate(cross)}
+        ext = {}
+        for ch in ("N", "P"):
+            for net, x, ys in self.pins[ch]:
+                ty = tracks[ch][net]
+                lo, hi = min(ys + [ty]), max(ys + [ty])
+                self.rect("m3", x - STUB_W / 2, lo, x + STUB_W / 2, hi)
+                self.via3(x, ty)
+                e = ext.setdefault((ch, net), [x, x])
+                e[0], e[1] = min(e[0], x), max(e[1], x)
+        for n, xr in riser.items():
+            self.rect("m3", xr - STUB_W / 2, tracks["N"][n], xr + STUB_W / 2, tracks["P"][n])
+            for ch in ("N", "P"):
+                self.via3(xr, tracks[ch][n])
+                ext[(ch, n)][0] = min(ext[(ch, n)][0], xr)
+        for (ch, n), (a, b) in ext.items():
+            b = max(b, a + 1.0)                    # a one-pin track keeps the metal4 area rule
+            ext[(ch, n)][1] = b
+            w = RAIL_W if n in ("vdd", "vss") else TRACK_W
+            y = tracks[ch][n]
+            self.rect("m4", a - 0.2, y - w / 2, b + 0.2, y + w / 2)
+        return tracks, ext
+
+    def labels(self, tracks, ext, ports):
+        for n in ports:
+            ch = "N" if n in tracks["N"] else "P"
+            a, b = ext[(ch, n)]
+            self.top.shapes(self.lay["m4lbl"]).insert(
+                db.DText(n, db.DTrans(db.DVector(sn((a + b) / 2), tracks[ch][n]))))
+
+
+PORTS = ("inp inm out en ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2 "
+         "son vdd vss").split()
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    row_n, row_p, caps = groups()
+    devs = [d for rows in (row_n, row_p) for _, _, ds in rows for d in ds]
+    magic_devices(devs)
+    dr = Drawing()
+    yn = 0.0                                    # row N: rings' bottoms
+    xn = dr.row(row_n, 0.0, yn, "N")
+    hn = max(b.height() for b in [dr.analyse(cell_key(d))["ring"] for _, _, ds in row_n for d in ds])
+    # row P: rings' tops; the tallest device of row N plus its bars, wells, and ROW_GAP
+    hp = max(b.height() for b in [dr.analyse(cell_key(d))["ring"] for _, _, ds in row_p for d in ds])
+    yp = sn(yn + hn + DNW_IN + 0.5 + ROW_GAP + hp + 1.0)
+    xp = dr.row(row_p, 0.0, yp, "P")
+    xc = dr.caps(caps, max(xn, xp), yn, yp)
+    tracks, ext = dr.channels(yn - 3.2, yp + 3.8, -1.0)
+    dr.labels(tracks, ext, PORTS)
+    dr.ly.delete_cell(dr.ly.cell("devlib").cell_index())
+    box = dr.top.dbbox()
+    opts = db.SaveLayoutOptions()
+    opts.select_cell(dr.top.cell_index())
+    dr.ly.write(os.path.join(OUT, f"{TOP}.gds"), opts)
+    print(f"{TOP}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
