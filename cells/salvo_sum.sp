@@ -20,22 +20,49 @@
 * The follower sinks (MS*) are copies of the vcn bias diode (10 uA each).
 .subckt salvo_sum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss
 * --- top pfet mirror (input = left), W/L 70/0.7: vdsat about 0.16 V at 87.5 uA, V_SD near 0.25 V
-XMP1 dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.7 nf=8 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMP2 dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.7 nf=8 ad=10.15 as=10.15 pd=70.58 ps=70.58
+* (each drawn as four units of two fingers, interdigitated with its partner, dummies at the ends)
+XMP1A dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.7 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+XMP1B dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.7 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+XMP1C dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.7 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+XMP1D dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.7 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+XMP2A dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.7 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+XMP2B dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.7 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+XMP2C dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.7 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+XMP2D dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.7 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
 * top cascodes, gate vcp
-XMPC1 isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.7 nf=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPC1A isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPC1B isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPC1C isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPC1D isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPC2A irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPC2B irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPC2C irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPC2D irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.7 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 * --- bottom lvt nfet mirror (input = left), W/L 24/1: vdsat 0.15 to 0.17 V at 87 to 120 uA
-XMN1 dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* (each drawn as four one-finger units, interdigitated with its partner, dummies at the ends)
+XMN1A dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1B dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1C dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1D dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2A dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2B dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2C dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2D dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * bottom cascodes, gate vcn. The right one's drain is gn - I_b R_B (0.45 V at ff_hot), the left one's
 * the mirror gate bl (0.6 V). W/L 80/1 (moderate inversion, vdsat 0.07 to 0.11 V): on the bottom
 * rail's rising edge the right one carries I_b + 4 I_U, and at 20/1 its V_GS rose 40 mV, pulled dp1
 * to 0.13 V and the right mirror device into triode at ss_cold (9 uA of the slew current lost,
 * rail_slew 0.91, doc/failures.md). Quiescent, vcn leaves each mirror 0.21 V (ss_cold) to 0.30 V
 * (ff_hot), and the right cascode 0.15 V of V_DS against its 0.11 V vdsat at ff_hot.
-XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* (each drawn as four units of four fingers, interdigitated with its partner)
+XMNC1A bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC1B bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC1C bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC1D bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC2A irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC2B irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC2C irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC2D irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * --- input stage drains: + input's devices to the right folds
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower

@@ -5,10 +5,11 @@ transistor, resistor and MIM array (a Tcl file written to build/gds and run in b
 places them at fixed coordinates and draws straight straps:
 
   channel P   horizontal metal4 tracks, one per net                       (top)
-  row P       pfets: the P pair's well, the vdd well, XMF1's and XMA1's wells
-  row N       nfets and poly resistors; four isolated p-wells over deep n-well
+  row P       pfets: the P pair's well with its own substrate ring, the P side's resistors,
+              the vdd well, XMF1's and XMA1's wells
+  row N       nfets and the other poly resistors; four isolated p-wells over deep n-well
   channel N   horizontal metal4 tracks, one per net                       (bottom)
-  MIM arrays CM1, CM2 on the right, between the two channels.
+  MIM arrays CM1, CM2 on the right, between the two channels; a substrate ring around all.
 
 Each device has its fingers strapped on metal2 (drains above it, sources below it), its gates on
 metal1 bars (joined at its left), its guard ring (the generator's tap ring, the body) on the right;
@@ -42,7 +43,7 @@ P_PAIR = (10.0, 0.18, 17)
 # salvo_input XMRP (340/0.16), in the pair's well
 P_RP = (10.0, 0.16, 34)
 # salvo_input XMTP (270/1)
-P_TP = (15.0, 1.0, 18)
+P_TP = (10.0, 1.0, 27)
 # salvo_input XMQ0..XMQ3 (60/1 units): each unit two halves of 30/1, one row 1 2 3 0 0 3 2 1
 P_MIR = (10.0, 1.0, 3)
 # salvo_sum XMP1, XMP2 (70/0.7): each four units of 17.5/0.7, interdigitated A B A B B A B A
@@ -51,8 +52,8 @@ P_SUM = (8.75, 0.7, 2)
 P_SUMC = (7.5, 0.7, 2)
 # salvo_sum XMN1, XMN2 (lvt 24/1): each four units of 6/1, interdigitated
 N_SUM = (6.0, 1.0, 1)
-# salvo_sum XMNC1, XMNC2 (lvt 80/1): each four units of 20/1, interdigitated
-N_SUMC = (10.0, 1.0, 2)
+# salvo_sum XMNC1, XMNC2 (lvt 80/1, 16 fingers): each four units of 20/1, interdigitated
+N_SUMC = (5.0, 1.0, 4)
 # salvo_sum XMF1 (64/0.25), XMF2 (lvt 100/0.5)
 P_F1 = (8.0, 0.25, 8)
 N_F2 = (10.0, 0.5, 10)
@@ -65,25 +66,27 @@ N_A2 = (5.0, 0.5, 3)
 # salvo_sum XMLR (lvt 40/0.5), XMKT and XMKB (lvt 2/0.5)
 N_LR = (10.0, 0.5, 4)
 N_K = (2.0, 0.5, 1)
-# salvo_output XMOP (600/0.5), XMON (lvt 120/0.5)
-P_OP = (15.0, 0.5, 40)
+# salvo_output XMOP (600/0.5, 60 fingers), XMON (lvt 120/0.5, 12 fingers)
+P_OP = (10.0, 0.5, 60)
 N_ON = (10.0, 0.5, 12)
 # salvo_output gates: XG7 0.42/0.15, XG8 0.84/0.15, XG1 XG2 XG9 XG3 XG4 XG10 XG5 1/0.15,
 # XG6 2/0.15, XMSWP 4/0.15, XMSWN 2/0.15
 # poly resistors (kit PCell l): XRN1 XRN2 1p41 l=3.5; XRD1 XRD2 0p69 l=1.8; XRW 0p35 l=180 drawn
-# as a snake of 6 x 30; XRL XRT XRB 1p41 l=0.5; XRG 5p73 l=1; XRZ1 XRZ2 1p41 l=1
+# as a snake of 12 segments (Magic extracts the snake's l, bends included, within 0.1 % of 180);
+# XRL XRT XRB 1p41 l=0.5; XRG 5p73 l=1; XRZ1 XRZ2 1p41 l=1
 R_N, R_D, R_S, R_G, R_Z = 3.5, 1.8, 0.5, 1.0, 1.0
-R_W = (30.6, 6)
+R_W = (15.23, 12)
 # salvo_output CM1, CM2 (cap_mim_m3_1 32 x 32 um): each four 16 x 16 units, 2 x 2
 C_UNIT = 16.0
 
 # ---- layout grid (um)
-TRACK_W, TRACK_PITCH, RAIL_W = 0.4, 0.8, 1.2     # metal4 tracks; vdd and vss wider
+TRACK_W, TRACK_PITCH, RAIL_W = 0.4, 0.7, 1.2     # metal4 tracks; vdd and vss wider
 STUB_W = 0.4                                     # metal3 stubs and risers
 GROUP_GAP = 2.5                                  # between wells of different nets
 DNW_IN = 2.4                                     # deep n-well edge to the devices' rings
 DNW_GAP = 7.0                                    # between deep n-wells (dnwell.3: 6.3)
 ROW_GAP = 7.0                                    # row N top to row P bottom (nwell to dnwell 4.5)
+OUTER_RING = 2.0                                 # the core's substrate ring, outside everything
 
 NFET, NLVT, PFET = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"
 
@@ -143,9 +146,7 @@ def groups():
     row_n = [
         ("sub", "vss", [mos("XMTN", NFET, N_TN, "sn", "vbn", "vss", "vss"),
                         mos("XMW", NFET, N_W, "bp", "vbn", "vss", "vss")] + mir_n +
-         [res("XRN1", "1p41", R_N, "n1", "sn"), res("XRN2", "1p41", R_N, "n2", "sn"),
-          res("XRD1", "0p69", R_D, "tp", "s1"), res("XRD2", "0p69", R_D, "tp", "s2"),
-          res("XRW", "0p35", 180, "tp", "bp", snake=R_W)]),
+         [res("XRN1", "1p41", R_N, "n1", "sn"), res("XRN2", "1p41", R_N, "n2", "sn")]),
         ("dnw", "sn", npair),
         ("sub", "vss", nsum + nsumc + [
             mos("XMF2", NLVT, N_F2, "isr", "van", "bl", "vss"),
@@ -153,7 +154,6 @@ def groups():
          [mos(f"XMSR{i}", NLVT, N_SINK, "gp", "vcn", "vss", "vss") for i in range(1, 5)] + [
             mos("XMA2", NLVT, N_A2, "irt2", "van", "irb1", "vss"),
             mos("XMKB", NLVT, N_K, "dp1", "dp1", "vss", "vss"),
-            res("XRL", "1p41", R_S, "isl", "isr"), res("XRT", "1p41", R_S, "irt1", "irt2"),
             res("XRB", "1p41", R_S, "irb1", "irb2"), res("XRG", "5p73", R_G, "irb1", "gn")]),
         # lvt followers and a clamp with body at source: their own isolated p-wells
         ("dnw", "xl", [mos("XMLL", NLVT, N_LL, "vdd", "isr", "xl", "xl")]),
@@ -195,6 +195,10 @@ def groups():
     row_p = [
         # the P pair and XMRP in their own forward-biased well at bp, a substrate ring around it
         ("nw_ring", "bp", ppair),
+        # the P pair's source resistors and the well-bias resistor; the top sense resistors
+        ("sub", "vss", [res("XRD1", "0p69", R_D, "tp", "s1"), res("XRD2", "0p69", R_D, "tp", "s2"),
+                        res("XRW", "0p35", 180, "tp", "bp", snake=R_W),
+                        res("XRL", "1p41", R_S, "isl", "isr"), res("XRT", "1p41", R_S, "irt1", "irt2")]),
         ("nw", "vdd", [mos("XMTP", PFET, P_TP, "tp", "vbp", "vdd", "vdd")] + mir_p + psum + psumc),
         ("nw", "isr", [mos("XMF1", PFET, P_F1, "bl", "vap", "isr", "isr")]),
         ("nw", "irt2", [mos("XMA1", PFET, P_A1, "irb1", "vap", "irt2", "irt2")]),
@@ -355,7 +359,7 @@ class Drawing:
                 s = s.moved(db.DVector(ox, oy))
                 sx, sy = sn(s.center().x), sn(s.center().y)
                 self.via1(sx, sy)
-                if k % 2 == 0:
+                if k % 2 == 1:                      # drains between gates, sources at the ends
                     self.rect("m2", sx - .13, sy, sx + .13, yu)
                     dx_.append(sx)
                 else:
@@ -560,6 +564,36 @@ class Drawing:
             self.rect("m4", a - 0.2, y - w / 2, b + 0.2, y + w / 2)
         return tracks, ext
 
+    def outer_ring(self, tracks, ext):
+        """The core's substrate guard ring: a p tap ring around everything, tied to both vss
+        tracks on its left side."""
+        b = self.top.dbbox().enlarged(OUTER_RING, OUTER_RING)
+        x0, y0, x1, y1 = sn(b.left), sn(b.bottom), sn(b.right), sn(b.top)
+        t = 0.5
+        for r in ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0, x0 + t, y1),
+                  (x1 - t, y0, x1, y1)):
+            self.rect("tap", *r)
+            self.rect("li", *r)
+            self.rect("psdm", r[0] - .125, r[1] - .125, r[2] + .125, r[3] + .125)
+        xl = sn(x0 + t / 2)
+        for i in range(int((x1 - x0 - 1.6) / 0.5) + 1):
+            xx = sn(x0 + 0.8 + i * 0.5)
+            for yy in (sn(y0 + t / 2), sn(y1 - t / 2)):
+                self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
+        for i in range(int((y1 - y0 - 1.6) / 0.5) + 1):
+            yy = sn(y0 + 0.8 + i * 0.5)
+            for xx in (xl, sn(x1 - t / 2)):
+                self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
+            self.rect("mcon", xl - .085, yy - .085, xl + .085, yy + .085)
+        self.rect("m1", xl - .16, y0 + 0.6, xl + .16, y1 - 0.6)
+        for ch in ("N", "P"):
+            y = tracks[ch]["vss"]
+            self.via1(xl, y)
+            self.via2(xl, y)
+            self.via3(xl, y)
+            self.rect("m3", xl - .3, y - .3, xl + .3, y + .3)     # metal3 area (m3.6)
+            self.rect("m4", xl - .2, y - RAIL_W / 2, ext[(ch, "vss")][0], y + RAIL_W / 2)
+
     def labels(self, tracks, ext, ports):
         for n in ports:
             ch = "N" if n in tracks["N"] else "P"
@@ -587,6 +621,7 @@ def main():
     xp = dr.row(row_p, 0.0, yp, "P")
     xc = dr.caps(caps, max(xn, xp), yn, yp)
     tracks, ext = dr.channels(yn - 3.2, yp + 3.8, -1.0)
+    dr.outer_ring(tracks, ext)
     dr.labels(tracks, ext, PORTS)
     dr.ly.delete_cell(dr.ly.cell("devlib").cell_index())
     box = dr.top.dbbox()

@@ -66,7 +66,9 @@ Copied from `build/signoff/salvo/spec/table.md` of `signoff run signoff/salvo.to
 
 The project's sign-off tool is `signoff` (installed on the machine; `signoff help`). CI runs
 `signoff run` whole on each configuration in `signoff/` (now `signoff/salvo.toml`, kind models,
-which includes the locked limits `signoff/salvo.limits.toml`). Its last line is the verdict: only
+which includes the locked limits `signoff/salvo.limits.toml`; and `signoff/salvo_core.toml`, kind
+analog, the drawn core's DRC, LVS, extraction and its core_loop bench on the extracted netlist,
+which needs `make layout` first). Its last line is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the one list of what is not met or not built yet, each row with its reason.
 
@@ -74,6 +76,9 @@ which includes the locked limits `signoff/salvo.limits.toml`). Its last line is 
 
     make function     # the main job: the whole port at typical, pad error for each select code
     make test         # the measurement code's tests (pytest, in build/venv from requirements.txt)
+    make layout       # the drawn core, build/gds/salvo_core.gds (layout/salvo_core.py: Magic's
+                      # kit device generators placed and strapped with klayout.db)
+    make layout-png   # doc/salvo_core_layout.png from that GDS
 
 `make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
