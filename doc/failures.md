@@ -257,3 +257,23 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     (on = en AND ok AND NOT hold), so hold turns both output devices off as en and bias_ok do; the
     core gains a port hold after ok. Function bench, tt, schematic: the pad's highest voltage from
     2 to 4 us is 0.7 uV (hold_pad_v; project row hold_pad, at most 0.1 V at every corner).
+
+## The drawn core (layout/salvo_core.py, signoff/salvo_core.toml)
+
+21. **XRW drawn as a snake extracted short.** The well-bias resistor (res_high_po_0p35, l 180)
+    drawn as Magic's snake of 6 segments of 30 um extracted at l 176.49 (the bends count less than
+    their centre line), 1.95 % under the schematic, and LVS refused it (1 % tolerance;
+    `signoff extract signoff/salvo_core.toml salvo_core`). Fix: segment length from the extracted
+    figure: 12 segments of 15.23 um extract at l 180.03.
+22. **First DRC of the drawn core.** KLayout and Magic found licon spacing at the corners of the
+    drawn tap rings (a horizontal and a vertical contact 0.25 um apart at each corner) and metal4
+    under its least area on tracks of nets with one pin (vbp, vrp, vrn, son: a 0.4 x 0.4 um via
+    pad alone). Fix: ring contacts start 0.8 um from each corner; every track is at least 1 um
+    long. (`signoff run signoff/salvo_core.toml --only drc`.)
+23. **Magic's full rules refuse res_high_po at the kit's least length** (open, signoff/pending).
+    The three sense resistors of salvo_sum (XRL, XRT, XRB: 1p41, l 0.5) read as 0.34 um of
+    resistor body in Magic (P+poly.1a, 0.35), because Magic's GDS input grows each contact head
+    0.08 um into the body before it checks width in both directions; the kit's KLayout deck passes
+    them and the generator's own least l is 0.5. Drawn at l 0.51 they pass Magic (zero errors,
+    checked) and LVS then reports the 2 % difference from the schematic's l 0.5. The size is the
+    circuit's: l 0.51 in salvo_sum and R_S in the layout script is the one-line change.
