@@ -28,7 +28,7 @@ OUT = os.path.join(ROOT, "build", "gds")
 TOP = "salvo_core"
 
 # ---- sizes: (finger width, length, fingers) of each drawn unit, and the schematic device it draws
-# salvo_input XMN1, XMN2 (lvt 8/1): each two halves of 4/1, quad A B B A with dummies
+# salvo_input XMN1, XMN2 (lvt 8/1): each two halves of 4/1, cross-coupled quad with dummies
 N_PAIR = (4.0, 1.0, 1)
 # salvo_input XMRN (lvt 24/1), in the pair's isolated p-well
 N_RN = (8.0, 1.0, 3)
@@ -38,7 +38,7 @@ N_TN = (10.0, 1.0, 8)
 N_MIR = (7.5, 1.0, 2)
 # salvo_input XMW (6.4/1)
 N_W = (6.4, 1.0, 1)
-# salvo_input XMP1, XMP2 (340/0.18): each two halves of 170/0.18, quad A B B A with dummies
+# salvo_input XMP1, XMP2 (340/0.18): each two halves of 170/0.18, cross-coupled quad with dummies
 P_PAIR = (10.0, 0.18, 17)
 # salvo_input XMRP (340/0.16), in the pair's well
 P_RP = (10.0, 0.16, 34)
@@ -86,6 +86,7 @@ GROUP_GAP = 2.5                                  # between wells of different ne
 DNW_IN = 2.4                                     # deep n-well edge to the devices' rings
 DNW_GAP = 7.0                                    # between deep n-wells (dnwell.3: 6.3)
 ROW_GAP = 7.0                                    # row N top to row P bottom (nwell to dnwell 4.5)
+STACK_GAP = 2.2                                  # between the two rows of a quad
 OUTER_RING = 2.0                                 # the core's substrate ring, outside everything
 
 NFET, NLVT, PFET = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"
@@ -106,8 +107,8 @@ def mos(name, model, size, d, g, s, b):
                 nets=dict(d=d, g=g, s=s, b=b))
 
 
-def dummy(model, size, b):
-    return mos("dummy", model, (size[0], size[1], 1), b, b, b, b)
+def dummy(model, size, b, nf=1):
+    return mos("dummy", model, (size[0], size[1], nf), b, b, b, b)
 
 
 def res(name, model, l, a, z, snake=None):
@@ -126,12 +127,13 @@ def groups():
     mir_n.append(dummy(NFET, N_MIR, "vss"))
     # the N pair and XMRN: body at sn (the degenerated tail), so the pair's threshold does not
     # move with common mode; hence the isolated p-well
-    npair = [dummy(NLVT, N_PAIR, "sn"),
-             mos("XMN1A", NLVT, N_PAIR, "dn1", "inp", "n1", "sn"),
-             mos("XMN2A", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
-             mos("XMN2B", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
-             mos("XMN1B", NLVT, N_PAIR, "dn1", "inp", "n1", "sn"),
-             dummy(NLVT, N_PAIR, "sn"),
+    # cross-coupled quad: columns (near the channel, far from it) A B / B A, dummy columns
+    npair = [(dummy(NLVT, N_PAIR, "sn"), dummy(NLVT, N_PAIR, "sn")),
+             (mos("XMN1A", NLVT, N_PAIR, "dn1", "inp", "n1", "sn"),
+              mos("XMN2A", NLVT, N_PAIR, "dn2", "inm", "n2", "sn")),
+             (mos("XMN2B", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
+              mos("XMN1B", NLVT, N_PAIR, "dn1", "inp", "n1", "sn")),
+             (dummy(NLVT, N_PAIR, "sn"), dummy(NLVT, N_PAIR, "sn")),
              mos("XMRN", NLVT, N_RN, "xp", "vrn", "sn", "sn")]
     nsum = [dummy(NLVT, N_SUM, "vss")]
     for u in "ABABBABA":
@@ -169,12 +171,12 @@ def groups():
         ("dnw", "dn1", [mos("XMKT", NLVT, N_K, "vdd", "vdd", "dn1", "dn1")]),
     ]
     # -- row P
-    ppair = [dummy(PFET, P_PAIR, "bp"),
-             mos("XMP1A", PFET, P_PAIR, "dp1", "inp", "s1", "bp"),
-             mos("XMP2A", PFET, P_PAIR, "dp2", "inm", "s2", "bp"),
-             mos("XMP2B", PFET, P_PAIR, "dp2", "inm", "s2", "bp"),
-             mos("XMP1B", PFET, P_PAIR, "dp1", "inp", "s1", "bp"),
-             dummy(PFET, P_PAIR, "bp"),
+    ppair = [(dummy(PFET, P_PAIR, "bp", 4), dummy(PFET, P_PAIR, "bp", 4)),
+             (mos("XMP1A", PFET, P_PAIR, "dp1", "inp", "s1", "bp"),
+              mos("XMP2A", PFET, P_PAIR, "dp2", "inm", "s2", "bp")),
+             (mos("XMP2B", PFET, P_PAIR, "dp2", "inm", "s2", "bp"),
+              mos("XMP1B", PFET, P_PAIR, "dp1", "inp", "s1", "bp")),
+             (dummy(PFET, P_PAIR, "bp", 4), dummy(PFET, P_PAIR, "bp", 4)),
              mos("XMRP", PFET, P_RP, "xn", "vrp", "tp", "bp")]
     mir_p = [dummy(PFET, P_MIR, "vdd")]
     for u in "1230":
@@ -330,16 +332,32 @@ class Drawing:
         cell = self.ly.cell(key)
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(sn(dx), sn(dy)))))
 
-    # -- one device in its column; row N stubs run down, row P stubs up
-    def device(self, d, x, ybase, row):
+    def column(self, entry, x, ybase, row):
+        """One device, or a stack of two (near the channel, far from it) whose stubs interleave:
+        the far one's gate and body stubs 0.8 um further out, its drain and source stubs 0.8 um
+        further from the centre."""
+        if isinstance(entry, dict):
+            xn, r, w = self.device(entry, x + 1.1, ybase, row)
+            return xn + 0.5, [r], [w] if w else []
+        near, far = entry
+        ring = self.analyse(cell_key(far))["ring"]
+        if ring.width() < 2.6:
+            sys.exit(f"{far['name']}: too narrow to stack (its stubs would meet the near one's)")
+        xn, r1, w1 = self.device(near, x + 2.0, ybase, row, 0.1)
+        yfar = r1.top + STACK_GAP if row == "N" else r1.bottom - STACK_GAP
+        xf, r2, w2 = self.device(far, x + 2.0, yfar, row, 0.9, 0.8)
+        return max(xn, xf) + 0.5, [r1, r2], [w for w in (w1, w2) if w]
+
+    # -- one device (ring's left edge at rl); row N stubs run down, row P stubs up
+    def device(self, d, rl, ybase, row, gb_off=0.0, ds_off=0.0):
         key = cell_key(d)
         g = self.analyse(key)
         ring = g["ring"]
-        ox = sn(x + 1.1 - ring.left)
+        ox = sn(rl - ring.left)
         oy = sn(ybase - ring.bottom) if row == "N" else sn(ybase - ring.top)
         self.place(key, ox, oy)
         r = ring.moved(db.DVector(ox, oy))
-        xg, xb = sn(r.left - 0.6), sn(r.right + 0.6)
+        xg, xb = sn(r.left - 0.6 - gb_off), sn(r.right + 0.6 + gb_off)
         cy = sn(r.center().y)
         nets = d["nets"]
         pins = []
@@ -352,7 +370,7 @@ class Drawing:
         pins.append((nets["b"], xb, [cy]))
         if d["kind"] == "mos":
             cx = sn(g["diff"].moved(db.DVector(ox, oy)).center().x)
-            xd, xs = sn(cx - 0.4), sn(cx + 0.4)
+            xd, xs = sn(cx - 0.4 - ds_off), sn(cx + 0.4 + ds_off)
             yu, yl = sn(r.top + 0.55), sn(r.bottom - 0.55)
             dx_, sx_ = [xd], [xs]
             for k, s in enumerate(g["strips"]):
@@ -415,7 +433,7 @@ class Drawing:
         nw = self.shapes(g["cell"], "nwell")
         if nw:
             well = nw[0].moved(db.DVector(ox, oy))
-        return sn(xb + 0.5), r, well
+        return xb, r, well
 
     def tap_ring(self, box, width, ptype, net, row, nwell=False):
         """A tap ring inside box (a substrate guard ring, or a deep n-well's n-well ring), tied
@@ -449,7 +467,7 @@ class Drawing:
             for xx in (sn(tx0 + t / 2), sn(tx1 - t / 2)):
                 self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
         self.rect("m1", tx0 + 0.3, yc - .16, tx1 - 0.3, yc + .16)
-        xp = sn(tx0 + 0.6)
+        xp = sn(tx1 - 0.6)
         self.via1(xp, yc)
         self.via2(xp, yc)
         self.pins[row].append((net, xp, [yc]))
@@ -468,10 +486,9 @@ class Drawing:
                 x0 = x
             boxes, wells = [], []
             for d in devs:
-                x, r, w = self.device(d, x, ybase, row)
-                boxes.append(r)
-                if w:
-                    wells.append(w)
+                x, r, w = self.column(d, x, ybase, row)
+                boxes += r
+                wells += w
             gb = boxes[0]
             for b in boxes[1:]:
                 gb = gb + b
@@ -609,14 +626,19 @@ PORTS = ("inp inm out en ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 ir
 def main():
     os.makedirs(OUT, exist_ok=True)
     row_n, row_p, caps = groups()
-    devs = [d for rows in (row_n, row_p) for _, _, ds in rows for d in ds]
+    devs = [d for rows in (row_n, row_p) for _, _, ds in rows for e in ds
+            for d in ((e,) if isinstance(e, dict) else e)]
     magic_devices(devs)
     dr = Drawing()
     yn = 0.0                                    # row N: rings' bottoms
     xn = dr.row(row_n, 0.0, yn, "N")
-    hn = max(b.height() for b in [dr.analyse(cell_key(d))["ring"] for _, _, ds in row_n for d in ds])
-    # row P: rings' tops; the tallest device of row N plus its bars, wells, and ROW_GAP
-    hp = max(b.height() for b in [dr.analyse(cell_key(d))["ring"] for _, _, ds in row_p for d in ds])
+    def height(e):
+        if isinstance(e, dict):
+            return dr.analyse(cell_key(e))["ring"].height()
+        return height(e[0]) + STACK_GAP + height(e[1])
+    hn = max(height(e) for _, _, ds in row_n for e in ds)
+    # row P: rings' tops; the tallest column of row N plus its bars, wells, and ROW_GAP
+    hp = max(height(e) for _, _, ds in row_p for e in ds)
     yp = sn(yn + hn + DNW_IN + 0.5 + ROW_GAP + hp + 1.0)
     xp = dr.row(row_p, 0.0, yp, "P")
     xc = dr.caps(caps, max(xn, xp), yn, yp)
