@@ -81,7 +81,7 @@ C_UNIT = 16.0
 
 # ---- layout grid (um)
 TRACK_W, TRACK_PITCH, RAIL_W = 0.4, 0.7, 1.2     # metal4 tracks; vdd and vss wider
-STUB_W = 0.4                                     # metal3 stubs and risers
+STUB_W, RISER_PITCH = 0.4, 0.7                   # metal3 stubs and risers
 GROUP_GAP = 2.5                                  # between wells of different nets
 DNW_IN = 2.4                                     # deep n-well edge to the devices' rings
 DNW_GAP = 7.0                                    # between deep n-wells (dnwell.3: 6.3)
@@ -543,7 +543,27 @@ class Drawing:
             x = b.right + 3.0
         return x
 
-    def channels(self, yn, yp, xleft):
+    def risers(self, xleft, xright, caps):
+        """A metal3 riser for each net with pins in both channels, left of the rows or right of
+        them, whichever side is nearer its pins (the MIM arrays' pins count at the right).
+        Returns the risers' x and where the MIM arrays start."""
+        xs, chans = {}, {}
+        for ch in ("N", "P"):
+            for net, x, _ in self.pins[ch]:
+                xs.setdefault(net, []).append(x)
+                chans.setdefault(net, set()).add(ch)
+        for _, tnet, bnet in caps:
+            for net, ch in ((tnet, "P"), (bnet, "N")):
+                xs.setdefault(net, []).append(xright + 20.0)
+                chans.setdefault(net, set()).add(ch)
+        cross = sorted(n for n in chans if len(chans[n]) == 2)
+        left = [n for n in cross if min(xs[n]) - xleft <= xright - max(xs[n])]
+        right = [n for n in cross if n not in left]
+        riser = {n: sn(xleft - 1.0 - i * RISER_PITCH) for i, n in enumerate(left)}
+        riser.update({n: sn(xright + 1.0 + i * RISER_PITCH) for i, n in enumerate(right)})
+        return riser, xright + 1.0 + len(right) * RISER_PITCH + 1.0
+
+    def channels(self, yn, yp, riser):
         """Tracks for each channel, stubs from pins to tracks, risers between channels."""
         tracks = {}
         for ch, y0, sgn in (("N", yn, -1), ("P", yp, 1)):
@@ -557,8 +577,6 @@ class Drawing:
                 tr[n] = sn(y)
                 y += sgn * (w / 2 + TRACK_PITCH - TRACK_W)
             tracks[ch] = tr
-        cross = sorted(set(tracks["N"]) & set(tracks["P"]))
-        riser = {n: sn(xleft - 1.0 - i * (STUB_W + 0.5)) for i, n in enumerate(cross)}
         ext = {}
         for ch in ("N", "P"):
             for net, x, ys in self.pins[ch]:
@@ -572,7 +590,8 @@ class Drawing:
             self.rect("m3", xr - STUB_W / 2, tracks["N"][n], xr + STUB_W / 2, tracks["P"][n])
             for ch in ("N", "P"):
                 self.via3(xr, tracks[ch][n])
-                ext[(ch, n)][0] = min(ext[(ch, n)][0], xr)
+                e = ext[(ch, n)]
+                e[0], e[1] = min(e[0], xr), max(e[1], xr)
         for (ch, n), (a, b) in ext.items():
             b = max(b, a + 1.0)                    # a one-pin track keeps the metal4 area rule
             ext[(ch, n)][1] = b
@@ -641,8 +660,9 @@ def main():
     hp = max(height(e) for _, _, ds in row_p for e in ds)
     yp = sn(yn + hn + DNW_IN + 0.5 + ROW_GAP + hp + 1.0)
     xp = dr.row(row_p, 0.0, yp, "P")
-    xc = dr.caps(caps, max(xn, xp), yn, yp)
-    tracks, ext = dr.channels(yn - 3.2, yp + 3.8, -1.0)
+    riser, xcap = dr.risers(-1.0, max(xn, xp), caps)
+    dr.caps(caps, xcap, yn, yp)
+    tracks, ext = dr.channels(yn - 3.2, yp + 3.8, riser)
     dr.outer_ring(tracks, ext)
     dr.labels(tracks, ext, PORTS)
     dr.ly.delete_cell(dr.ly.cell("devlib").cell_index())
