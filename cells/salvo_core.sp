@@ -15,6 +15,9 @@
 *                  output stage's quiescent current there; review G3)
 *        vdd vss
 *
+* Drawn by layout/salvo_core.py (make layout); signoff/salvo_core.toml matches it to this
+* schematic and simulates the extracted netlist. Each device's finger count and junction areas
+* in the three stages are those drawn.
 .subckt salvo_core inp inm out en ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2
 + son vdd vss
 xin  inp inm dn1 dn2 dp1 dp2 vbn vbp vrn vrp vdd vss salvo_input

@@ -69,8 +69,13 @@ N_K = (2.0, 0.5, 1)
 # salvo_output XMOP (600/0.5, 60 fingers), XMON (lvt 120/0.5, 12 fingers)
 P_OP = (10.0, 0.5, 60)
 N_ON = (10.0, 0.5, 12)
-# salvo_output gates: XG7 0.42/0.15, XG8 0.84/0.15, XG1 XG2 XG9 XG3 XG4 XG10 XG5 1/0.15,
-# XG6 2/0.15, XMSWP 4/0.15, XMSWN 2/0.15
+# salvo_output enable gates and off switches
+N_HB, P_HB = (0.42, 0.15, 1), (0.84, 0.15, 1)       # XG7, XG8 (hb = NOT hold)
+N_ND, P_ND = (1.0, 0.15, 1), (1.0, 0.15, 1)         # XG1 XG2 XG9 XG5, XG3 XG4 XG10
+P_ON = (2.0, 0.15, 1)                               # XG6
+N_SWN, P_SWP = (2.0, 0.15, 1), (4.0, 0.15, 1)       # XMSWN, XMSWP
+# dummies: one finger of their row's unit, the P pair's four (wide enough to stack)
+P_PAIR_DUMMY_NF = 4
 # poly resistors (kit PCell l): XRN1 XRN2 1p41 l=3.5; XRD1 XRD2 0p69 l=1.8; XRW 0p35 l=180 drawn
 # as a snake of 12 segments (Magic extracts the snake's l, bends included, within 0.1 % of 180);
 # XRL XRT XRB 1p41 l=0.5; XRG 5p73 l=1; XRZ1 XRZ2 1p41 l=1
@@ -157,26 +162,31 @@ def groups():
             mos("XMA2", NLVT, N_A2, "irt2", "van", "irb1", "vss"),
             mos("XMKB", NLVT, N_K, "dp1", "dp1", "vss", "vss"),
             res("XRB", "1p41", R_S, "irb1", "irb2"), res("XRG", "5p73", R_G, "irb1", "gn")]),
-        # lvt followers and a clamp with body at source: their own isolated p-wells
+        # the lvt followers, body at source so that the level shifts carry no body effect:
+        # each its own isolated p-well (xl, gp)
         ("dnw", "xl", [mos("XMLL", NLVT, N_LL, "vdd", "isr", "xl", "xl")]),
         ("sub", "vss", [mos("XMON", NLVT, N_ON, "out", "gn", "son", "vss")]),
         ("dnw", "gp", [mos("XMLR", NLVT, N_LR, "vdd", "irt2", "gp", "gp")]),
-        ("sub", "vss", [res("XRZ1", "1p41", R_Z, "out", "zp"), res("XRZ2", "1p41", R_Z, "out", "zn"),
-                        mos("XG7", NFET, (0.42, 0.15, 1), "hb", "hold", "vss", "vss"),
-                        mos("XG1", NFET, (1.0, 0.15, 1), "nd", "en", "x1", "vss"),
-                        mos("XG2", NFET, (1.0, 0.15, 1), "x1", "ok", "x2", "vss"),
-                        mos("XG9", NFET, (1.0, 0.15, 1), "x2", "hb", "vss", "vss"),
-                        mos("XG5", NFET, (1.0, 0.15, 1), "on", "nd", "vss", "vss"),
-                        mos("XMSWN", NFET, (2.0, 0.15, 1), "gn", "nd", "vss", "vss")]),
+        ("sub", "vss", [res("XRZ1", "1p41", R_Z, "out", "zp"),
+                        res("XRZ2", "1p41", R_Z, "out", "zn"),
+                        mos("XG7", NFET, N_HB, "hb", "hold", "vss", "vss"),
+                        mos("XG1", NFET, N_ND, "nd", "en", "x1", "vss"),
+                        mos("XG2", NFET, N_ND, "x1", "ok", "x2", "vss"),
+                        mos("XG9", NFET, N_ND, "x2", "hb", "vss", "vss"),
+                        mos("XG5", NFET, N_ND, "on", "nd", "vss", "vss"),
+                        mos("XMSWN", NFET, N_SWN, "gn", "nd", "vss", "vss")]),
+        # the top clamp, body at its source dn1 so that it turns on at one lvt threshold below
+        # vdd: its own isolated p-well
         ("dnw", "dn1", [mos("XMKT", NLVT, N_K, "vdd", "vdd", "dn1", "dn1")]),
     ]
     # -- row P
-    ppair = [(dummy(PFET, P_PAIR, "bp", 4), dummy(PFET, P_PAIR, "bp", 4)),
+    pdum = (dummy(PFET, P_PAIR, "bp", P_PAIR_DUMMY_NF), dummy(PFET, P_PAIR, "bp", P_PAIR_DUMMY_NF))
+    ppair = [pdum,
              (mos("XMP1A", PFET, P_PAIR, "dp1", "inp", "s1", "bp"),
               mos("XMP2A", PFET, P_PAIR, "dp2", "inm", "s2", "bp")),
              (mos("XMP2B", PFET, P_PAIR, "dp2", "inm", "s2", "bp"),
               mos("XMP1B", PFET, P_PAIR, "dp1", "inp", "s1", "bp")),
-             (dummy(PFET, P_PAIR, "bp", 4), dummy(PFET, P_PAIR, "bp", 4)),
+             pdum,
              mos("XMRP", PFET, P_RP, "xn", "vrp", "tp", "bp")]
     mir_p = [dummy(PFET, P_MIR, "vdd")]
     for u in "1230":
@@ -200,17 +210,18 @@ def groups():
         # the P pair's source resistors and the well-bias resistor; the top sense resistors
         ("sub", "vss", [res("XRD1", "0p69", R_D, "tp", "s1"), res("XRD2", "0p69", R_D, "tp", "s2"),
                         res("XRW", "0p35", 180, "tp", "bp", snake=R_W),
-                        res("XRL", "1p41", R_S, "isl", "isr"), res("XRT", "1p41", R_S, "irt1", "irt2")]),
+                        res("XRL", "1p41", R_S, "isl", "isr"),
+                        res("XRT", "1p41", R_S, "irt1", "irt2")]),
         ("nw", "vdd", [mos("XMTP", PFET, P_TP, "tp", "vbp", "vdd", "vdd")] + mir_p + psum + psumc),
         ("nw", "isr", [mos("XMF1", PFET, P_F1, "bl", "vap", "isr", "isr")]),
         ("nw", "irt2", [mos("XMA1", PFET, P_A1, "irb1", "vap", "irt2", "irt2")]),
         ("nw", "vdd", [mos("XMOP", PFET, P_OP, "out", "gp", "vdd", "vdd"),
-                       mos("XG8", PFET, (0.84, 0.15, 1), "hb", "hold", "vdd", "vdd"),
-                       mos("XG3", PFET, (1.0, 0.15, 1), "nd", "en", "vdd", "vdd"),
-                       mos("XG4", PFET, (1.0, 0.15, 1), "nd", "ok", "vdd", "vdd"),
-                       mos("XG10", PFET, (1.0, 0.15, 1), "nd", "hb", "vdd", "vdd"),
-                       mos("XG6", PFET, (2.0, 0.15, 1), "on", "nd", "vdd", "vdd"),
-                       mos("XMSWP", PFET, (4.0, 0.15, 1), "gp", "on", "vdd", "vdd")]),
+                       mos("XG8", PFET, P_HB, "hb", "hold", "vdd", "vdd"),
+                       mos("XG3", PFET, P_ND, "nd", "en", "vdd", "vdd"),
+                       mos("XG4", PFET, P_ND, "nd", "ok", "vdd", "vdd"),
+                       mos("XG10", PFET, P_ND, "nd", "hb", "vdd", "vdd"),
+                       mos("XG6", PFET, P_ON, "on", "nd", "vdd", "vdd"),
+                       mos("XMSWP", PFET, P_SWP, "gp", "on", "vdd", "vdd")]),
     ]
     caps = [("XCM1", "zp", "irt2"), ("XCM2", "zn", "gn")]
     return row_n, row_p, caps
