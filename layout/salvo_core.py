@@ -153,7 +153,8 @@ def groups():
     row_n = [
         ("sub", "vss", [mos("XMTN", NFET, N_TN, "sn", "vbn", "vss", "vss"),
                         mos("XMW", NFET, N_W, "bp", "vbn", "vss", "vss")] + mir_n +
-         [res("XRN1", "1p41", R_N, "n1", "sn"), res("XRN2", "1p41", R_N, "n2", "sn")]),
+         [res("dummy", "1p41", R_N, "vss", "vss"), res("XRN1", "1p41", R_N, "n1", "sn"),
+          res("XRN2", "1p41", R_N, "n2", "sn"), res("dummy", "1p41", R_N, "vss", "vss")]),
         ("dnw", "sn", npair),
         ("sub", "vss", nsum + nsumc + [
             mos("XMF2", NLVT, N_F2, "isr", "van", "bl", "vss"),
@@ -208,7 +209,9 @@ def groups():
         # the P pair and XMRP in their own forward-biased well at bp, a substrate ring around it
         ("nw_ring", "bp", ppair),
         # the P pair's source resistors and the well-bias resistor; the top sense resistors
-        ("sub", "vss", [res("XRD1", "0p69", R_D, "tp", "s1"), res("XRD2", "0p69", R_D, "tp", "s2"),
+        ("sub", "vss", [res("dummy", "0p69", R_D, "vss", "vss"),
+                        res("XRD1", "0p69", R_D, "tp", "s1"), res("XRD2", "0p69", R_D, "tp", "s2"),
+                        res("dummy", "0p69", R_D, "vss", "vss"),
                         res("XRW", "0p35", 180, "tp", "bp", snake=R_W),
                         res("XRL", "1p41", R_S, "isl", "isr"),
                         res("XRT", "1p41", R_S, "irt1", "irt2")]),
