@@ -6,6 +6,7 @@
 #   make corners-sweep each block's shortest bench at the specification's crossings (outside CI)
 #   make layout        the drawn core: build/gds/salvo_core.gds (Magic's device generators, klayout.db)
 #   make layout-png    doc/salvo_core_layout.png from that GDS
+#   make core_loop     the drawn core's loop bench on its extracted netlist at one corner
 SHELL := /bin/bash
 CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
@@ -14,7 +15,7 @@ BENCHES := function noise ac loop gm slew thd iq offset mux irefoff
 # the Python with the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test signoff corners-sweep layout layout-png $(BENCHES) clean
+.PHONY: all test signoff corners-sweep layout layout-png core_loop $(BENCHES) clean
 
 all: test
 
@@ -50,6 +51,9 @@ build/gds/salvo_core.gds: layout/salvo_core.py
 
 layout-png: build/gds/salvo_core.gds
 	$(KLAYOUT_PY) layout/plot_layout.py
+
+core_loop: build/gds/salvo_core.gds
+	signoff sim signoff/salvo_core.toml core_loop --corner $(CORNER)
 
 clean:
 	rm -rf build spec
