@@ -92,6 +92,7 @@ DNW_IN = 2.4                                     # deep n-well edge to the devic
 DNW_GAP = 7.0                                    # between deep n-wells (dnwell.3: 6.3)
 ROW_GAP = 7.0                                    # row N top to row P bottom (nwell to dnwell 4.5)
 STACK_GAP = 2.2                                  # between the two rows of a quad
+CAP_SPAN = 42.0                                  # a MIM array with its straps, channel to channel
 OUTER_RING = 2.0                                 # the core's substrate ring, outside everything
 
 NFET, NLVT, PFET = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"
@@ -281,12 +282,14 @@ class Drawing:
         self.ly = db.Layout()
         self.ly.read(os.path.join(OUT, "salvo_core_devices.gds"))
         self.top = self.ly.create_cell(TOP)
+        self.cell = self.top                 # where rect() and place() draw
+        self.extent = {"N": [], "P": []}     # outlines of the rows' columns and wells
         self.lay = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
         self.pins = {"P": [], "N": []}     # (net, x, [ys]) for each channel
         self.geo = {}
 
     def rect(self, k, x0, y0, x1, y1):
-        self.top.shapes(self.lay[k]).insert(db.DBox(sn(min(x0, x1)), sn(min(y0, y1)),
+        self.cell.shapes(self.lay[k]).insert(db.DBox(sn(min(x0, x1)), sn(min(y0, y1)),
                                                     sn(max(x0, x1)), sn(max(y0, y1))))
 
     def via1(self, x, y):
@@ -344,7 +347,8 @@ class Drawing:
 
     def place(self, key, dx, dy):
         cell = self.ly.cell(key)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(sn(dx), sn(dy)))))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(),
+                                           db.DTrans(db.DVector(sn(dx), sn(dy)))))
 
     def column(self, entry, x, ybase, row):
         """One device, or a stack of two (near the channel, far from it) whose stubs interleave:
@@ -503,6 +507,8 @@ class Drawing:
                 x, r, w = self.column(d, x, ybase, row)
                 boxes += r
                 wells += w
+                cb = r[0] + r[-1]
+                self.extent[row].append(cb.enlarged(0.0, 0.8))      # with its straps
             gb = boxes[0]
             for b in boxes[1:]:
                 gb = gb + b
@@ -511,16 +517,19 @@ class Drawing:
                 for b in wells[1:]:
                     wb = wb + b
                 self.rect("nwell", wb.left, wb.bottom, wb.right, wb.top)
+                self.extent[row].append(wb)
             if well == "dnw":
                 dn = gb.enlarged(DNW_IN, DNW_IN)
                 self.rect("dnwell", dn.left, dn.bottom, dn.right, dn.top)
                 # n-well ring: 0.5 outside the deep n-well, 1.3 inside, tied to vdd
                 self.tap_ring(dn.enlarged(0.5, 0.5), 1.8, False, "vdd", row, nwell=True)
+                self.extent[row].append(dn.enlarged(0.5, 0.5))
                 x = max(x, dn.right + 0.5) + DNW_GAP / 2
             elif well == "nw_ring":
                 # the forward-biased well alone, with its own substrate guard ring at vss
                 gr = wb.enlarged(1.5, 1.5)
                 self.tap_ring(gr.enlarged(0.6, 0.6), 0.6, True, "vss", row)
+                self.extent[row].append(gr.enlarged(0.6, 0.6))
                 x = max(x, gr.right + 0.6) + GROUP_GAP
             else:
                 x += GROUP_GAP
@@ -665,15 +674,18 @@ def main():
     dr = Drawing()
     yn = 0.0                                    # row N: rings' bottoms
     xn = dr.row(row_n, 0.0, yn, "N")
-    def height(e):
-        if isinstance(e, dict):
-            return dr.analyse(cell_key(e))["ring"].height()
-        return height(e[0]) + STACK_GAP + height(e[1])
-    hn = max(height(e) for _, _, ds in row_n for e in ds)
-    # row P: rings' tops; the tallest column of row N plus its bars, wells, and ROW_GAP
-    hp = max(height(e) for _, _, ds in row_p for e in ds)
-    yp = sn(yn + hn + DNW_IN + 0.5 + ROW_GAP + hp + 1.0)
-    xp = dr.row(row_p, 0.0, yp, "P")
+    # row P: drawn in its own cell with the rings' tops at 0, then lowered onto row N as far as
+    # ROW_GAP between their outlines (wells, deep n-well rings, straps) allows wherever they
+    # face each other, and no lower than the MIM arrays between the channels need
+    rowp = dr.ly.create_cell("salvo_core_row_p")
+    dr.cell = rowp
+    xp = dr.row(row_p, 0.0, 0.0, "P")
+    dr.cell = dr.top
+    yp = max(n.top + ROW_GAP - p.bottom for n in dr.extent["N"] for p in dr.extent["P"]
+             if n.left < p.right + 1.0 and p.left < n.right + 1.0)
+    yp = sn(max(yp, yn + CAP_SPAN - 7.0))
+    dr.top.insert(db.DCellInstArray(rowp.cell_index(), db.DTrans(db.DVector(0, yp))))
+    dr.pins["P"] = [(n, x, [y + yp for y in ys]) for n, x, ys in dr.pins["P"]]
     riser, xcap = dr.risers(-1.0, max(xn, xp), caps)
     dr.caps(caps, xcap, yn, yp)
     tracks, ext = dr.channels(yn - 3.2, yp + 3.8, riser)
