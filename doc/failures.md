@@ -277,3 +277,12 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     them and the generator's own least l is 0.5. Drawn at l 0.51 they pass Magic (zero errors,
     checked) and LVS then reports the 2 % difference from the schematic's l 0.5. The size is the
     circuit's: l 0.51 in salvo_sum and R_S in the layout script is the one-line change.
+24. **Counting the drawn fingers moves two marginal rows at the new corners** (open; schematic,
+    `signoff sim signoff/salvo.toml slew`). The input stage was simulated with one finger per
+    device (XMTN 80 um, XMTP 270 um, the pairs 340 um wide in one finger); drawn, the fingers are
+    5 to 15 um wide and the kit's models take another size bin. latch_recovery at sf_cold goes
+    from 9.91 to 11.50 % (limit 10): 11.09 % with only the tails' and 1:3 mirrors' fingers
+    counted, 10.21 % with only the pairs' and switches'; rail_slew at fs_hot from 1.000 to 0.997
+    (limit 1); branch_min at sf_cold from 24.1 (missed) to 26.3 % (met). The extracted core
+    gives latch_recovery 11.36 % (sf_cold) and rail_slew 0.995 (fs_hot). The schematics now
+    carry the drawn fingers, so the circuit work at sf_cold and fs_hot sees what is drawn.
