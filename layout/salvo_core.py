@@ -393,12 +393,17 @@ class Drawing:
             dx_, sx_ = [xd], [xs]
             for k, s in enumerate(g["strips"]):
                 s = s.moved(db.DVector(ox, oy))
-                sx, sy = sn(s.center().x), sn(s.center().y)
-                self.via1(sx, sy)
+                # each finger's via at the end of its strip nearer its strap, so that drain and
+                # source straps do not run side by side over the fingers
+                sx = sn(s.center().x)
                 if k % 2 == 1:                      # drains between gates, sources at the ends
+                    sy = sn(s.top - 0.16)
+                    self.via1(sx, sy)
                     self.rect("m2", sx - .13, sy, sx + .13, yu)
                     dx_.append(sx)
                 else:
+                    sy = sn(s.bottom + 0.16)
+                    self.via1(sx, sy)
                     self.rect("m2", sx - .13, yl, sx + .13, sy)
                     sx_.append(sx)
             self.rect("m2", min(dx_) - .2, yu - .2, max(dx_) + .2, yu + .2)
