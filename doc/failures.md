@@ -283,6 +283,13 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     5 to 15 um wide and the kit's models take another size bin. latch_recovery at sf_cold goes
     from 9.91 to 11.50 % (limit 10): 11.09 % with only the tails' and 1:3 mirrors' fingers
     counted, 10.21 % with only the pairs' and switches'; rail_slew at fs_hot from 1.000 to 0.997
-    (limit 1); branch_min at sf_cold from 24.1 (missed) to 26.3 % (met). The extracted core
-    gives latch_recovery 11.36 % (sf_cold) and rail_slew 0.995 (fs_hot). The schematics now
+    (limit 1); branch_min at sf_cold from 24.1 (missed) to 26.3 % (met). The schematics now
     carry the drawn fingers, so the circuit work at sf_cold and fs_hot sees what is drawn.
+25. **The extracted core loses branch_min at sf_cold** (open). The slew bench on the extracted
+    core (`signoff sim` of a configuration that lists salvo_core with its layout in place of its
+    three stages, as signoff/salvo.toml will once it lists the drawn core): branch_min 19.3 %
+    at sf_cold (26.3 % on the schematic with the drawn fingers; limit 25), latch_recovery
+    11.4 % (sf_cold), rail_slew 0.984 (fs_hot); fs_hot branch_min 27.7 %. About half of the
+    loss follows the wiring capacitance: with every extracted capacitor scaled to 55 %,
+    branch_min reads 20.8 %. The extraction holds 3.66 pF of wiring, mostly coupling between
+    neighbouring metal4 tracks and stubs (dp1 212 fF, of which 44 fF to dp2; gp 177 fF).
