@@ -79,6 +79,7 @@ which needs `make layout` first). Its last line is the verdict: only
     make layout       # the drawn core, build/gds/salvo_core.gds (layout/salvo_core.py: Magic's
                       # kit device generators placed and strapped with klayout.db)
     make layout-png   # doc/salvo_core_layout.png from that GDS
+    make core_loop    # the drawn core's loop bench on its extracted netlist (CORNER=tt)
 
 `make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
