@@ -20,8 +20,8 @@
 * from vdd, not from a branch, so both summing branches carry I_b alone.
 * Fold nodes sit about 0.25 V from their rails (set by vcp/vcn). Clamps MKT/MKB feed a right fold
 * only when it is pulled far from its rail (the starving edge of design-review R1).
-* Sense resistors: isl-isr (left), irt1-irt2 and irb1-irb2 (right), res_high_po_5p73 l=0.5 (a few
-* mV at I_b). Short and wide, since each sits in a cascode's drain headroom: at l=2 irb1-irb2
+* Sense resistors: isl-isr (left), irt1-irt2 and irb1-irb2 (right), res_high_po_5p73 l=0.51 (a few
+* mV at I_b; 0.51, not the kit's least 0.5, so that Magic's P+poly.1a passes the drawn contact heads). Short and wide, since each sits in a cascode's drain headroom: at l=2 irb1-irb2
 * (55 mV) put the right bottom cascode in triode at the hot corners, and the 1p41 width still
 * took 40 mV of the top headroom at fs_hot (doc/failures.md).
 * Bias (salvo_bias_ab): vcp, vcn wide-swing cascode gates; van, vap translinear replicas.
@@ -31,27 +31,55 @@
 * 0.17 to 0.21 V over the five corners (op at 0.3 and 1.5 V input). At 70/0.7 its vdsat (0.19 V at
 * fs_hot) and the cascode's left the cascode in triode. Twice the width raises its noise current
 * (integrated noise 125 -> 131 uVrms worst) but doubles the gate area (offset 19.5 -> 18.6 mV).
-XMP1 dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.7 nf=16 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XMP2 dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.7 nf=16 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* (each drawn as four units of four fingers, interdigitated with its partner, dummies at the ends)
+XMP1A dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
+XMP1B dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
+XMP1C dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
+XMP1D dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
+XMP2A dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
+XMP2B dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
+XMP2C dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
+XMP2D dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
 * top cascodes, gate vcp: W/L 120/0.7, vdsat 0.09 to 0.14 V; V_SD 0.17 V or more at every corner
 * (at 60/0.7 they sat at 0.06 V in triode at fs_hot)
-XMPC1 isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.7 nf=16 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPC2 irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.7 nf=16 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* (each drawn as four units of four fingers, interdigitated with its partner, dummies at the ends)
+XMPC1A isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMPC1B isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMPC1C isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMPC1D isl vcp dn2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMPC2A irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMPC2B irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMPC2C irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMPC2D irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 * --- bottom lvt nfet mirror (input = left), W/L 24/1: vdsat 0.15 to 0.17 V at 87 to 120 uA
-XMN1 dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN2 dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* (each drawn as four one-finger units, interdigitated with its partner, dummies at the ends)
+XMN1A dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1B dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1C dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1D dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2A dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2B dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2C dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2D dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * bottom cascodes, gate vcn. The right one's drain is gn - I_b R_B (0.45 V at ff_hot), the left one's
 * the mirror gate bl (0.6 V). W/L 80/1 (moderate inversion, vdsat 0.07 to 0.11 V): on the bottom
 * rail's rising edge the right one carries I_b + 4 I_U, and at 20/1 its V_GS rose 40 mV, pulled dp1
 * to 0.13 V and the right mirror device into triode at ss_cold (9 uA of the slew current lost,
 * rail_slew 0.91, doc/failures.md). Quiescent, vcn leaves each mirror 0.21 V (ss_cold) to 0.30 V
 * (ff_hot), and the right cascode 0.15 V of V_DS against its 0.11 V vdsat at ff_hot.
-XMNC1 bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNC2 irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* (each drawn as four units of four fingers, interdigitated with its partner)
+XMNC1A bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC1B bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC1C bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC1D bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC2A irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC2B irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC2C irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMNC2D irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * --- input stage drains: + input's devices to the right folds
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower
-XRL isl isr vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRL isl isr vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=8 ad=13.05 as=13.05 pd=90.58 ps=90.58
 XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=200.58 ps=200.58
 * lvt follower into the top mirror gate (10 uA): ten times MLR's current density, whose higher
@@ -60,8 +88,8 @@ XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd
 XMLL vdd isr xl xl sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- right branch: sense resistors, class-AB control, level-shift follower
-XRT irt1 irt2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XRB irb1 irb2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRT irt1 irt2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRB irb1 irb2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 * gn is the class-AB's bottom end (irb1) seen through a short gate resistor (no DC current,
 * about 0.13 kOhm), so irb1 and gn stay two ports of one node at DC
 XRG irb1 gn vss sky130_fd_pr__res_high_po_5p73 l=1

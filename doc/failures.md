@@ -322,3 +322,39 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     point's op is checked (out equals inm within 1 mV) and the common mode moves up by 0.5 mV, at
     most four times, before the run stops with an error; gm_op_nudges prints the moves (tt: 0 in
     the nominal run, 1 and 3 in two of ten samples).
+
+## The drawn core (layout/salvo_core.py, signoff/salvo_core.toml)
+
+26. **XRW drawn as a snake extracted short.** The well-bias resistor (res_high_po_0p35, l 180)
+    drawn as Magic's snake of 6 segments of 30 um extracted at l 176.49 (the bends count less than
+    their centre line), 1.95 % under the schematic, and LVS refused it (1 % tolerance;
+    `signoff extract signoff/salvo_core.toml salvo_core`). Fix: segment length from the extracted
+    figure: 12 segments of 15.23 um extract at l 180.03.
+27. **First DRC of the drawn core.** KLayout and Magic found licon spacing at the corners of the
+    drawn tap rings (a horizontal and a vertical contact 0.25 um apart at each corner) and metal4
+    under its least area on tracks of nets with one pin (vbp, vrp, vrn, son: a 0.4 x 0.4 um via
+    pad alone). Fix: ring contacts start 0.8 um from each corner; every track is at least 1 um
+    long. (`signoff run signoff/salvo_core.toml --only drc`.)
+28. **Magic's full rules refuse res_high_po at the kit's least length** (open, signoff/pending).
+    The three sense resistors of salvo_sum (XRL, XRT, XRB: 1p41, l 0.5) read as 0.34 um of
+    resistor body in Magic (P+poly.1a, 0.35), because Magic's GDS input grows each contact head
+    0.08 um into the body before it checks width in both directions; the kit's KLayout deck passes
+    them and the generator's own least l is 0.5. Drawn at l 0.51 they pass Magic (zero errors,
+    checked) and LVS then reports the 2 % difference from the schematic's l 0.5. The size is the
+    circuit's: l 0.51 in salvo_sum and R_S in the layout script is the one-line change.
+29. **Counting the drawn fingers moves two marginal rows at the new corners** (open; schematic,
+    `signoff sim signoff/salvo.toml slew`). The input stage was simulated with one finger per
+    device (XMTN 80 um, XMTP 270 um, the pairs 340 um wide in one finger); drawn, the fingers are
+    5 to 15 um wide and the kit's models take another size bin. latch_recovery at sf_cold goes
+    from 9.91 to 11.50 % (limit 10): 11.09 % with only the tails' and 1:3 mirrors' fingers
+    counted, 10.21 % with only the pairs' and switches'; rail_slew at fs_hot from 1.000 to 0.997
+    (limit 1); branch_min at sf_cold from 24.1 (missed) to 26.3 % (met). The schematics now
+    carry the drawn fingers, so the circuit work at sf_cold and fs_hot sees what is drawn.
+30. **The extracted core loses branch_min at sf_cold** (open). The slew bench on the extracted
+    core (`signoff sim` of a configuration that lists salvo_core with its layout in place of its
+    three stages, as signoff/salvo.toml will once it lists the drawn core): branch_min 19.3 %
+    at sf_cold (26.3 % on the schematic with the drawn fingers; limit 25), latch_recovery
+    11.4 % (sf_cold), rail_slew 0.984 (fs_hot); fs_hot branch_min 27.7 %. About half of the
+    loss follows the wiring capacitance: with every extracted capacitor scaled to 55 %,
+    branch_min reads 20.8 %. The extraction holds 3.66 pF of wiring, mostly coupling between
+    neighbouring metal4 tracks and stubs (dp1 212 fF, of which 44 fF to dp2; gp 177 fF).
