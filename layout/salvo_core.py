@@ -36,6 +36,8 @@ N_RN = (8.0, 1.0, 3)
 N_TN = (10.0, 1.0, 8)
 # salvo_input XMM0..XMM3 (30/1 units): each unit two halves of 15/1, one row 1 2 3 0 0 3 2 1
 N_MIR = (7.5, 1.0, 2)
+# salvo_input XMM0, the diode (31.2/1: each output 0.96 of its input), two halves of 15.6/1
+N_MIR0 = (7.8, 1.0, 2)
 # salvo_input XMW (6.4/1)
 N_W = (6.4, 1.0, 1)
 # salvo_input XMP1, XMP2 (340/0.18): each two halves of 170/0.18, cross-coupled quad with dummies
@@ -46,6 +48,8 @@ P_RP = (10.0, 0.16, 34)
 P_TP = (10.0, 1.0, 27)
 # salvo_input XMQ0..XMQ3 (60/1 units): each unit two halves of 30/1, one row 1 2 3 0 0 3 2 1
 P_MIR = (10.0, 1.0, 3)
+# salvo_input XMQ0, the diode (57/1: each output 1.05 of its input), two halves of 28.5/1
+P_MIR0 = (9.5, 1.0, 3)
 # salvo_sum XMP1, XMP2 (140/0.7): each four units of 35/0.7, interdigitated A B A B B A B A
 P_SUM = (8.75, 0.7, 4)
 # salvo_sum XMPC1, XMPC2 (120/0.7): each four units of 30/0.7, interdigitated
@@ -127,9 +131,9 @@ def groups():
     # -- row N, input stage
     mir_n = [dummy(NFET, N_MIR, "vss")]
     for u in "1230":
-        mir_n.append(mos(f"XMM{u}A", NFET, N_MIR, "xn" if u == "0" else "sn", "xn", "vss", "vss"))
+        mir_n.append(mos(f"XMM{u}A", NFET, N_MIR0 if u == "0" else N_MIR, "xn" if u == "0" else "sn", "xn", "vss", "vss"))
     for u in "0321":
-        mir_n.append(mos(f"XMM{u}B", NFET, N_MIR, "xn" if u == "0" else "sn", "xn", "vss", "vss"))
+        mir_n.append(mos(f"XMM{u}B", NFET, N_MIR0 if u == "0" else N_MIR, "xn" if u == "0" else "sn", "xn", "vss", "vss"))
     mir_n.append(dummy(NFET, N_MIR, "vss"))
     # the N pair and XMRN: body at sn (the degenerated tail), so the pair's threshold does not
     # move with common mode; hence the isolated p-well
@@ -192,9 +196,9 @@ def groups():
              mos("XMRP", PFET, P_RP, "xn", "vrp", "tp", "bp")]
     mir_p = [dummy(PFET, P_MIR, "vdd")]
     for u in "1230":
-        mir_p.append(mos(f"XMQ{u}A", PFET, P_MIR, "xp" if u == "0" else "tp", "xp", "vdd", "vdd"))
+        mir_p.append(mos(f"XMQ{u}A", PFET, P_MIR0 if u == "0" else P_MIR, "xp" if u == "0" else "tp", "xp", "vdd", "vdd"))
     for u in "0321":
-        mir_p.append(mos(f"XMQ{u}B", PFET, P_MIR, "xp" if u == "0" else "tp", "xp", "vdd", "vdd"))
+        mir_p.append(mos(f"XMQ{u}B", PFET, P_MIR0 if u == "0" else P_MIR, "xp" if u == "0" else "tp", "xp", "vdd", "vdd"))
     mir_p.append(dummy(PFET, P_MIR, "vdd"))
     psum = [dummy(PFET, P_SUM, "vdd")]
     for u in "ABABBABA":
