@@ -8,7 +8,7 @@
 * switched to the input while closed (salvo_mux_tg below). Sizes from benches/mux.sp (R_on sweep
 * 0 to VDD, four codes, at ss_cold).
 * Logic devices: nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 (minimum; drivers load a TG gate of
-* about 20 fF, edges well under 1 ns).
+* about 20 fF, edges well under 1 ns); the NAND2 stacks 0.84/0.18 (see salvo_mux_nand2).
 
 .subckt salvo_mux in0 in1 in2 in3 s0 s1 en out vdd vss
 
@@ -55,11 +55,15 @@ XT3 in3 out ng3 pg3 vdd vss salvo_mux_tg
 * fixed-body gate left both devices in weak inversion around a = 1.0 V: 6.9 kOhm, review R6;
 * doc/failures.md). While the gate is open the wells return to vss and vdd, and the junctions
 * to b stay reverse biased for any a and b in 0 to VDD.
-* nfet_01v8_lvt W = 16 um, pfet_01v8 W = 32 um (twice, for the hole mobility), both at the
-* shortest L = 0.15 um (the pfet's threshold rises with L in this kit); two and four fingers.
+* nfet_01v8_lvt W = 16 um at L = 0.18 um, pfet_01v8 W = 32 um (twice, for the hole mobility)
+* at the shortest L = 0.15 um (the pfet's threshold rises with L in this kit); two and four
+* fingers. The nfet is not at 0.15 um: the kit's n-channel models for L from 0.15 up to 0.18 um
+* and fingers wider than about 0.6 um do not converge at ff, -40 C with the gate more than about
+* 1.65 V above the source (a closed gate with its input near 0 V), and ngspice fell back to gmin
+* stepping at every point of the R_on sweep (doc/failures.md, 21). 0.18 um is the next bin.
 * Junctions of multi-finger devices: ad = as = W * 0.29 / 2 um2, pd = ps = W + 2 * 0.29 um.
 .subckt salvo_mux_tg a b ng pg vdd vss
-XMn a ng b pw sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMn a ng b pw sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMp a pg b nw sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * body switches (minimum, they carry only well leakage). Closed: each well goes to a through a
 * small CMOS pair, so that it is held at any a from 0 to VDD (one nfet alone lets the well float
@@ -86,9 +90,11 @@ XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 p
 .ends salvo_mux_inv
 
 * NAND2: y = NOT(a AND b); b is the input next to the output (the late input in the last stage).
+* The stacked nfets at L = 0.18 um, not 0.15: at 0.84/0.15 both inputs high (output low) did not
+* converge at ff, -40 C (see salvo_mux_tg); the selects are static, the edge is not at stake.
 .subckt salvo_mux_nand2 y a b vdd vss
-XMn1 y b x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn2 x a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y b x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 x a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends salvo_mux_nand2
