@@ -257,3 +257,40 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     (on = en AND ok AND NOT hold), so hold turns both output devices off as en and bias_ok do; the
     core gains a port hold after ok. Function bench, tt, schematic: the pad's highest voltage from
     2 to 4 us is 0.7 uV (hold_pad_v; project row hold_pad, at most 0.1 V at every corner).
+
+## The mux's R_on sweep at ff, 1.89 V, -40 C (design review F2; mux bench, schematic)
+
+21. **The DC sweep ran gmin stepping at every point** at ff, 1.89 V, -40 C (the crossing ff_cold
+    of crossings/salvo_crossings.toml): 384 "Starting dynamic gmin stepping" notes for 379
+    points, the sweep 151.7 s of analysis and the bench 2 min 40 s
+    (`signoff sim crossings/salvo_crossings.toml mux --corner ff_cold`, one run at a time on
+    a shared machine; at tt the sweep took 35.7 s with no gmin stepping).
+    Cause: not a floating well. On reduced decks at that corner (ngspice, the kit's ff models):
+    one mux copy stalled at every point with its TG bodies fixed and the body switches removed,
+    and with the TGs replaced by resistors; a lone salvo_mux_nand2 stalled with both inputs
+    high (output low) and in no other state, the inverters and NOR2s never. A lone
+    nfet_01v8 0.84/0.15 with its gate at vdd and its drain pulled up through 1 GOhm, 1 MOhm or
+    10 kOhm stalled at every point: with the gate at 1.6 V it did not, at 1.7 V it did; at
+    -20 C and above, and at tt, ss, sf and fs at -40 C, it did not. Fingers of 0.42 to 0.75 um
+    settled, 0.78 um and wider (up to 8 um) did not; nfet_01v8_lvt the same from 0.65 um; at
+    L = 0.16 and 0.17 um still not, at 0.18 um (the kit's next length bin) and longer they
+    settled. With the drain held by a source the device's I-V is smooth: Newton does not settle
+    when the drain is a free node, a fault of the kit's ff n-channel models for L from 0.15 up
+    to 0.18 um at -40 C with the gate about 1.65 V or more above the source (seen on these
+    decks; the model card was not traced further). In the mux that is the pull-down stack
+    (0.84/0.15) of each NAND2 whose output is low (the selected code's decode and its PMOS-gate
+    driver), and a closed TG's nfet_01v8_lvt (16/0.15, two fingers of 8 um) with its input below
+    about 0.24 V (the NAND2s alone at 0.18 um left 3 points of one copy's sweep stalling).
+    Fix (salvo_mux): the TG nfet at 16/0.18 and the NAND2 nfets at 0.84/0.18. Mux bench, ff_cold:
+    3 gmin-stepping notes left (none in one copy alone), the sweep 23.1 s, the bench 27 s (one
+    run at a time); in `make crossings` (two runs at once, the machine shared) the sweep took
+    45.5 s at ff_cold and 24.4 to 39.0 s at the other crossings.
+    mux_ron before -> after, mux bench, schematic: tt 199.5 -> 197.9, ss_cold 748.0 -> 661.7,
+    sf_cold 510.7 -> 511.6, fs_hot 199.5 -> 196.7, ff_hot 126.8 -> 129.8 ohm
+    (`signoff sim signoff/salvo.toml mux --corner C`); at the crossings ss_hot 252.6 -> 244.3,
+    ff_lowv_hot 164.1 -> 169.7, ff_cold 160.3 -> 166.6, sf_hot 206.6 -> 208.1, fs_cold
+    406.7 -> 387.2, ss_cold_rlow 748.0 -> 661.7, ff_hot_rhigh 126.8 -> 129.8 ohm (limit 1500;
+    after: doc/crossings.md). Input capacitance 164 to 181 fF before, 165 to 183 after.
+    Not changed here: salvo_bias (XMW1 to XMW7 at 2/0.15, XMK5 at 0.84/0.15) and salvo_output
+    (XG1, XG2, XG9, XG5 at 1/0.15, XMSWN at 2/0.15) have n-channel devices of the same bin with
+    their gates at vdd; their benches at ff_cold ran in seconds (doc/crossings.md).
