@@ -65,14 +65,16 @@ XT3 in3 out ng3 pg3 vdd vss salvo_mux_tg
 .subckt salvo_mux_tg a b ng pg vdd vss
 XMn a ng b pw sky130_fd_pr__nfet_01v8_lvt w=16 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMp a pg b nw sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* body switches (minimum, they carry only well leakage). Closed: each well goes to a through a
-* small CMOS pair, so that it is held at any a from 0 to VDD (one nfet alone lets the well float
-* with a near vdd). Open: pw to vss, nw to vdd.
-XMnb1 pw ng a pw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* body switches (minimum width, they carry only well leakage). Closed: each well goes to a
+* through a small CMOS pair, so that it is held at any a from 0 to VDD (one nfet alone lets the
+* well float with a near vdd). Open: pw to vss, nw to vdd. The two lvt nfets at L = 0.18 um for
+* the same reason as XMn: at 0.15 um three points of the R_on sweep near a = 0.17 V still took
+* gmin stepping at ff, -40 C.
+XMnb1 pw ng a pw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnb2 pw pg a nw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMnb3 pw pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpb1 nw pg a nw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpb2 nw ng a pw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpb2 nw ng a pw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpb3 nw ng vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * well junctions, estimated from the well outlines (isolated p-well over deep n-well at vdd,
 * 10 x 4 um; n-well to substrate, 10 x 5 um): about 20 and 25 fF at mid-rail from the kit's

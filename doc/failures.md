@@ -280,17 +280,21 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     decks; the model card was not traced further). In the mux that is the pull-down stack
     (0.84/0.15) of each NAND2 whose output is low (the selected code's decode and its PMOS-gate
     driver), and a closed TG's nfet_01v8_lvt (16/0.15, two fingers of 8 um) with its input below
-    about 0.24 V (the NAND2s alone at 0.18 um left 3 points of one copy's sweep stalling).
-    Fix (salvo_mux): the TG nfet at 16/0.18 and the NAND2 nfets at 0.84/0.18. Mux bench, ff_cold:
-    3 gmin-stepping notes left (none in one copy alone), the sweep 23.1 s, the bench 27 s (one
-    run at a time); in `make crossings` (two runs at once, the machine shared) the sweep took
-    45.5 s at ff_cold and 24.4 to 39.0 s at the other crossings.
+    about 0.24 V (the NAND2s alone at 0.18 um left 3 points of one copy's sweep stalling); with
+    those two at 0.18 um, the lvt body switches XMnb1 and XMpb2 (0.42/0.15, gate at vdd) still
+    sent 3 points of the whole bench's sweep near 0.17 V to gmin stepping.
+    Fix (salvo_mux): the TG nfet at 16/0.18, the NAND2 nfets at 0.84/0.18 and the lvt body
+    switches at 0.42/0.18. Mux bench, ff_cold: 1 gmin-stepping note left (the sweep's first
+    point; sf_cold has one too), the sweep 23.1 s, the bench 27 s (one run at a time); in
+    `make crossings` (two runs at once, the machine shared) the sweep takes 24 to 46 s at every
+    crossing.
     mux_ron before -> after, mux bench, schematic: tt 199.5 -> 197.9, ss_cold 748.0 -> 661.7,
     sf_cold 510.7 -> 511.6, fs_hot 199.5 -> 196.7, ff_hot 126.8 -> 129.8 ohm
     (`signoff sim signoff/salvo.toml mux --corner C`); at the crossings ss_hot 252.6 -> 244.3,
     ff_lowv_hot 164.1 -> 169.7, ff_cold 160.3 -> 166.6, sf_hot 206.6 -> 208.1, fs_cold
     406.7 -> 387.2, ss_cold_rlow 748.0 -> 661.7, ff_hot_rhigh 126.8 -> 129.8 ohm (limit 1500;
-    after: doc/crossings.md). Input capacitance 164 to 181 fF before, 165 to 183 after.
+    after: doc/crossings.md). Input capacitance 164 to 181 fF before, 165 to 183 after. The
+    body switches at 0.18 um moved no R_on figure (five corners and ff_cold, same runs).
     Not changed here: salvo_bias (XMW1 to XMW7 at 2/0.15, XMK5 at 0.84/0.15) and salvo_output
     (XG1, XG2, XG9, XG5 at 1/0.15, XMSWN at 2/0.15) have n-channel devices of the same bin with
     their gates at vdd; their benches at ff_cold ran in seconds (doc/crossings.md).
