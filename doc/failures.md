@@ -286,8 +286,8 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     Fix (salvo_mux): the TG nfet at 16/0.18, the NAND2 nfets at 0.84/0.18 and the lvt body
     switches at 0.42/0.18. Mux bench, ff_cold: 1 gmin-stepping note left (the sweep's first
     point; sf_cold has one too), the sweep 23.1 s, the bench 27 s (one run at a time); in
-    `make crossings` (two runs at once, the machine shared) the sweep takes 24 to 46 s at every
-    crossing.
+    `make crossings` (two runs at once, the machine shared) the sweep took 22 to 42 s at the
+    seven crossings, 34 s at ff_cold.
     mux_ron before -> after, mux bench, schematic: tt 199.5 -> 197.9, ss_cold 748.0 -> 661.7,
     sf_cold 510.7 -> 511.6, fs_hot 199.5 -> 196.7, ff_hot 126.8 -> 129.8 ohm
     (`signoff sim signoff/salvo.toml mux --corner C`); at the crossings ss_hot 252.6 -> 244.3,
