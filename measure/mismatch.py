@@ -77,9 +77,9 @@ def render(config, config_path, runs, made_by):
                "finished %s to %s UTC); do not edit, run `%s` again. Each run takes fixed-seed "
                "mismatch samples (signoff's seeds, the same in every run) at one corner; a row with "
                "samples must hold in every sample, and signoff prints its worst. Configuration: %s. "
-               "Netlists: %s. Nothing here gates CI beyond the rows that signoff/salvo.toml holds."
+               "Netlists (signoff's closing lines; a listed block not named there ran from its extracted layout): %s. Nothing here gates CI beyond the rows that signoff/salvo.toml holds."
                % (made_by, len(runs), finished[0], finished[-1], made_by, config_path,
-                  ", ".join(netlists) or "none"))
+                  "; ".join(netlists) or "none"))
     out.append("")
     out.append("## Misses and failed runs")
     out.append("")

@@ -100,10 +100,11 @@ class Run:
 
     @property
     def netlist(self):
-        """'schematic' when signoff says the cells were schematics, else what it says."""
-        if self.closing.startswith("Schematic of "):
-            return "schematic"
-        return self.closing.split(";")[0].strip().lower() or "unknown"
+        """What signoff's closing line says was simulated from a schematic, as it says it
+        ('schematic of salvo_bias, salvo_pad'): the listed blocks not named there were simulated
+        from their extracted layout; a bench's own included schematics are not named."""
+        first = self.closing.split(";")[0].strip()
+        return (first[:1].lower() + first[1:]) or "unknown"
 
 
 def parse_row(line, where="row"):

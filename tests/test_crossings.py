@@ -128,7 +128,7 @@ def test_config_includes_and_stretch():
 def test_met_run_has_no_error():
     run = read_run(str(CASE / "records"), "mux.ss_hot", {"gm_flat_mid"})
     assert run.errors == [] and run.exit == 0 and run.seconds == 31
-    assert run.netlist == "schematic"
+    assert run.netlist == "schematic of salvo_mux"
     assert run.command.startswith("signoff sim -j 1 --out build/crossings/runs/mux.ss_hot ")
 
 
@@ -199,7 +199,9 @@ def test_document_known_answer(tmp_path):
     assert "`signoff sim -j 1 --out build/crossings/runs/gm.ss_hot crossings/salvo_crossings.toml gm " \
            "--corner ss_hot --samples 0`: exit 1, 20 s, finished 2026-12-25T01:01:02Z" in text
     assert "finished 2026-12-25T01:00:31Z to 2026-12-25T01:01:40Z UTC" in text
-    assert "Netlists: schematic." in text
+    assert ("Netlists (signoff's closing lines; a listed block not named there ran from its extracted "
+            "layout): schematic of salvo_bias, salvo_input, salvo_sum, salvo_output, salvo_pad; "
+            "schematic of salvo_mux.") in text
     # the failed run is never shown as met
     ff_cold = text.split("### ff_cold")[1]
     assert "| mux | (run failed) |" in ff_cold
