@@ -76,8 +76,8 @@ build/crossings/%.rc:
 	$(call record_run,signoff sim -j 1 --out build/crossings/runs/$* $(CROSS_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) --samples 0)
 
 # mismatch: gm with 10 fixed-seed samples at each corner (row gm_ratio_mismatch); slew with 10
-# at sf_cold (rows latch_recovery_mismatch, branch_min_mismatch of crossings/salvo_mismatch.toml)
-MISMATCH_CONFIG := crossings/salvo_mismatch.toml
+# at sf_cold (rows latch_recovery_mismatch, branch_min_mismatch, which signoff/salvo.toml holds)
+MISMATCH_CONFIG := signoff/salvo.toml
 MISMATCH_CORNERS := tt ss_cold sf_cold fs_hot ff_hot
 MISMATCH_RUNS := $(foreach c,$(MISMATCH_CORNERS),build/mismatch/gm.$(c).rc) build/mismatch/slew.sf_cold.rc
 

@@ -3,7 +3,7 @@
 * left branch. N pair drains fold into the top, P pair drains into the bottom: dn1/dp1 (the +
 * input's devices) go to the RIGHT folds so that the output follows inp.
 * Left branch: floating current source (FCS, MF1 pfet + MF2 nfet, gates at vap/van) sets
-* I_b = 75 uA. Right branch: class-AB control (MA1 pfet + MA2 nfet, gates at vap/van) between
+* I_b (77 uA at tt, 0.9 V: MF1 62, MF2 15; op of the whole port, schematic). Right branch: class-AB control (MA1 pfet + MA2 nfet, gates at vap/van) between
 * u (irt2) and gn (irb1). R5 level shift: the output pfet gate gp is u minus V_GS of an
 * nfet_01v8_lvt follower (MLR, drain at vdd, own p-well with body at source) carrying a fixed
 * 40 uA, so the P side of the translinear loop reads
@@ -80,8 +80,10 @@ XMNC2D irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower
 XRL isl isr vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=8 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+* FCS: lvt pfet 104/0.35 and lvt nfet 115/0.5 (15 % over 90 and 100: the right bottom branch kept
+* 25 % of its mid-rail current in only nine of ten mismatch samples at sf_cold, doc/failures.md 33)
+XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8_lvt w=104 l=0.35 nf=8 ad=15.08 as=15.08 pd=104.6 ps=104.6
+XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=115 l=0.5 nf=10 ad=16.68 as=16.68 pd=115.6 ps=115.6
 * lvt follower into the top mirror gate (10 uA): ten times MLR's current density, whose higher
 * V_GS sets isl within 20 mV of irt1, so the top mirror's two drains agree (both top cascodes
 * run near triode at the hot corners and would pass a difference on)
@@ -93,12 +95,13 @@ XRB irb1 irb2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 * gn is the class-AB's bottom end (irb1) seen through a short gate resistor (no DC current,
 * about 0.13 kOhm), so irb1 and gn stay two ports of one node at DC
 XRG irb1 gn vss sky130_fd_pr__res_high_po_5p73 l=1
-* class-AB pfet: lvt 42/0.35 (replica MRP2 in salvo_bias_ab, 12/0.35 at 10 uA -> 35 uA here). lvt
+* class-AB pfet: lvt 48/0.35 (replica MRP2 in salvo_bias_ab, 12/0.35 at 10 uA -> 40 uA here). lvt
 * keeps vap 0.4 V or more off vss at the cold corners; as a regular pfet (30/0.25) vap fell to
-* 0.04 V at sf_cold and this device carried 9 uA (review F1)
-XMA1 irb1 vap irt2 irt2 sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 nf=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* 0.04 V at sf_cold and this device carried 9 uA (review F1). 48 and MA2's 17.25 follow the FCS's
+* 15 % more I_b (doc/failures.md, 33), so the output stage's quiescent current holds
+XMA1 irb1 vap irt2 irt2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * class-AB nfet: 15 units of 1/0.5 (replica: 4 units at 10 uA)
-XMA2 irt2 van irb1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMA2 irt2 van irb1 vss sky130_fd_pr__nfet_01v8_lvt w=17.25 l=0.5 nf=3 ad=2.501 as=2.501 pd=17.83 ps=17.83
 * level shift: lvt follower u -> gp, 40 uA from four vcn-copy sinks (replica: W/4 at 10 uA)
 XMLR vdd irt2 gp gp sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes doc/mismatch.md from the records of `make mismatch`.
 
-    build/venv/bin/python measure/mismatch.py --config crossings/salvo_mismatch.toml \\
+    build/venv/bin/python measure/mismatch.py --config signoff/salvo.toml \\
         --records build/mismatch --runs gm.tt,gm.ss_cold,...,slew.sf_cold \\
         --made-by "make mismatch" --out doc/mismatch.md
 

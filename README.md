@@ -28,39 +28,50 @@ Cells (hand-written SPICE, one block a file in `cells/`): `salvo_mux`, `salvo_bi
 (input, summing and output stages) and `salvo_port` (mux, bias, core in unity gain, pad network).
 Benches are plain ngspice decks in `benches/`; the THD measurement is Python in `measure/`.
 
+## Pins
+
+salvo_port (the port without its control logic; the top cell `salvo` with the logic comes later):
+
+| Pin | Direction | Level | What it does |
+|---|---|---|---|
+| in0 in1 in2 in3 | analog in | 0 V to VDD | the four observed nodes: baseband I, baseband Q, RSSI, reference |
+| s1 s0 | digital in | CMOS, 0 / VDD | select code 00..11 picks in0..in3; changed only while en_mux is low |
+| en_mux | digital in | CMOS | high lets the selected transmission gate close |
+| en_amp | digital in | CMOS | high turns on the bias branches and the amplifier |
+| hold | digital in | CMOS | high turns the output devices off and pulls the pad low (about 20 kOhm) |
+| iref | current in | 10 uA into the pin (an nfet diode to vss) | the transceiver's reference current; absent, bias_ok stays low and the output stays off |
+| pad | analog out | 0 V to VDD | the bonded pad, 10 pF outside, through R_iso (about 0.2 kOhm) and the clamps |
+| vdd vss | supply | 1.71 to 1.89 V | supply and ground |
+
+salvo_core (the drawn amplifier, `layout/salvo_core.py`), ports in order: `inp inm out en ok hold
+vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2 son vdd vss`: the inputs (inm tied to
+out at the level above), the output ahead of the pad network, enable, bias_ok and hold (the output
+devices are off unless en and ok are high and hold is low), eight bias lines from salvo_bias, the
+ends of the three summing-branch sense resistors (for the benches), the output nfet's source son
+(tied to vss at the level above; the iq bench reads the output stage's current there), vdd, vss.
+
+## Views
+
+| Block | Schematic | Layout | Extracted | Model |
+|---|---|---|---|---|
+| salvo_mux | cells/salvo_mux.sp | not drawn | - | - |
+| salvo_bias | cells/salvo_bias.sp | not drawn | - | - |
+| salvo_pad | cells/salvo_pad.sp | not drawn | - | - |
+| salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), DRC clean in the kit's KLayout deck and Magic's full rules, LVS match | capacitance (Magic), simulated in every row whose bench holds the core | not built (Verilog-A, comes later) |
+| salvo_port | cells/salvo_port.sp (a level above) | - | - | - |
+| salvo (port with control logic) | not built | - | - | - |
+
+![salvo_core layout](doc/salvo_core_layout.png)
+
+The drawn core (doc/salvo_core_layout.png, made by `make layout-png`): row P (P pair and Mrp in
+their forward-biased well, PMOS 1:3 mirror, top summing mirrors and cascodes, FCS and class-AB
+pfets in their own wells, output pfet) over row N (NMOS 1:3 mirror, N pair and Mrn in an isolated
+p-well, bottom summing mirrors and cascodes, lvt followers in their own isolated p-wells, output
+nfet, enable gates); the two Miller capacitors as 2 x 2 MIM arrays on the right.
+
 ## Results
 
-Copied from `build/signoff/salvo/spec/table.md` of `signoff run signoff/salvo.toml` (the CI run) on 2026-12-24. Every figure is from the **schematic** (no block is drawn or extracted yet), at the four corners tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C). Rows marked 'extracted' in their wording are to be rerun on the extracted core once it is drawn; rows 'not measured' belong to parts not built yet (signoff/pending). The stretch rows gate nothing.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Integrated output noise at the pad, 10 kHz to 10 MHz, 10 pF, through the mux, common mode 0.9 V (.noise; extracted core) | at most 200 | 126.33 | uVrms | ss_hot vcm=0.9 | 92.03 | 126.33 | met on the schematic |
-| The same integrated output noise held near either rail, common mode 0.2 and 1.6 V (.noise; extracted core) | at most 200 | 131.83 | uVrms | ss_hot vcm=1.6 | 98.918 | 131.83 | met on the schematic |
-| Output spot noise at the pad at 1 MHz, common mode 0.9 V (stretch) | at most 20 | 43.965 | nV/rtHz | ss_hot vcm=0.9 | 30.84 | 43.965 | missed on the schematic (stretch) |
-| Closed-loop -3 dB bandwidth from the selected input through the mux to the pad, 10 pF (extracted core) | at least 5 | 8.5156 | MHz | ss_hot vcm=1.6 | 8.5156 | 15.544 | met on the schematic |
-| Phase margin of the unity-gain loop, pad network and 10 pF in place (extracted core) | at least 50 | 70.562 | deg | ff_hot vcm=0.2 | 70.562 | 77.315 | met on the schematic |
-| Input-stage gm, maximum over minimum, common mode swept 0 V to VDD (schematic) | at most 1.6 | 1.5109 |  | ss_hot | 1.3203 | 1.5109 | met on the schematic |
-| The same gm ratio in each of 10 fixed-seed mismatch samples at typical: the 1:3 mirrors' matching | at most 1.6 | 1.4091 |  | tt sample 7 | 1.2725 | 1.4091 | met on the schematic |
-| Least summing-branch current across the common-mode sweep, as a share of its mid-rail value (extracted transient) | at least 25 | 39.432 | % | ss_hot | 39.432 | 51.234 | met on the schematic |
-| Slew rate with the common mode at a rail over slew rate at mid-rail, the worse rail and edge (extracted transient) | at least 1 | 1.0436 |  | ss_hot | 1.0436 | 1.2186 | met on the schematic |
-| THD at the pad of a 1.0 Vpp, 100 kHz sine centred at 0.9 V, 10 pF, nominal matching (transistors) | at most -55 | -60.412 | dBc | ss_hot vcm=0.9 | -66.749 | -60.412 | met on the schematic |
-| Quiescent supply current of the whole port, common mode 0.9 V, taken from a transient (transistors) | at most 500 | 425.71 | uA | tt vcm=0.9 | 425.71 | 425.71 | met on the schematic |
-| Input offset, pad against selected input, mean plus and minus three sigma over 30 mismatch samples, untrimmed (stretch) | at least -10, at most 10 | -19.493 | mV | tt, 3sigma of 30 samples | -19.493 | 16.342 | missed on the schematic (stretch) |
-| Whole port from a supply ramp: for each of the four select codes the pad settles to its input, worst error (typical) | at most 3 | 0.3524 | mV | tt | 0.3524 | 0.3524 | met on the schematic |
-| Whole port from a supply ramp: for each of the four select codes the pad settles to its input, worst error (every corner) | at most 5 | 2.755 | mV | ss_hot | 0.3524 | 2.755 | met on the schematic |
-| The Verilog-A model's closed-loop -3 dB bandwidth against the transistors' at the same corner, parameters from that corner's block runs | at most 15 |  | % |  |  |  | not measured |
-| Self-checking bench of the control logic against its reference model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Icarus reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed control logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed control logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-routing violations of the control logic | at most 0 |  |  |  |  |  | not measured |
-| Mux on-resistance over 0 V to VDD, worst code (design review R6) | at most 1500 | 747.96 | ohm | ss_cold | 126.8 | 747.96 | met on the schematic |
-| Supply current 2 us after each full step, both edges, both rails and mid-rail, against the slow ramp's at that input (design review R1) | at most 10 | 4.5719 | % | ss_cold | 2.1958 | 4.5719 | met on the schematic |
-| Largest input-stage tail current over the common-mode sweep, up and down, in unit tails (design review R8) | at most 4.2 | 3.8749 | I_U | ff_hot | 2.5646 | 3.8749 | met on the schematic |
-| Input gm max over min, common mode 0.4 to 1.4 V: the design target of review R11 | at most 1.12 | 1.264 |  | ss_cold | 1.1397 | 1.264 | missed on the schematic (stretch) |
-| Output-stage quiescent current within a factor of 1.5 of 100 uA at every corner (design review R5) | at least 66.7, at most 150 | 69.778 | uA | ss_cold | 69.778 | 109.5 | met on the schematic |
-| Supply current with the reference current absent and the amplifier enabled: bias_ok low, output devices off (design review R10) | at most 5 | 0.62087 | uA | ff_hot | 0.0014596 | 0.62087 | met on the schematic |
-| bias_ok with the reference current absent: low (design review R10) | at most 0.1 | 6.76e-05 | V | ff_hot | 2.3464e-09 | 6.76e-05 | met on the schematic |
+RESULTS_PLACEHOLDER
 
 ## Sign-off
 

@@ -399,3 +399,26 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     Not changed here: salvo_bias (XMW1 to XMW7 at 2/0.15, XMK5 at 0.84/0.15) and salvo_output
     (XG1, XG2, XG9, XG5 at 1/0.15, XMSWN at 2/0.15) have n-channel devices of the same bin with
     their gates at vdd; their benches at ff_cold ran in seconds (doc/crossings.md).
+
+## The drawn core in the sign-off (extracted core, mended sizes)
+
+32. **The rail tails apart: tail_max over its row, rail_slew under its row** (gm bench,
+    schematic, and slew bench on the extracted core; ss_cold). With the drawn fingers and the
+    unit of entry 22, the top rail's N tail read 4.21 unit tails (row tail_max, at most 4.2) and
+    the bottom rail's P tail 3.57; on the extracted core the bottom rail's rising slew fell under
+    mid-rail's (rail_slew 0.985, at least 1). Cause: MTN's current runs 19.1 uA at CM 0 V (its
+    V_DS 62 mV, where the Mrn switch holds sn), 21.4 uA at mid-rail and 24.3 uA at the top rail
+    (V_DS 0.9 V); the bottom tail is three copies of MTN's starved current, the top one MTN at its
+    largest. Tried and not kept: MTN 160/2 and 240/1 (with their bias diodes), tail ratios
+    unchanged within 0.07; a higher vrn (XRRN l 4), bottom tail 3.71 but gm_ratio 1.63 at ss_cold.
+    Fix: the 1:3 mirrors centred by their diodes, the NMOS diode 31.2/1 against 30/1 outputs
+    (0.96 each) and the PMOS diode 57/1 against 60/1 (1.05 each): ss_cold top 4.09, bottom 3.69;
+    rail_slew 1.008 on the extracted core (thin; tt 1.23).
+33. **branch_min under mismatch at sf_cold** (`make mismatch`, slew bench, 10 samples, extracted
+    core). Sample 1 read 24.65 % (limit 25; nominal 28.6 %): the right bottom branch, which the
+    P pair's drain current leans on during the fast ramps, starved under the bottom mirror's
+    mismatch. Fix: I_b up by 15 % (FCS MF1 104/0.35 and MF2 115/0.5, class-AB MA1 48/0.35 and
+    MA2 17.25/0.5 with them, so the output stage's quiescent current holds): nominal 32.9 %,
+    worst sample 31.7 %; latch_recovery worst sample 8.0 %. The two sample rows
+    (latch_recovery_mismatch, branch_min_mismatch, sf_cold) moved into signoff/salvo.toml, so CI
+    holds them (slew bench with ten samples: about 100 s on 8 cores).
