@@ -47,12 +47,14 @@ XRRP rp1 ibp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
 * the vcp diode at W/L 1/0.6 leaves the top mirror 0.17 to 0.21 V and the 120/0.7 top cascodes the
 * rest of the top headroom (at 0.42/0.6 the mirror took 0.26 V and the cascodes were in triode at
 * fs_hot);
-* the vcn diode at W/L 2/4 (vcn 0.85 V at tt) against the 80/1 bottom cascodes: the bottom mirror's
+* the vcn diode at W/L 2.2/4 (vcn a little under the 0.85 V it gave at 2/4) against the 120/1 bottom cascodes (2.2, not 2,
+* gives back the P pair's headroom at CM 0 V that the wider cascodes took: gm_ratio 1.512, not 1.574,
+* at sf_cold; at 2/6 it was 2.59 at fs_hot, doc/failures.md 34): the bottom mirror's
 * V_DS is 0.21 V at ss_cold and 0.30 V at ff_hot, the right bottom cascode keeps 0.15 V of V_DS
 * against its vdsat of 0.11 V at ff_hot, and the P pair keeps its headroom at CM 0 V (doc/failures.md);
 * the four level-shift sinks in salvo_sum are copies of the vcn diode.
 .subckt salvo_bias_ab i1n i2p i3n i4p i5p vcn vcp van vap vdd vss
-XMBN i1n vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN i1n vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XRF1 i1n vcn vss sky130_fd_pr__res_high_po_0p35 l=10
 XMBP i2p vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRF2 i2p vcp vss sky130_fd_pr__res_high_po_0p35 l=10

@@ -62,20 +62,21 @@ XMN2B dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd
 XMN2C dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN2D dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * bottom cascodes, gate vcn. The right one's drain is gn - I_b R_B (0.45 V at ff_hot), the left one's
-* the mirror gate bl (0.6 V). W/L 80/1 (moderate inversion, vdsat 0.07 to 0.11 V): on the bottom
+* the mirror gate bl (0.6 V). W/L 120/1 (moderate inversion, vdsat 0.07 to 0.11 V): on the bottom
 * rail's rising edge the right one carries I_b + 4 I_U, and at 20/1 its V_GS rose 40 mV, pulled dp1
 * to 0.13 V and the right mirror device into triode at ss_cold (9 uA of the slew current lost,
-* rail_slew 0.91, doc/failures.md). Quiescent, vcn leaves each mirror 0.21 V (ss_cold) to 0.30 V
-* (ff_hot), and the right cascode 0.15 V of V_DS against its 0.11 V vdsat at ff_hot.
-* (each drawn as four units of four fingers, interdigitated with its partner)
-XMNC1A bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMNC1B bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMNC1C bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMNC1D bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMNC2A irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMNC2B irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMNC2C irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMNC2D irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* rail_slew 0.91); at 80/1 rail_slew was 1.0007 at ss_cold, at 120/1 with the vcn diode at 2.2/4
+* it is 1.007 (doc/failures.md 19 and 34). Quiescent, vcn leaves each mirror 0.21 V (ss_cold) to
+* 0.30 V (ff_hot), and the right cascode 0.15 V of V_DS against its 0.11 V vdsat at ff_hot.
+* (each drawn as four units of 30/1 in four fingers, interdigitated with its partner)
+XMNC1A bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMNC1B bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMNC1C bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMNC1D bl vcn dp2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMNC2A irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMNC2B irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMNC2C irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XMNC2D irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 * --- input stage drains: + input's devices to the right folds
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower
@@ -88,7 +89,7 @@ XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=115 l=0.5 nf=10 ad=16.68 as=16
 * V_GS sets isl within 20 mV of irt1, so the top mirror's two drains agree (both top cascodes
 * run near triode at the hot corners and would pass a difference on)
 XMLL vdd isr xl xl sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL1 xl vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * --- right branch: sense resistors, class-AB control, level-shift follower
 XRT irt1 irt2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XRB irb1 irb2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
@@ -102,12 +103,13 @@ XRG irb1 gn vss sky130_fd_pr__res_high_po_5p73 l=1
 XMA1 irb1 vap irt2 irt2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * class-AB nfet: 15 units of 1/0.5 (replica: 4 units at 10 uA)
 XMA2 irt2 van irb1 vss sky130_fd_pr__nfet_01v8_lvt w=17.25 l=0.5 nf=3 ad=2.501 as=2.501 pd=17.83 ps=17.83
-* level shift: lvt follower u -> gp, 40 uA from four vcn-copy sinks (replica: W/4 at 10 uA)
+* level shift: lvt follower u -> gp, 40 uA from four sinks, each a copy of the vcn diode (2.2/4 at
+* 10 uA; replica: W/4 at 10 uA)
 XMLR vdd irt2 gp gp sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSR2 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSR3 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSR4 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR1 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMSR2 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMSR3 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMSR4 gp vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * --- R1 starving clamps on the right folds (off at 0.25 V from the rail, on beyond about 0.45 V)
 XMKT vdd vdd dn1 dn1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKB dp1 dp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -56,14 +56,14 @@ P_SUM = (8.75, 0.7, 4)
 P_SUMC = (7.5, 0.7, 4)
 # salvo_sum XMN1, XMN2 (lvt 24/1): each four units of 6/1, interdigitated
 N_SUM = (6.0, 1.0, 1)
-# salvo_sum XMNC1, XMNC2 (lvt 80/1, 16 fingers): each four units of 20/1, interdigitated
-N_SUMC = (5.0, 1.0, 4)
+# salvo_sum XMNC1, XMNC2 (lvt 120/1, 16 fingers): each four units of 30/1, interdigitated
+N_SUMC = (7.5, 1.0, 4)
 # salvo_sum XMF1 (lvt pfet 90/0.35), XMF2 (lvt 100/0.5)
 P_F1 = (13.0, 0.35, 8)
 N_F2 = (11.5, 0.5, 10)
-# salvo_sum XMLL (lvt 6/0.5), XMSL1 and XMSR1..4 (lvt 2/4)
+# salvo_sum XMLL (lvt 6/0.5), XMSL1 and XMSR1..4 (lvt 2.2/4)
 N_LL = (6.0, 0.5, 1)
-N_SINK = (2.0, 4.0, 1)
+N_SINK = (2.2, 4.0, 1)
 # salvo_sum XMA1 (lvt pfet 42/0.35), XMA2 (lvt 15/0.5)
 P_A1 = (16.0, 0.35, 3)
 N_A2 = (5.75, 0.5, 3)

@@ -335,14 +335,16 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     under its least area on tracks of nets with one pin (vbp, vrp, vrn, son: a 0.4 x 0.4 um via
     pad alone). Fix: ring contacts start 0.8 um from each corner; every track is at least 1 um
     long. (`signoff run signoff/salvo_core.toml --only drc`.)
-28. **Magic's full rules refuse res_high_po at the kit's least length** (open, signoff/pending).
+28. **Magic's full rules refuse res_high_po at the kit's least length** (mended: l 0.51).
     The three sense resistors of salvo_sum (XRL, XRT, XRB: 1p41, l 0.5) read as 0.34 um of
     resistor body in Magic (P+poly.1a, 0.35), because Magic's GDS input grows each contact head
     0.08 um into the body before it checks width in both directions; the kit's KLayout deck passes
     them and the generator's own least l is 0.5. Drawn at l 0.51 they pass Magic (zero errors,
-    checked) and LVS then reports the 2 % difference from the schematic's l 0.5. The size is the
-    circuit's: l 0.51 in salvo_sum and R_S in the layout script is the one-line change.
-29. **Counting the drawn fingers moves two marginal rows at the new corners** (open; schematic,
+    checked) and LVS then reports the 2 % difference from the schematic's l 0.5. Fix: the sense
+    resistors at res_high_po_5p73 l 0.51 in salvo_sum and in the layout script together (with F1's
+    mend, entry 23); `signoff run signoff/salvo_core.toml`: DRC in both decks and LVS pass.
+29. **Counting the drawn fingers moves two marginal rows at the new corners** (mended by entries
+    32 to 34; schematic,
     `signoff sim signoff/salvo.toml slew`). The input stage was simulated with one finger per
     device (XMTN 80 um, XMTP 270 um, the pairs 340 um wide in one finger); drawn, the fingers are
     5 to 15 um wide and the kit's models take another size bin. latch_recovery at sf_cold goes
@@ -350,7 +352,8 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     counted, 10.21 % with only the pairs' and switches'; rail_slew at fs_hot from 1.000 to 0.997
     (limit 1); branch_min at sf_cold from 24.1 (missed) to 26.3 % (met). The schematics now
     carry the drawn fingers, so the circuit work at sf_cold and fs_hot sees what is drawn.
-30. **The extracted core loses branch_min at sf_cold** (open). The slew bench on the extracted
+30. **The extracted core loses branch_min at sf_cold** (mended by entries 32 and 33: 32.9 % at
+    sf_cold on the extracted core in the CI run). The slew bench on the extracted
     core (`signoff sim` of a configuration that lists salvo_core with its layout in place of its
     three stages, as signoff/salvo.toml will once it lists the drawn core): branch_min 19.3 %
     at sf_cold (26.3 % on the schematic with the drawn fingers; limit 25), latch_recovery
@@ -422,3 +425,23 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     worst sample 31.7 %; latch_recovery worst sample 8.0 %. The two sample rows
     (latch_recovery_mismatch, branch_min_mismatch, sf_cold) moved into signoff/salvo.toml, so CI
     holds them (slew bench with ten samples: about 100 s on 8 cores).
+34. **rail_slew with under 1 % of margin** (slew bench, extracted core, ss_cold; design review
+    F5 asks for margin where a cause is known). After entry 33 the row read 1.0007 at ss_cold
+    (limit 1): the bottom rail's rising edge, where the right bottom cascode carries I_b + 4 I_U,
+    its V_GS rises and pulls dp1 down until the right bottom mirror device nears triode and
+    loses slew current. Attempts (`signoff sim signoff/salvo.toml slew|gm --corner C`, extracted
+    core for slew, stage schematics for gm):
+    - a. bottom cascodes 80/1 -> 120/1 (four units of 30/1 in four fingers each, drawn the
+      same): rail_slew 1.012 at ss_cold, but gm_ratio 1.502 -> 1.574 at sf_cold (worst of ten
+      samples 1.580; limit 1.6): the cascodes' lower V_GS lifts the fold nodes quiescent and
+      takes the P pair's V_SD at CM 0 V. Not kept alone.
+    - b. a, and the vcn diode with its five sink copies 2/4 -> 2/6: rail_slew 1.026 ss_cold,
+      1.020 fs_hot, but gm_ratio 2.59 at fs_hot and gm_ratio_mismatch 1.71 at tt (full run):
+      vcn rose and the P pair left saturation at CM 0 V. Not kept.
+    - c. a, and the vcn diode with its copies 2/4 -> 2.2/4 (vcn a little lower, the fold nodes'
+      quiescent level near where it was, the cascode's smaller V_GS rise on the edge kept):
+      rail_slew 1.007 ss_cold, 1.095 sf_cold, 1.023 fs_hot; gm_ratio 1.512 at sf_cold (worst
+      sample 1.518). Kept: the margin is 0.7 %, no longer 0.07 %, and the gm ratio's is held.
+    The trade is the bottom fold's quiescent level: the mirror's V_DS on the edge against the
+    P pair's V_SD at CM 0 V; a wider margin on both needs a lower-V_GS bottom mirror (larger
+    area, against the offset and noise of entry 24) and stays an open margin, not a missed row.
