@@ -28,7 +28,7 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
    * - R2
      - input pairs do not overlap at ss_cold
      - short-L wide P pair (340/0.18) with a forward-biased well, lvt N pair 8/1 with body at its source in an isolated p-well, tails under 80 mV. gm bench (CI run): no dead zone, gm_ratio 1.43 at ss_cold (limit 1.6), switch trips 0.67/0.92 V there (doc/failures.md, 16)
-     - handled, schematic; the crossings are not run yet (signoff/pending: crossings)
+     - handled; at the five corners gm_ratio 1.22 to 1.51 (sf_cold), schematic stages, CI run of 2026-12-25; at the seven crossings doc/crossings.md (``make crossings``)
    * - R3
      - one bias line for the P tail and the summing sources
      - own line vbp for the P tail (salvo_bias_in); summing mirrors self-biased from the left branch; gm bench's tail currents: tail_max 2.6 to 3.9 I_U over the sweep at every corner
@@ -48,11 +48,11 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
    * - R7
      - core_loop bench leaves the core unbiased
      - the core_loop bench comes with the drawn core and its configuration; the loop bench of the port already holds salvo_bias's schematic fed by the 10 uA reference (phase margin 70.6 to 77.3 deg, CI run)
-     - not built yet (signoff/pending: core_config)
+     - handled: benches/core_loop.sp in signoff/salvo_core.toml holds the extracted core, salvo_bias's schematic fed by the bench's 10 uA reference, the pad network's kit devices, 10 pF and a Tian probe; row ``core_phase_margin`` met at the five corners (``signoff run signoff/salvo_core.toml``, extracted core, figures in Round 3, F1)
    * - R8
      - the 1:3 switches conduct together
      - vrn, vrp from replica diodes of the pairs with a dead band between the trips (salvo_bias_in); row ``tail_max`` (largest tail over the sweep up and down, at most 4.2 I_U): 2.6 (ss_cold) to 3.9 I_U (ff_hot); 9 f_n f_p at most 0.2 (doc/failures.md, 16)
-     - handled at the four corners, schematic; crossings not run
+     - handled; tail_max 3.94 (fs_hot) to 4.09 I_U (ss_cold) at the five corners (gm bench, schematic stages, CI run of 2026-12-25); crossings in doc/crossings.md
    * - R9
      - a select change closes two gates at once
      - en is the last input of every gate driver and both gates of a TG come from complementary outputs of that last stage (salvo_mux); the function bench changes code by three edges (en_mux low, then s1 s0, then en_mux high). The logic bench's assertion comes with the logic
@@ -72,7 +72,7 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
    * - R13
      - slew table wrong at the bottom rail
      - slew bench: each rail and edge against mid-rail, row ``rail_slew``: tt 1.22, ss_cold 1.04 (bottom rail, rising edge), ss_hot 1.04 (top rail, falling edge), ff_hot 1.16; the bottom summing cascodes widened so that the right one stays saturated while it carries I_b and the whole P tail (doc/failures.md, 17 to 19)
-     - handled at the four corners, schematic; narrow margin at ss_cold and ss_hot
+     - handled; at the five corners rail_slew 1.007 (ss_cold) to 1.236 on the extracted core (CI run of 2026-12-25); the margin at ss_cold is thin (doc/failures.md, 34)
    * - R14
      - small number slips (gamma_eff, R_iso's second pole)
      - noise bench 92 to 126 uVrms at 0.9 V at the four corners (budget 120 at typical); loop bench with the pad network's R_iso and 10 pF in place
@@ -127,3 +127,85 @@ schematic: 44.9 % at tt, 39.4 to 51.2 % over the four corners, each time at one 
 branch's ends (top 42 to 55 %, bottom 39 to 51 %); the left branch stays at 88 to 91 %. During the full steps the
 right branch starves for the worse edge, as the plan's current table says it must; that minimum
 is printed as ``ibranch_step_min_pct`` and the recovery after it is held by case 1's row.
+
+Round 3: review of the first circuit (F1 to F8)
+-----------------------------------------------
+
+The figures below are from ``signoff run signoff/salvo.toml`` of 2026-12-25 (the CI run: the
+five locked corners tt, ss_cold, sf_cold, fs_hot, ff_hot; salvo_core simulated from its extracted
+layout in every bench that holds it; salvo_mux, salvo_bias and salvo_pad from their schematics;
+the gm bench from the three stages' schematics) and ``signoff run signoff/salvo_core.toml`` of the
+same day, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 55 20
+
+   * - id
+     - finding
+     - bench or run that shows it
+     - status
+   * - F1
+     - two crossings (sf, 1.71 V, -40 C; fs, 1.71 V, 85 C, high passives) miss binding rows
+     - sf_cold and fs_hot are locked corners of the CI run. Mended at their causes: top headroom at the hot corners and vap at the cold ones (lvt class-AB pfet and replica, lvt FCS pfet, vcp diode 1/0.6, top mirror and cascodes resized: doc/failures.md 23), the 1:3 mirrors centred (32), I_b up 15 % (33), the bottom cascodes and vcn diode for rail_slew (34). CI run, five corners: gm_ratio 1.512 (sf_cold, limit 1.6); branch_min 32.97 % (sf_cold, at least 25); latch_recovery 6.83 % (sf_cold, at most 10); function 0.52 mV (ff_hot, at most 5); thd -61.2 dBc (ss_cold; fs_hot better; at most -55); rail_slew 1.007 (ss_cold, at least 1); noise 133.5 uVrms and noise_any_cm 137.5 (at most 200); bandwidth 8.17 MHz (fs_hot, CM 1.6 V; at least 5); phase_margin 71.35 deg (sf_cold; at least 50); iq 470.9 uA (tt; at most 500); core_phase_margin met at the five corners (salvo_core.toml). ss_hot left CI and is a crossing (doc/crossings.md)
+     - handled at the five corners, extracted core; rail_slew's margin thin (0.7 %)
+   * - F2
+     - the mux bench's DC sweep stalls at ff, 1.89 V, -40 C
+     - traced to the kit's ff n-channel models at -40 C for L under 0.18 um with a free drain (doc/failures.md 31); the TG nfets, the NAND2 nfets and the lvt body switches of salvo_mux at L 0.18 um. The crossing ff_cold is kept in ``make crossings`` (doc/crossings.md: mux bench with its R_on there)
+     - handled, schematic
+   * - F3
+     - hold does not hold the pad
+     - hold turns the output devices off as en and bias_ok do (salvo_output); row ``hold_pad`` (function bench, 2 to 4 us: hold high, amplifier on, mux open; at most 0.1 V): 1.4 to 2.9 uV at the five corners (CI run); the bench's comment made true (doc/failures.md 20)
+     - handled, schematic and extracted core
+   * - F4
+     - salvo_bias_ab's local loop MRP1, p2, MRL, p1 not shown stable
+     - benches/biasloop.sp: a 2 uA step into p1 through a kit-pfet current source with real edges, both edges; row ``bias_loop_overshoot`` (overshoot of p2, at most 23 %, the overshoot of a two-pole loop at 45 deg): 0.28 % at most (sf_cold), p1's own overshoot 11.8 to 13.1 % (its zero) at the five corners (CI run)
+     - handled, schematic
+   * - F5
+     - the 1:3 technique's 4 I_U at the rails not held; rail_slew margin 4 %
+     - gm bench's unit tail mended (doc/failures.md 22), 1:3 mirrors centred (32). Stretch row ``tail_min_rail`` (at least 3.6 I_U): 3.57 (ff_hot) to 3.69 I_U (ss_cold), top rails 3.94 to 4.09 (row ``tail_max``, at most 4.2), CI run; rail_slew margin taken where the cause is known (doc/failures.md 34): 1.0007 before, 1.007 after at ss_cold (extracted core)
+     - tail_min_rail missed at ff_hot only (stretch, signoff/pending); rail_slew held with thin margin
+   * - F6
+     - noise and offset set by the summing mirrors
+     - analysis, .noise contributions of the noise bench at tt, CM 0.9 V, extracted core (total 114 uVrms; a run with the bench's own ``print`` of the contributions, not part of CI): bottom summing mirror, right device 51.4 uVrms (20 % of the power), top mirror right 40.9 (13 %), top mirror left 21.4 (3.5 %), P pair 34.5 and 29.9 (9.2 and 6.9 %), Mrp 32 (7.9 %), class-AB MA1 31.8 (7.8 %), MTN 29.8 (6.8 %), MOP 20.6, top cascode 20, MTP 20, MON 18.2. With the lvt bottom mirror at 24/1 in four units and the top mirror at 140/0.7, the mirrors are now about 37 % of the noise power (85 % on the first circuit). The current noise of a mirror goes as its gm, gm = 2 I / V_ov: a larger V_ov (more fold headroom) or a longer, wider device lowers it; the headroom is what rail_slew and the P pair at CM 0 V share (doc/failures.md 34). Offset: the same mirrors' V_T mismatch over their gm ratio to the pairs'; one recorded attempt at four times the mirrors' gate area: offset -11.5 / +11.3 mV (3 sigma, tt) but gm_ratio 1.653 at sf_cold, not kept (doc/failures.md 24). CI run: offset -17.1 / +17.5 mV (stretch 10 mV); spot_noise 29.4 to 47.1 nV/rtHz (stretch 20)
+     - recorded; offset and spot-noise stretch rows missed (signoff/pending)
+   * - F7
+     - the P pair's well is forward biased
+     - gm bench prints ``bp_junction_ua`` (largest over the sweep) and ``bp_junction_mid_ua`` (CM 0.9 V): fs_hot 0.21 and 0.14 uA, ff_hot 0.085 and 0.052 uA, tt 0.002 uA, under 0.001 uA at the cold corners (CI run, schematic stages). The well with XMP1, XMP2, XMRP is drawn alone with its own n-tap ring and a p-tap guard ring (layout/salvo_core.py; doc/salvo_core_layout.png)
+     - handled: printed and drawn
+   * - F8
+     - two documents folders
+     - one folder, doc/: this table, doc/failures.md, doc/crossings.md, doc/mismatch.md, the layout PNG
+     - handled
+
+Round 4: review of the plan for the drawn core, the model and the logic (G1 to G5)
+----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 55 20
+
+   * - id
+     - finding
+     - bench or run that shows it
+     - status
+   * - G1
+     - power-down current with a running clock
+     - comes with the control logic and power-down: the power-down rows hold the current with the clock stopped and print it with the clock running, the logic as transistors on the port's vdd
+     - not built yet (signoff/pending: logic, power_down)
+   * - G2
+     - the gm bench loses its cells once the core is drawn
+     - benches/gm.sp includes cells/salvo_input.sp, salvo_sum.sp and salvo_output.sp itself (doc/failures.md 21); gm_ratio, gm_ratio_mismatch, tail_max, gm_flat_mid and tail_min_rail run there at the five corners (CI run), a schematic row as the specification says
+     - handled
+   * - G3
+     - device probes inside the extracted core
+     - the iq bench reads the output stage's current at the core's port son (the output nfet's source on its own port; the bench instantiates salvo_port's blocks one by one so that a 0 V ammeter carries son to vss), not by a device probe; row ``iq_output`` 95.0 to 139.2 uA at the five corners on the extracted core (CI run)
+     - handled
+   * - G4
+     - a circuit fault in a drawn cell's schematic is never simulated
+     - the circuit fault is in salvo_bias, which stays schematic: tests/faults/bias_replica_regular.patch (the class-AB replica MRP2 written as a regular pfet) caught by ``iq_output`` (the [[fault]] of signoff/salvo.toml, CI run: passed, i.e. caught); the layout fault is in the script: tests/faults/layout_son_short.patch (the output nfet's guard ring strapped to son, shorting son to the substrate's vss) caught by LVS (signoff/salvo_core.toml, CI run). The model-moving fault comes with the model
+     - handled for the core; the model's fault not built yet (signoff/pending: fault_circuit_model)
+   * - G5
+     - crossings can't run from signoff/
+     - crossings/salvo_crossings.toml lives outside signoff/ with its own corners; ``make crossings`` drives ``signoff sim`` on it and writes doc/crossings.md
+     - handled

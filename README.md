@@ -71,7 +71,48 @@ nfet, enable gates); the two Miller capacitors as 2 x 2 MIM arrays on the right.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures from `signoff run signoff/salvo.toml` and `signoff run signoff/salvo_core.toml` of
+2026-12-25 (the CI run at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
+-40 C; fs_hot fs 1.71 V 85 C; ff_hot ff 1.89 V 85 C). View: "extracted core" is salvo_core from
+its extracted layout with salvo_mux, salvo_bias and salvo_pad from their schematics (signoff's
+status column says "met on the schematic" for these rows because three of the four blocks are
+schematics); "stages" is the gm bench, which holds the three stages' schematics. The full table,
+with each row's corner, is build/signoff/salvo/spec/table.md after a run.
+
+| Row | Limit | Worst (corner) | Range over the corners | View | Status |
+|---|---|---|---|---|---|
+| noise (CM 0.9 V) | <= 200 uVrms | 133.5 (ff_hot) | 89.1 to 133.5 | extracted core | met |
+| noise_any_cm (CM 0.2, 1.6 V) | <= 200 uVrms | 137.5 (fs_hot, 1.6 V) | 94.1 to 137.5 | extracted core | met |
+| spot_noise at 1 MHz (stretch) | <= 20 nV/rtHz | 47.1 (fs_hot) | 29.4 to 47.1 | extracted core | missed (stretch) |
+| bandwidth | >= 5 MHz | 8.17 (fs_hot, 1.6 V) | 8.17 to 16.0 | extracted core | met |
+| phase_margin | >= 50 deg | 71.35 (sf_cold) | 71.35 to 78.98 | extracted core | met |
+| gm_ratio | <= 1.6 | 1.512 (sf_cold) | 1.216 to 1.512 | stages | met |
+| gm_ratio_mismatch (10 samples, tt) | <= 1.6 | 1.413 | 1.332 to 1.413 | stages | met |
+| branch_min | >= 25 % | 32.97 (sf_cold) | 32.97 to 62.57 | extracted core | met |
+| rail_slew | >= 1 | 1.007 (ss_cold) | 1.007 to 1.236 | extracted core | met |
+| thd (1 Vpp, 100 kHz) | <= -55 dBc | -61.2 (ss_cold) | -66.7 to -61.2 | extracted core | met |
+| iq (tt) | <= 500 uA | 470.9 | - | extracted core | met |
+| offset, 3 sigma, 30 samples (stretch) | within 10 mV | -17.1 / +17.5 | - | extracted core | missed (stretch) |
+| function_tt | <= 3 mV | 0.338 | - | extracted core | met |
+| function | <= 5 mV | 0.521 (ff_hot) | 0.236 to 0.521 | extracted core | met |
+| mux_ron | <= 1500 ohm | 661.7 (ss_cold) | 129.8 to 661.7 | schematic | met |
+| latch_recovery | <= 10 % | 6.83 (sf_cold) | 2.77 to 6.83 | extracted core | met |
+| latch_recovery_mismatch (10 samples, sf_cold) | <= 10 % | 7.95 | 6.17 to 7.95 | extracted core | met |
+| branch_min_mismatch (10 samples, sf_cold) | >= 25 % | 31.88 | 31.88 to 42.66 | extracted core | met |
+| tail_max | <= 4.2 I_U | 4.089 (ss_cold) | 3.938 to 4.089 | stages | met |
+| tail_min_rail (stretch) | >= 3.6 I_U | 3.575 (ff_hot) | 3.575 to 3.688 | stages | missed (stretch) |
+| gm_flat_mid (stretch) | <= 1.12 | 1.302 (ss_cold) | 1.103 to 1.302 | stages | missed (stretch) |
+| iq_output | 66.7 to 150 uA | 139.2 (ff_hot) | 95.0 to 139.2 | extracted core | met |
+| iref_absent_idd | <= 5 uA | 0.620 (ff_hot) | 0.0016 to 0.620 | extracted core | met |
+| iref_absent_ok | <= 0.1 V | 6.8e-5 (ff_hot) | - | extracted core | met |
+| hold_pad | <= 0.1 V | 2.9e-6 (ff_hot) | 1.4e-6 to 2.9e-6 | extracted core | met |
+| bias_loop_overshoot | <= 23 % | 0.284 (sf_cold) | - | schematic (salvo_bias) | met |
+| core_phase_margin (salvo_core.toml) | >= 50 deg | 71.41 (sf_cold) | 71.41 to 79.0 | extracted core | met |
+| model_bandwidth, logic_*, flow_* | - | - | - | - | not built (signoff/pending) |
+
+salvo_core.toml: DRC (the kit's KLayout deck and Magic's full rules) zero errors, LVS match,
+capacitance extracted, area 65 517 um^2, the layout fault caught: SIGNOFF PASS. salvo.toml:
+SIGNOFF OPEN, open only on the rows whose parts are not built yet (signoff/pending).
 
 ## Sign-off
 
@@ -91,8 +132,12 @@ which needs `make layout` first). Its last line is the verdict: only
                       # kit device generators placed and strapped with klayout.db)
     make layout-png   # doc/salvo_core_layout.png from that GDS
     make core_loop    # the drawn core's loop bench on its extracted netlist (CORNER=tt)
+    make crossings    # each block's shortest benches at the seven crossings of the ranges
+                      # (crossings/salvo_crossings.toml, outside CI): doc/crossings.md
+    make mismatch     # the gm ratio in 10 fixed-seed samples at each corner, the slew bench's
+                      # sample rows at sf_cold: doc/mismatch.md
 
-`make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff)
+`make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff biasloop)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then it prints `signoff/pending`).
 
@@ -101,6 +146,8 @@ sign-off 77 s); it ends SIGNOFF OPEN, the open items being those in signoff/pend
 
 ## Documents
 
-- `doc/design_review.rst`: the design review's findings R1 to R14, the run that shows each handled, status.
-- `doc/design_review.rst`: the cases of the second review of the plan.
+- `doc/design_review.rst`: the design review's findings (R1 to R14, the second review's two cases,
+  F1 to F8 on the first circuit, G1 to G5 on the plan for the drawn core), the run that shows each
+  handled, and its status.
+- `doc/crossings.md`, `doc/mismatch.md`: records of `make crossings` and `make mismatch`.
 - `doc/failures.md`: each design failure met, with its cause and fix.
