@@ -147,7 +147,7 @@ same day, unless the row names another run.
      - status
    * - F1
      - two crossings (sf, 1.71 V, -40 C; fs, 1.71 V, 85 C, high passives) miss binding rows
-     - sf_cold and fs_hot are locked corners of the CI run. Mended at their causes: top headroom at the hot corners and vap at the cold ones (lvt class-AB pfet and replica, lvt FCS pfet, vcp diode 1/0.6, top mirror and cascodes resized: doc/failures.md 23), the 1:3 mirrors centred (32), I_b up 15 % (33), the bottom cascodes and vcn diode for rail_slew (34). CI run, five corners: gm_ratio 1.512 (sf_cold, limit 1.6); branch_min 32.97 % (sf_cold, at least 25); latch_recovery 6.83 % (sf_cold, at most 10); function 0.52 mV (ff_hot, at most 5); thd -61.2 dBc (ss_cold; fs_hot better; at most -55); rail_slew 1.007 (ss_cold, at least 1); noise 133.5 uVrms and noise_any_cm 137.5 (at most 200); bandwidth 8.17 MHz (fs_hot, CM 1.6 V; at least 5); phase_margin 71.35 deg (sf_cold; at least 50); iq 470.9 uA (tt; at most 500); core_phase_margin met at the five corners (salvo_core.toml). ss_hot left CI and is a crossing (doc/crossings.md)
+     - sf_cold and fs_hot are locked corners of the CI run. Mended at their causes: top headroom at the hot corners and vap at the cold ones (lvt class-AB pfet and replica, lvt FCS pfet, vcp diode 1/0.6, top mirror and cascodes resized: doc/failures.md 23), the 1:3 mirrors centred (32), I_b up 15 % (33), the bottom cascodes and vcn diode for rail_slew (34). CI run, five corners: gm_ratio 1.512 (sf_cold, limit 1.6); branch_min 32.97 % (sf_cold, at least 25); latch_recovery 6.83 % (sf_cold, at most 10); function 0.52 mV (ff_hot, at most 5); thd -61.2 dBc (ss_cold; fs_hot better; at most -55); rail_slew 1.007 (ss_cold, at least 1); noise 133.5 uVrms and noise_any_cm 137.5 (at most 200); bandwidth 8.17 MHz (fs_hot, CM 1.6 V; at least 5); phase_margin 71.35 deg (sf_cold; at least 50); iq 470.9 uA (tt; at most 500); core_phase_margin 71.4 to 79.0 deg at the five corners (salvo_core.toml). ``make mismatch`` (doc/mismatch.md, 10 fixed-seed samples a corner): gm ratio worst sample 1.522 (ss_cold), latch_recovery 7.95 % and branch_min 31.9 % at sf_cold. ss_hot left CI and is a crossing (doc/crossings.md)
      - handled at the five corners, extracted core; rail_slew's margin thin (0.7 %)
    * - F2
      - the mux bench's DC sweep stalls at ff, 1.89 V, -40 C
