@@ -141,8 +141,11 @@ which needs `make layout` first). Its last line is the verdict: only
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then it prints `signoff/pending`).
 
-.ci/run on a clean clone with an empty HOME took 86 s on 8 cores on 2026-12-24 (tests 2 s,
-sign-off 77 s); it ends SIGNOFF OPEN, the open items being those in signoff/pending.
+.ci/run on a clean clone with an empty HOME took 1105 s (18 min 25 s) on 8 cores on 2026-12-25,
+the machine shared with other simulation jobs at the time (tests 4 s, `make layout`, then the
+sign-off: salvo.toml's benches 1019 s, its fault 33 s; salvo_core.toml about 1 min). It ends
+SIGNOFF OPEN for salvo.toml, the open items being those in signoff/pending, and SIGNOFF PASS for
+salvo_core.toml.
 
 ## Documents
 
