@@ -10,6 +10,11 @@
 #                      ranges (crossings/salvo_crossings.toml, outside CI): doc/crossings.md
 #   make mismatch      the gm ratio in 10 fixed-seed samples at each corner, and the slew bench's
 #                      recovery and branch rows in 10 samples at sf_cold: doc/mismatch.md
+#   make logic         the control logic's bench and reset test in Icarus (RTL; no corners)
+#   make flow          the control logic through the stock OpenROAD flow: slacks, routing, the
+#                      committed netlist compared, the logic bench on the routed netlist
+#   make ctrl_netlist  cells/salvo_ctrl.sp made again from a flow run (build/flow)
+#   make ctrl_spice    cells/salvo_ctrl.sp in ngspice at tt: reset, wake-up, a select change, pd
 SHELL := /bin/bash
 CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
@@ -19,7 +24,7 @@ BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop
 # the Python with the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test signoff layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs $(BENCHES) clean
+.PHONY: all test signoff layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs $(BENCHES) logic flow ctrl_netlist ctrl_spice clean
 
 all: test
 
@@ -96,6 +101,22 @@ build/mismatch/gm.%.rc:
 
 build/mismatch/slew.%.rc:
 	$(call record_run,signoff sim -j 2 --out build/mismatch/runs/slew.$* $(MISMATCH_CONFIG) slew --corner $*)
+
+# --- the control logic (rtl/salvo_ctrl.sv) ------------------------------------------------
+# command benches with no corners (benches/logic.sh about 3 s, benches/flow.sh about 70 s on two
+# cores)
+logic flow:
+	signoff sim $(CONFIG) $@ --out build/$@_run
+
+# the routed netlist typed into the kit's cells, committed as cells/salvo_ctrl.sp (the flow
+# bench's row flow_netlist holds the committed copy to what the flow makes)
+ctrl_netlist:
+	bash flow/run.sh build/flow
+	cp build/flow/salvo_ctrl.sp cells/salvo_ctrl.sp
+
+# the transistor netlist at tt (flow/ctrl_spice.toml, outside CI: no row yet); about 2 minutes
+ctrl_spice:
+	signoff sim flow/ctrl_spice.toml ctrl_spice --corner tt --out build/ctrl_spice_run
 
 # the drawn core (its configuration signoff/salvo_core.toml reads build/gds/salvo_core.gds)
 layout: build/gds/salvo_core.gds

@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // salvo_ctrl: SALVO's control logic (architecture, section 4; design review R9, R10, G1).
 //
 // Inputs: clk (20 ns), rst_n (active low), pd (power-down, active high), sel (select code, from

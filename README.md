@@ -27,6 +27,10 @@ Cells (hand-written SPICE, one block a file in `cells/`): `salvo_mux`, `salvo_bi
 `salvo_input`, `salvo_sum`, `salvo_output`, `salvo_pad`, and the levels above them, `salvo_core`
 (input, summing and output stages) and `salvo_port` (mux, bias, core in unity gain, pad network).
 Benches are plain ngspice decks in `benches/`; the THD measurement is Python in `measure/`.
+The control logic `salvo_ctrl` (`rtl/salvo_ctrl.sv`: reset and power-down without a clock edge,
+the wake-up count after bias_ok, the three-edge select change) goes through the kit's stock
+OpenROAD flow by `flow/run.sh`; its routed netlist, typed into the kit's hd cells, is
+`cells/salvo_ctrl.sp` (ports `clk rst_n pd sel1 sel0 bias_ok en_amp en_mux hold s1 s0 vdd vss`).
 
 ## Pins
 
@@ -59,6 +63,7 @@ ends of the three summing-branch sense resistors (for the benches), the output n
 | salvo_pad | cells/salvo_pad.sp | not drawn | - | - |
 | salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), DRC clean in the kit's KLayout deck and Magic's full rules, LVS match | capacitance (Magic), simulated in every row whose bench holds the core | not built (Verilog-A, comes later) |
 | salvo_port | cells/salvo_port.sp (a level above) | - | - | - |
+| salvo_ctrl (control logic) | rtl/salvo_ctrl.sv (SystemVerilog) | placed and routed by the kit's stock OpenROAD flow, sky130hd (`flow/run.sh`; GDS in build/flow, not committed) | cells/salvo_ctrl.sp: the routed netlist as the kit's hd cells (flow/spice_netlist.py), no wire capacitance | the logic bench's reference model (benches/logic_tb.sv) |
 | salvo (port with control logic) | not built | - | - | - |
 
 ![salvo_core layout](doc/salvo_core_layout.png)
@@ -91,8 +96,16 @@ which needs `make layout` first). Its last line is the verdict: only
                       # kit device generators placed and strapped with klayout.db)
     make layout-png   # doc/salvo_core_layout.png from that GDS
     make core_loop    # the drawn core's loop bench on its extracted netlist (CORNER=tt)
+    make logic        # the control logic in Icarus: self-checking bench and reset test (RTL)
+    make flow         # the logic through the stock OpenROAD flow (sky130hd, slow and fast
+                      # corners, 5 % derate): slacks, routing violations, the committed netlist
+                      # against the flow's, the logic bench on the routed netlist (about 70 s)
+    make ctrl_netlist # cells/salvo_ctrl.sp made again from a flow run
+    make ctrl_spice   # cells/salvo_ctrl.sp in ngspice at tt (reset, wake-up, a select change,
+                      # pd with the clock running and stopped); outside CI, no row yet
 
-`make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff)
+`make logic` and `make flow` run the two command benches, which have no corners (Icarus; the flow
+times the kit's slow and fast Liberty itself). `make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then it prints `signoff/pending`).
 
