@@ -15,6 +15,7 @@
 #                      committed netlist compared, the logic bench on the routed netlist
 #   make ctrl_netlist  cells/salvo_ctrl.sp made again from a flow run (build/flow)
 #   make ctrl_spice    cells/salvo_ctrl.sp in ngspice at tt: reset, wake-up, a select change, pd
+#   make ctrl_wake     the port's wake-up against the logic's count (CORNER=tt, schematic)
 SHELL := /bin/bash
 CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
@@ -24,7 +25,7 @@ BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop
 # the Python with the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test signoff layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs $(BENCHES) logic flow ctrl_netlist ctrl_spice clean
+.PHONY: all test signoff layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs $(BENCHES) logic flow ctrl_netlist ctrl_spice ctrl_wake clean
 
 all: test
 
@@ -117,6 +118,11 @@ ctrl_netlist:
 # the transistor netlist at tt (flow/ctrl_spice.toml, outside CI: no row yet); about 2 minutes
 ctrl_spice:
 	signoff sim flow/ctrl_spice.toml ctrl_spice --corner tt --out build/ctrl_spice_run
+
+# the port's wake-up driven as the logic would, with its count (HOLD_CLOCKS), schematic: bias
+# start-up, bias_ok, the pad's settling after the release (outside CI); seconds
+ctrl_wake:
+	signoff sim flow/ctrl_spice.toml ctrl_wake --corner $(CORNER) --schematic --out build/ctrl_wake_run/$(CORNER)
 
 # the drawn core (its configuration signoff/salvo_core.toml reads build/gds/salvo_core.gds)
 layout: build/gds/salvo_core.gds

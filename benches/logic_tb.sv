@@ -196,9 +196,10 @@ module salvo_ctrl_tb;
   endtask
 
   // coverage of the directed part, by phase
-  int cov_pd[4] = '{0, 0, 0, 0};
-  int cov_rst[4] = '{0, 0, 0, 0};
-  int cov_okloss[4] = '{0, 0, 0, 0};
+  // (set to zero element by element at the start: array literals need Icarus 13)
+  int cov_pd[4];
+  int cov_rst[4];
+  int cov_okloss[4];
   int cov_b2b = 0, cov_inflight = 0;
 
   // rst_n and pd: changed 11 to 13 ns after the last edge (from the middle of a cycle); the
@@ -276,7 +277,14 @@ module salvo_ctrl_tb;
   // --- the sequence --------------------------------------------------------------------------------
   initial begin : stimulus
     int lens[3];
-    lens = '{1, 2, 30};
+    lens[0] = 1;
+    lens[1] = 2;
+    lens[2] = 30;
+    for (int p = 0; p < 4; p++) begin
+      cov_pd[p] = 0;
+      cov_rst[p] = 0;
+      cov_okloss[p] = 0;
+    end
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("cycles=%d", cycles));
     m_in_reset = 1'b1;

@@ -55,12 +55,12 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
      - handled at the four corners, schematic; crossings not run
    * - R9
      - a select change closes two gates at once
-     - en is the last input of every gate driver and both gates of a TG come from complementary outputs of that last stage (salvo_mux); the function bench changes code by three edges (en_mux low, then s1 s0, then en_mux high). The logic bench's assertion comes with the logic
-     - circuit handled; the logic's part not built yet (signoff/pending: logic)
+     - en is the last input of every gate driver and both gates of a TG come from complementary outputs of that last stage (salvo_mux); the function bench changes code by three edges (en_mux low, then s1 s0, then en_mux high). The logic (rtl/salvo_ctrl.sv) changes code in three edges, s moving only on an edge where en_mux is low and stays low; its self-checking bench (benches/logic_tb.sv, Icarus) compares every cycle with its model and fails if s differs at two checks a cycle apart while en_mux is high at either, with changes back to back and in flight: row ``logic_bench`` 0 failures in 87152 checks (RTL), row ``logic_gate_bench`` 0 on the routed netlist (flow bench). The planted fault ``select_same_edge`` (s and en_mux on one edge) gives 5766 failures (logic bench on the patched copy)
+     - circuit and logic handled (RTL and routed netlist); the whole-port select-change run with the logic comes with the top cell (signoff/pending: salvo)
    * - R10
      - no defined state without iref, or in power-down
-     - the iref diode stays on, en gates only the mirrored branches, bias_ok gates the output stage (salvo_bias, salvo_output). irefoff bench (CI run), rows ``iref_absent_idd`` and ``iref_absent_ok``: supply current 0.0015 to 0.62 uA, bias_ok below 0.1 mV, both output gates at their rails, out held near vss by the off output nfet's leakage (62 to 73 mV). Power-down and wake-up come later
-     - iref absent handled, schematic; power-down not built yet (signoff/pending: power_down)
+     - the iref diode stays on, en gates only the mirrored branches, bias_ok gates the output stage (salvo_bias, salvo_output). irefoff bench (CI run), rows ``iref_absent_idd`` and ``iref_absent_ok``: supply current 0.0015 to 0.62 uA, bias_ok below 0.1 mV, both output gates at their rails, out held near vss by the off output nfet's leakage (62 to 73 mV). The logic holds hold high and en_mux low while its synchronised bias_ok is low and runs the release again when it returns (logic bench: bias_ok lost for 1, 2 and 30 cycles in each phase; rows ``logic_bench``, ``logic_gate_bench``). Power-down and wake-up come later
+     - iref absent handled, schematic; the logic's part handled; power-down not built yet (signoff/pending: power_down)
    * - R11
      - THD has no margin
      - switch trips centred and gm_N near gm_P at mid-rail (doc/failures.md, 16); gm bench's ratio over 0.4 to 1.4 V printed at every corner as the stretch row ``gm_flat_mid``: 1.16 tt, 1.26 ss_cold, 1.18 ss_hot, 1.14 ff_hot (target 1.12); thd bench: -66.7 tt, -63.1 ss_cold, -60.4 ss_hot, -62.8 dBc ff_hot (limit -55)
@@ -77,6 +77,22 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
      - small number slips (gamma_eff, R_iso's second pole)
      - noise bench 92 to 126 uVrms at 0.9 V at the four corners (budget 120 at typical); loop bench with the pad network's R_iso and 10 pF in place
      - handled in the benches; the model's poles come with the model
+
+Round 3: the plan for the drawn core, the model and the logic (G1)
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 55 20
+
+   * - id
+     - finding
+     - bench or run that shows it
+     - status
+   * - G1
+     - power-down current with a running clock
+     - reset and pd clear the logic's reset synchroniser with no clock edge, and its output clears every other flop (rtl/salvo_ctrl.sv; 14 flops). Logic bench (RTL and routed netlist): the safe state (en_amp low, hold high, en_mux low, s 00) 6 ns after rst_n or pd is asserted, before any edge, in every phase, and with the clock stopped, asserted and released. ctrl_spice deck (``make ctrl_spice``, tt, cells/salvo_ctrl.sp as transistors, no wire capacitance): safe state 1.42 ns after pd; supply current of the logic in pd 0.0025 uA with the clock stopped, 15.9 uA with it running at 50 MHz (18.8 uA while counting)
+     - the logic's part handled at tt; the power-down row and its bench, the logic as transistors on the port's vdd, not built yet (signoff/pending: power_down)
 
 Where the cells depart from the plan's port lists
 -------------------------------------------------

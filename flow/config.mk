@@ -19,14 +19,14 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# hold repaired to 0.1 ns of margin at the fast corner (the flow's slack then stays positive
-# with the derate on the routed parasitics); setup has ample room at 20 ns
+# hold repaired toward 0.1 ns of margin (the fast corner binds), so that the slack stays
+# positive once the routed parasitics replace the estimates; setup has ample room at 20 ns
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 
-# a small fixed floorplan: 14 flops and about 30 gates fill about a third of the 40 x 40 um
-# core; the die leaves room for the pins and spans at least one met4 and met5 strap of the
-# platform's grid (pitch about 27 um)
+# a small fixed floorplan: 14 flops, about 30 gates and the flow's clock and hold buffers fill
+# about half of the 40 x 40 um core; the die leaves room for the pins and spans at least one
+# met4 and met5 strap of the platform's grid (pitch about 27 um)
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5.06 5.44 45.08 44.88
 export PLACE_DENSITY = 0.5

@@ -32,12 +32,15 @@
 // second is en_amp), 2 bias_ok synchroniser, $clog2(HOLD_CLOCKS) count, hold, en_mux, 2 s.
 // With HOLD_CLOCKS = 64: 14.
 module salvo_ctrl #(
-    // Clocks counted after the synchronised bias_ok before hold falls. bias_ok rises when the
-    // sense branch carries about half its current, before the cascode lines, the class-AB
-    // loop (Cf1) and the Miller capacitors have settled; the count covers that settling.
-    // 64 clocks is 1.28 us at 20 ns; the wake-up budget (pd falling to the pad within 1 % of
-    // its input, under 10 us at every corner) also holds the bias start-up and the pad's slew
-    // and settling. A power of two keeps the count a plain wrap of its bits.
+    // Clocks counted after the synchronised bias_ok before hold falls. bias_ok is a fast
+    // indicator: it rises within about a nanosecond of en_amp, when the sense branch carries
+    // half its current, long before the bias lines have settled. The count stands for their
+    // settling: all eight lines within 1 % of their final value 180 to 225 ns after bias_ok at
+    // the five corners (make ctrl_wake, schematic), and 64 clocks (1.28 us at 20 ns) are over
+    // five times that, a margin for the drawn core and the crossings. The whole wake-up, pd
+    // falling to the pad within 1 % of a 1.5 V input, was then 1.51 to 1.54 us at those corners
+    // (same runs), against 10 us in the specification. A power of two keeps the count a plain
+    // wrap of its bits; 32 would save one flop (about 1 uA with the clock running in pd).
     parameter int HOLD_CLOCKS = 64
 ) (
     input  logic       clk,

@@ -445,3 +445,31 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     The trade is the bottom fold's quiescent level: the mirror's V_DS on the edge against the
     P pair's V_SD at CM 0 V; a wider margin on both needs a lower-V_GS bottom mirror (larger
     area, against the offset and noise of entry 24) and stays an open margin, not a missed row.
+
+## The control logic (rtl/salvo_ctrl.sv, its benches, the flow and its transistor netlist)
+
+40. **The power-up check of the logic bench saw every output unknown** (benches/logic_tb.sv,
+    RTL, Icarus, first run: one failure at 1 ns, "en_amp x hold x en_mux x s xx"). rst_n was low
+    from time 0, and the RTL's clear is written on the falling edge of arst_n, which a signal
+    that starts low never has; in silicon, and in the kit's flop models, the clear is a level.
+    Fix (benches): rst_n starts unknown and falls at 0.5 ns in the logic bench; the reset test
+    (benches/logic_reset_tb.sv) holds rst_n high at 1 ns (all five outputs unknown, which it
+    requires) and asserts reset or pd at 2 ns. Both then read every output known, on the RTL
+    and on the routed netlist.
+41. **The first transistor-level check of the logic checked nothing** (benches/ctrl_spice.sp,
+    `signoff sim flow/ctrl_spice.toml ctrl_spice --corner tt`, first run: fails = 0). Its
+    thresholds were written as {vdd} inside .control, which ngspice does not substitute there:
+    each comparison met an unknown vector and was skipped, so the count of failed checks stayed
+    at zero. Fix (deck): the supply reaches .control by .csparam. The next run found the
+    failures of entry 42.
+42. **The transistor netlist counted wrongly under the trapezoidal rule** (ctrl_spice deck, tt,
+    cells/salvo_ctrl.sp, tran step ceiling 0.5 ns): hold fell at 1230.8 ns, after 50 counted
+    edges instead of 64 (expected 1510 ns); the count ran 4 -> 7, 12 -> 15, 20 -> 23, always
+    with count bit 1 set on the edge where bit 0 rises with bit 2 high. The same netlist counted
+    4 -> 5 with a 0.1 ns ceiling, or with Gear integration at 0.5 ns (400 ns runs of the same
+    deck), and the gate-level Icarus bench passes on the same routed netlist: not the logic,
+    but the trapezoidal rule's error at a flip-flop's internal nodes on 0.2 ns edges. Fix
+    (deck): `.option method=gear`; then every check passed (entry's run: en_amp 131.2 ns, hold
+    falls 1510.8 ns, en_mux rises 1530.8 ns; a select change 1610.7 / 1630.8 / 1650.8 ns, three
+    edges). Any deck that holds cells/salvo_ctrl.sp needs Gear integration or a step ceiling of
+    0.1 ns.
