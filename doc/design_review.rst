@@ -55,7 +55,7 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
      - handled at the four corners, schematic; crossings not run
    * - R9
      - a select change closes two gates at once
-     - en is the last input of every gate driver and both gates of a TG come from complementary outputs of that last stage (salvo_mux); the function bench changes code by three edges (en_mux low, then s1 s0, then en_mux high). The logic (rtl/salvo_ctrl.sv) changes code in three edges, s moving only on an edge where en_mux is low and stays low; its self-checking bench (benches/logic_tb.sv, Icarus) compares every cycle with its model and fails if s differs at two checks a cycle apart while en_mux is high at either, with changes back to back and in flight: row ``logic_bench`` 0 failures in 87152 checks (RTL), row ``logic_gate_bench`` 0 on the routed netlist (flow bench). The planted fault ``select_same_edge`` (s and en_mux on one edge) gives 5766 failures (logic bench on the patched copy)
+     - en is the last input of every gate driver and both gates of a TG come from complementary outputs of that last stage (salvo_mux); the function bench changes code by three edges (en_mux low, then s1 s0, then en_mux high). The logic (rtl/salvo_ctrl.sv) changes code in three edges, s moving only on an edge where en_mux is low and stays low; its self-checking bench (benches/logic_tb.sv, Icarus) compares every cycle with its model and fails if s differs at two checks a cycle apart while en_mux is high at either, with changes back to back and in flight: row ``logic_bench`` 0 failures in 86880 checks over four seeds (RTL; 272 more in the reset test), row ``logic_gate_bench`` 0 on the routed netlist (flow bench). The planted fault ``select_same_edge`` (s and en_mux on one edge) gives 5766 failures (logic bench on the patched copy)
      - circuit and logic handled (RTL and routed netlist); the whole-port select-change run with the logic comes with the top cell (signoff/pending: salvo)
    * - R10
      - no defined state without iref, or in power-down
