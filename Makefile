@@ -10,21 +10,28 @@
 #                      ranges (crossings/salvo_crossings.toml, outside CI): doc/crossings.md
 #   make mismatch      the gm ratio in 10 fixed-seed samples at each corner, and the slew bench's
 #                      recovery and branch rows in 10 samples at sf_cold: doc/mismatch.md
+#   make model CORNER=C  the model bench at one corner: fit of model/salvo_buf.va, OpenVAF,
+#                      closed-loop bandwidth of the model against the transistors
+#   make model-records records on the model at the five corners (gm flatness on a fine grid,
+#                      THD against amplitude and frequency; outside CI): doc/model_records.md
 SHELL := /bin/bash
 CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
 VENV := build/venv
 comma := ,
-BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop
+BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop model
 # the Python with the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test signoff layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs $(BENCHES) clean
+.PHONY: all test signoff layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs \
+	model-records model-fits openvaf-check $(BENCHES) clean
 
 all: test
 
 $(BENCHES): $(VENV)/bin/python build/gds/salvo_core.gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model: openvaf-check
 
 # the tests run in a venv made from requirements.txt (numpy, pytest); any non-zero pytest
 # exit, 5 (no test collected) included, fails the target
@@ -96,6 +103,27 @@ build/mismatch/gm.%.rc:
 
 build/mismatch/slew.%.rc:
 	$(call record_run,signoff sim -j 2 --out build/mismatch/runs/slew.$* $(MISMATCH_CONFIG) slew --corner $*)
+
+# records on the model: the model bench once at each corner (its fitted card and compiled model
+# stay in its run folder), then measure/model_records.py runs the long records on the model
+MODEL_CORNERS := tt ss_cold sf_cold fs_hot ff_hot
+MODEL_FITS := $(foreach c,$(MODEL_CORNERS),build/model_records/fit.$(c).rc)
+
+model-records: $(VENV)/bin/python build/gds/salvo_core.gds openvaf-check
+	rm -rf build/model_records
+	$(MAKE) -j2 model-fits
+	$(VENV)/bin/python measure/model_records.py --records build/model_records \
+	  --corners $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --made-by "make model-records" \
+	  --out doc/model_records.md
+
+model-fits: $(MODEL_FITS)
+
+build/model_records/fit.%.rc:
+	$(call record_run,signoff sim -j 1 --out build/model_records/runs/fit.$* $(CONFIG) model --corner $*)
+
+# the model bench compiles model/salvo_buf.va with OpenVAF at each run
+openvaf-check:
+	@command -v openvaf >/dev/null 2>&1 || { echo "missing tool: openvaf" >&2; exit 1; }
 
 # the drawn core (its configuration signoff/salvo_core.toml reads build/gds/salvo_core.gds)
 layout: build/gds/salvo_core.gds

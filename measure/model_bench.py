@@ -9,7 +9,7 @@ folder) and SIGNOFF_VDD set. Each ngspice run has its own folder under SIGNOFF_D
   1. gm run (benches/model_gm.sp): gm and the pairs' current (the slew current) against common
      mode from the three stages' schematics
   2. loop run (benches/model_loop.sp): the extracted core's loop gain T(f) at 0.9 V, and the pad
-     network's pole
+     network's pole; fit_loop gives a0, p1 (and with gm, cc), p2 and the feedforward zero zr
   3. slew run (benches/model_slew.sp): steps on the extracted core in the port, the output's
      slew rates (compared with the model's on the same deck) and its swing at either rail
   4. the fit (measure/model_fit.py) and the model card $SIGNOFF_DIR/salvo_buf_fit.sp
@@ -157,12 +157,10 @@ def main():
         raise BenchError(f"fit: second pole {lp['p2']:.4g} Hz lies above the pad network's own "
                          f"{fz:.4g} Hz: no output resistance makes it")
     gm_loop = mf.knot_curve(knots, vfit, VCM_LOOP)[0]
-    cc = gm_loop / (2 * math.pi * lp["a0"] * lp["p1"])
+    cc = gm_loop / (2 * math.pi * lp["gbw"])
     fig.update(a0_db=20 * math.log10(lp["a0"]), p1_hz=lp["p1"], p1_3db_hz=lp["p1_3db"] or 0.0,
-               fu_mhz=lp["fu"] / 1e6, gbw_mhz=lp["a0"] * lp["p1"] / 1e6,
-               gbw_tr_mhz=mf.midband_gbw(lt[:, 0], lt[:, 1] + 1j * lt[:, 2], lp["fu"]) / 1e6,
-               p2_hz=lp["p2"], pm_tr_deg=lp["pm_deg"], cc_pf=cc * 1e12,
-               riso_ohm=riso, ro_ohm=ro)
+               fu_mhz=lp["fu"] / 1e6, gbw_mhz=lp["gbw"] / 1e6, p2_hz=lp["p2"], zr_hz=lp["zr"],
+               pm_tr_deg=lp["pm_deg"], cc_pf=cc * 1e12, riso_ohm=riso, ro_ohm=ro)
 
     # 3. slew rates and swing of the extracted core
     run_ngspice(os.path.join(work, "slew"), compose("benches/model_slew.sp", header, netlist))
@@ -180,6 +178,7 @@ def main():
     prm = [f"gm{k:02d}={fmt(v)}" for k, v in enumerate(knots)]
     prm += [f"it{k:02d}={fmt(v)}" for k, v in enumerate(iknots)]
     prm += [f"vfit={fmt(vfit)}", f"cc={fmt(cc)}", f"a0={fmt(lp['a0'])}", f"p2={fmt(lp['p2'])}",
+            f"zr={fmt(lp['zr'] if math.isfinite(lp['zr']) else 1e15)}",
             f"cl={fmt(CL)}", f"riso={fmt(riso)}",
             f"vlo={fmt(max(vlo, 1e-4))}", f"vhi={fmt(max(vhi, 1e-4))}"]
     with open(card, "w") as f:

@@ -11,7 +11,8 @@ known-answer tests.
   knot_curve      the model's gm(vcm) or islew(vcm), the same formula as model/salvo_buf.va
   midband_gbw     |T(f)| f at fu/10, where the loop gain is the Miller integrator's
   pad_pole        the pad network's pole 1 / (2 pi R_iso C_pad) from |v(pad)/v(out)|
-  fit_loop        DC gain, first and second pole of the loop gain T(f) of the extracted core
+  fit_loop        DC gain, the two poles and the Miller feedforward zero of the loop gain T(f)
+                  of the extracted core
   slew_edges      slew rate (30 % to 70 % of each step) of every step of a transient
   slew_summary    mid-rail and rail slew (the slower edge of each) and the largest slew rate
   swing           the output's settled level at the end of a window
@@ -133,13 +134,16 @@ def pad_pole(f, ratio):
 
 def fit_loop(f, t, fz):
     """The loop gain T(f) (complex) of the extracted core in unity gain, as the model sees it:
-        T(f) = a0 (1 + j f/fz) / ((1 + j f/p1) (1 + j f/p2))
-    fz: the pad network's zero (its pole seen from out, pad_pole()). a0 is |T| at the lowest
-    frequency; fu the unity-gain frequency; p2 makes the model's phase at fu the measured one;
-    p1 then makes |T(fu)| = 1. Returns a dict: a0, p1, p2, fu, pm_deg (measured phase margin),
-    p1_3db (where |T| is 3 dB down, for comparison). Raises FitError if T is not a falling
-    loop gain with one unity crossing inside the sweep, or if the measured phase at fu asks
-    for no second pole or for one below fu/20."""
+        T(f) = a0 (1 + j f/fz) (1 - j f/zr) / ((1 + j f/p1) (1 + j f/p2))
+    fz: the pad network's zero (its pole seen from out, pad_pole()); zr the Miller
+    capacitors' feedforward zero, in the right half-plane when positive. a0 is |T| at the
+    lowest frequency; p1 makes |T| at fu/10 the measured one (a0 p1, gbw, is then the
+    mid-band gain-bandwidth of the integrator, gm / (2 pi Cc)); p2 and zr make the model's T
+    at the unity-gain frequency fu equal to the measured one, magnitude and phase (solved in
+    turn with p1 until they agree). Returns a dict: a0, p1, p2, zr, fu, gbw, pm_deg (measured
+    phase margin), p1_3db (where |T| is 3 dB down, for comparison).
+    Raises FitError if T is not a falling loop gain with one unity crossing inside the sweep,
+    or if no second pole above fu/20 (and below 100 fu) fits."""
     f = np.asarray(f, float)
     t = np.asarray(t, complex)
     if len(f) < 10 or f.shape != t.shape or np.any(np.diff(f) <= 0) or np.any(f <= 0):
@@ -160,28 +164,45 @@ def fit_loop(f, t, fz):
     if np.sum((mag[:-1] >= 1) & (mag[1:] < 1)) != 1:
         raise FitError("loop fit: |T| crosses 1 more than once")
     p1_3db = _cross_down(f, mag, a0 / math.sqrt(2))
-    # phase at fu, unwrapped from DC
+    gbw = midband_gbw(f, t, fu)
+    if not gbw < a0 * fu / 20:
+        raise FitError("loop fit: the first pole is not far below the unity-gain frequency")
+    # T at fu and at fm = fu/10 (log-frequency interpolation of real and imaginary parts)
+    lf = np.log(f)
+
+    def t_at(fx):
+        return complex(np.interp(math.log(fx), lf, t.real), np.interp(math.log(fx), lf, t.imag))
+
+    tu, fm = t_at(fu), fu / 10
+    tm = abs(t_at(fm))
     ph = np.unwrap(np.angle(t))
-    phu = float(np.interp(math.log(fu), np.log(f), ph))
-    pm_deg = 180 + math.degrees(phu)
-    # solve: phu = -atan(fu/p1) - atan(fu/p2) + atan(fu/fz), with |T(fu)| = 1 for p1
-    p1 = p1_3db if p1_3db else fu / a0
-    p2 = None
-    for _ in range(50):
-        rest = -phu - math.atan(fu / p1) + math.atan(fu / fz)
-        if not (math.atan(1 / 20) < rest < math.pi / 2):
-            raise FitError(f"loop fit: phase at fu {math.degrees(phu):.1f} deg asks for no "
-                           f"second pole above fu/20 (atan(fu/p2) = {math.degrees(rest):.1f} deg)")
-        p2 = fu / math.tan(rest)
-        k = a0 * math.hypot(1, fu / fz) / math.hypot(1, fu / p2)
+    pm_deg = 180 + math.degrees(float(np.interp(math.log(fu), lf, ph)))
+    p1, x, y = gbw / a0, None, None
+    for _ in range(30):
+        # q = (1 - j fu/zr) / (1 + j fu/p2) = a + j b: with x = fu/p2, y = fu/zr,
+        # a - b x = 1 and b + a x = -y
+        q = tu * (1 + 1j * fu / p1) / (a0 * (1 + 1j * fu / fz))
+        a, b = q.real, q.imag
+        if b >= 0:
+            raise FitError("loop fit: no phase lag at fu beyond the first pole's")
+        x = (a - 1) / b
+        if not (0.01 < x < 20):
+            raise FitError(f"loop fit: the second pole would be {fu / x if x > 0 else float('nan'):.4g} Hz "
+                           f"(fu {fu:.4g} Hz): outside fu/20 to 100 fu")
+        y = -(b + a * x)
+        # p1 so that |T(fm)| is the measured one with this p2 and zr
+        k = a0 * abs((1 + 1j * fm / fz) * (1 - 1j * y * fm / fu) / (1 + 1j * x * fm / fu)) / tm
         if k <= 1:
-            raise FitError("loop fit: DC gain too low for the crossing")
-        p1_new = fu / math.sqrt(k * k - 1)
-        if abs(p1_new - p1) < 1e-9 * p1:
-            p1 = p1_new
-            break
+            raise FitError("loop fit: DC gain too low for the mid-band gain")
+        p1_new = fm / math.sqrt(k * k - 1)
+        done = abs(p1_new - p1) < 1e-10 * p1
         p1 = p1_new
-    return dict(a0=a0, p1=p1, p2=p2, fu=fu, pm_deg=pm_deg, p1_3db=p1_3db)
+        if done:
+            break
+    p2 = fu / x
+    zr = fu / y if abs(y) > 1e-6 else math.inf
+    gbw = a0 * p1
+    return dict(a0=a0, p1=p1, p2=p2, zr=zr, fu=fu, gbw=gbw, pm_deg=pm_deg, p1_3db=p1_3db)
 
 
 def midband_gbw(f, t, fu):

@@ -23,17 +23,20 @@
 //   cc dV(x)/dt = i1 - (V(x) - vdd/2) / r1,  r1 = a0 / gm
 //                                   the Miller node x: unity-gain frequency gm / (2 pi cc),
 //                                   first pole p1 = 1 / (2 pi r1 cc) = gm / (2 pi a0 cc)
-//   vo = V(x) held between vlo and vdd - vhi by a smooth clip (knee width vknee)
+//   vz = V(x) - (dV(x)/dt) / (2 pi zr)   the Miller capacitors' feedforward zero: zr in the
+//                                   right half-plane when positive (the nulling resistors
+//                                   leave it at 50 to 60 MHz), in the left when negative
+//   vo = vz held between vlo and vdd - vhi by a smooth clip (knee width vknee)
 //   I(out) = (V(out) - vo) / ro,  ro = 1 / (2 pi p2 cl) - riso
 //                                   output resistance: with the pad network (R_iso, 10 pF)
 //                                   it makes the second pole p2 = 1 / (2 pi (ro + riso) cl)
 //                                   = gm_out / (cl (1 + gm_out riso)), gm_out = 1 / ro, and
 //                                   the zero 1 / (2 pi riso cl) of the pad network
-// The fit (measure/model_fit.py, fit_loop) takes a0 at DC, p2 so that the model's phase at the
-// transistors' unity-gain frequency fu is theirs, and cc so that |T(fu)| = 1. Past fu the
-// transistors' loop gain loses phase faster than its magnitude falls, which two poles cannot
-// follow: matching fu and its phase puts the model's gain-bandwidth 5 to 12 % above the
-// transistors' mid-band |T| f (the bench prints both).
+// Loop gain in unity gain with the pad network:
+//   T(f) = a0 (1 + j f/fz) (1 - j f/zr) / ((1 + j f/p1) (1 + j f/p2)),  fz = 1 / (2 pi riso cl)
+// The fit (measure/model_fit.py, fit_loop) takes a0 at DC, p1 from the mid-band gain-bandwidth
+// a0 p1 = gm / (2 pi cc) (which sets cc), and p2 and zr so that T at the transistors'
+// unity-gain frequency is theirs in magnitude and phase.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -41,6 +44,7 @@ module salvo_buf(inp, inm, out, vdd, vss);
     inout inp, inm, out, vdd, vss;
     electrical inp, inm, out, vdd, vss;
     electrical x;                       // the Miller node (internal)
+    electrical z;                       // the Miller node seen through the feedforward zero
 
     // input stage gm (S) near common mode k vfit / 12, k = 0..12 (gm bench circuit, schematic)
     parameter real gm00 = 280e-6 from (0:inf);
@@ -74,9 +78,10 @@ module salvo_buf(inp, inm, out, vdd, vss);
     parameter real vfit = 1.8 from (0:inf);        // supply of the gm run (V): the knots' span
     // small signal (loop gain of the extracted core with mux, bias, pad network and 10 pF)
     parameter real cc = 4e-12 from (0:inf);        // Miller capacitance seen by gm (F): CM1 + CM2,
-                                                   // as the loop gain's crossing gives it
+                                                   // as the loop's mid-band gain-bandwidth gives it
     parameter real a0 = 1e5 from (1:inf);          // open-loop DC gain (V/V)
     parameter real p2 = 25e6 from (0:inf);         // second pole (Hz), R_iso and the pad load in
+    parameter real zr = 1e15 from (-inf:inf) exclude 0;  // feedforward zero (Hz), > 0: right half-plane
     parameter real cl = 10e-12 from (0:inf);       // pad load at which p2 was taken (F)
     parameter real riso = 200 from (0:inf);        // R_iso of the pad network at the corner (Ohm)
     // output swing (the extracted core with its input at 0 V and at vdd)
@@ -86,7 +91,7 @@ module salvo_buf(inp, inm, out, vdd, vss);
     parameter real gx = 1e-3 from (0:inf);         // clamp conductance holding x inside the rails (S)
 
     real vid, vcm, vsup, dv, wsum, gsum, isum, wk, gm, islew, i1, r1, ro, vx, vtop, vbot, vo, zt, zb;
-    real spt, spb, xt, xb;
+    real spt, spb, xt, xb, vz;
 
     analog begin
         vsup = V(vdd, vss);
@@ -150,14 +155,18 @@ module salvo_buf(inp, inm, out, vdd, vss);
         if (xb > 40.0) spb = xb; else spb = ln(1.0 + exp(xb));
         I(x, vss) <+ gx * vknee * (spt - spb);
 
+        // the feedforward zero: vz = V(x) - (dV(x)/dt) / (2 pi zr), on a node of 1 S
+        I(z, vss) <+ V(z, vss) - vx + ddt(vx) / (2.0 * `M_PI * zr);
+        vz = V(z, vss);
+
         // output: the swing limits (softplus knees at vlo and vdd - vhi), then ro
         vtop = vsup - vhi;
         vbot = vlo;
-        zt = (vx - vtop) / vknee;
-        zb = (vbot - vx) / vknee;
+        zt = (vz - vtop) / vknee;
+        zb = (vbot - vz) / vknee;
         if (zt > 40.0) spt = zt; else spt = ln(1.0 + exp(zt));
         if (zb > 40.0) spb = zb; else spb = ln(1.0 + exp(zb));
-        vo = vx - vknee * spt + vknee * spb;
+        vo = vz - vknee * spt + vknee * spb;
         ro = 1.0 / (2.0 * `M_PI * p2 * cl) - riso;
         I(out, vss) <+ (V(out, vss) - vo) / ro;
     end

@@ -133,33 +133,50 @@ def test_read_table_empty(tmp_path):
 
 # ---------------------------------------------------------------------------------- loop fit
 
-A0, P1, P2, FZ = 3.0e4, 300.0, 20e6, 60e6
+A0, P1, P2, ZR, FZ = 3.0e4, 300.0, 33e6, 57e6, 60e6
 
 
-def loop_gain(a0=A0, p1=P1, p2=P2, fz=FZ):
+def loop_gain(a0=A0, p1=P1, p2=P2, zr=ZR, fz=FZ):
     f = np.logspace(-2, 9, 441)
     s = 1j * f
-    return f, a0 * (1 + s / fz) / ((1 + s / p1) * (1 + s / p2))
+    return f, a0 * (1 + s / fz) * (1 - s / zr) / ((1 + s / p1) * (1 + s / p2))
 
 
-def test_loop_fit_returns_known_poles():
+def test_loop_fit_returns_known_poles_and_zero():
     f, t = loop_gain()
     r = mf.fit_loop(f, t, FZ)
     assert r["a0"] == pytest.approx(A0, rel=1e-6)
     assert r["p1"] == pytest.approx(P1, rel=2e-3)
-    assert r["p2"] == pytest.approx(P2, rel=2e-3)
+    assert r["p2"] == pytest.approx(P2, rel=5e-3)
+    assert r["zr"] == pytest.approx(ZR, rel=5e-3)
+    assert r["gbw"] == pytest.approx(A0 * P1, rel=2e-3)
     # the unity-gain frequency and phase margin of the same function, by formula
     fu = r["fu"]
-    assert abs(abs(A0 * (1 + 1j * fu / FZ) / ((1 + 1j * fu / P1) * (1 + 1j * fu / P2))) - 1) < 2e-3
-    pm = 180 - math.degrees(math.atan(fu / P1) + math.atan(fu / P2) - math.atan(fu / FZ))
+    assert abs(abs(A0 * (1 + 1j * fu / FZ) * (1 - 1j * fu / ZR) / ((1 + 1j * fu / P1) * (1 + 1j * fu / P2))) - 1) < 2e-3
+    pm = 180 - math.degrees(math.atan(fu / P1) + math.atan(fu / P2) + math.atan(fu / ZR) - math.atan(fu / FZ))
     assert r["pm_deg"] == pytest.approx(pm, abs=0.05)
 
 
-@pytest.mark.parametrize("p2", [10e6, 40e6])
+@pytest.mark.parametrize("p2", [16.5e6, 66e6])
 def test_loop_fit_follows_the_second_pole(p2):
-    # half or twice the second pole must come back as such, not as 20 MHz
+    # half or twice the second pole must come back as such, not as 33 MHz
     f, t = loop_gain(p2=p2)
-    assert mf.fit_loop(f, t, FZ)["p2"] == pytest.approx(p2, rel=5e-3)
+    r = mf.fit_loop(f, t, FZ)
+    assert r["p2"] == pytest.approx(p2, rel=5e-3)
+    assert r["zr"] == pytest.approx(ZR, rel=5e-3)
+
+
+def test_loop_fit_keeps_the_zero_s_half_plane():
+    # a left-half-plane zero (nulling resistor above 1/gm_out) comes back negative
+    f, t = loop_gain(zr=-80e6)
+    assert mf.fit_loop(f, t, FZ)["zr"] == pytest.approx(-80e6, rel=1e-2)
+
+
+def test_loop_fit_without_the_zero():
+    f, t = loop_gain(zr=math.inf)
+    r = mf.fit_loop(f, t, FZ)
+    assert r["p2"] == pytest.approx(P2, rel=5e-3)
+    assert abs(r["zr"]) > 1e10
 
 
 def test_loop_fit_rejects_positive_feedback():
@@ -174,10 +191,9 @@ def test_loop_fit_rejects_no_crossing():
         mf.fit_loop(f[f < 1e6], t[f < 1e6], FZ)
 
 
-def test_loop_fit_rejects_a_third_pole_past_the_model():
-    # a loop with phase past -180 deg at fu asks for more than the model's two poles
-    f, t = loop_gain()
-    t = t / (1 + 1j * f / 3e6) ** 2
+def test_loop_fit_rejects_a_second_pole_below_fu():
+    # two poles far below the crossing: no second pole above fu/20 fits
+    f, t = loop_gain(p2=1e3, zr=math.inf)
     with pytest.raises(FitError):
         mf.fit_loop(f, t, FZ)
 
@@ -323,13 +339,13 @@ def osdi(tmp_path_factory):
 def test_model_loop_gain_is_its_equations(osdi, tmp_path):
     """The compiled model in unity gain with a pad network of riso and cl, the loop broken by
     a voltage probe between out and inm (the model's inm draws no current, so the Tian probe's
-    current loop gain is infinite and T is the voltage loop gain): its loop gain must be a0 (1 + j f/fz) / ((1 + j f/p1)
-    (1 + j f/p2)) with p1 = gm / (2 pi a0 cc), fz = 1 / (2 pi riso cl), and fit_loop must
-    return the card's a0, p1 and p2."""
-    gm, cc, a0, p2, riso, cl = 280e-6, 4.5e-12, 3e4, 20e6, 270.0, 10e-12
+    current loop gain is infinite and T is the voltage loop gain): its loop gain must be
+    a0 (1 + j f/fz) (1 - j f/zr) / ((1 + j f/p1) (1 + j f/p2)) with p1 = gm / (2 pi a0 cc),
+    fz = 1 / (2 pi riso cl), and fit_loop must return the card's a0, p1, p2 and zr."""
+    gm, cc, a0, p2, zr, riso, cl = 280e-6, 4.5e-12, 3e4, 33e6, 57e6, 270.0, 10e-12
     knots = " ".join(f"gm{k:02d}={gm} it{k:02d}=100e-6" for k in range(13))
     deck = f"""model loop gain
-.model mbuf salvo_buf {knots} vfit=1.8 cc={cc} a0={a0} p2={p2} cl={cl} riso={riso}
+.model mbuf salvo_buf {knots} vfit=1.8 cc={cc} a0={a0} p2={p2} zr={zr} cl={cl} riso={riso}
 + vlo=1e-3 vhi=1e-3
 Vdd vdd 0 1.8
 Vin inp 0 0.9
@@ -358,13 +374,14 @@ wrdata {tmp_path}/t.txt tr tim
     fz = 1 / (2 * math.pi * riso * cl)
     p1 = gm / (2 * math.pi * a0 * cc)
     s = 1j * f
-    want = a0 * (1 + s / fz) / ((1 + s / p1) * (1 + s / p2))
+    want = a0 * (1 + s / fz) * (1 - s / zr) / ((1 + s / p1) * (1 + s / p2))
     sel = f < 2e8
     assert np.max(np.abs(t[sel] / want[sel] - 1)) < 0.01
     fit = mf.fit_loop(f, t, fz)
     assert fit["a0"] == pytest.approx(a0, rel=1e-3)
     assert fit["p1"] == pytest.approx(p1, rel=5e-3)
     assert fit["p2"] == pytest.approx(p2, rel=5e-3)
+    assert fit["zr"] == pytest.approx(zr, rel=5e-3)
 
 
 def tanh_slew(dv, gm, islew, cc):

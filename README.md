@@ -57,7 +57,7 @@ ends of the three summing-branch sense resistors (for the benches), the output n
 | salvo_mux | cells/salvo_mux.sp | not drawn | - | - |
 | salvo_bias | cells/salvo_bias.sp | not drawn | - | - |
 | salvo_pad | cells/salvo_pad.sp | not drawn | - | - |
-| salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), DRC clean in the kit's KLayout deck and Magic's full rules, LVS match | capacitance (Magic), simulated in every row whose bench holds the core | not built (Verilog-A, comes later) |
+| salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), DRC clean in the kit's KLayout deck and Magic's full rules, LVS match | capacitance (Magic), simulated in every row whose bench holds the core | model/salvo_buf.va (Verilog-A, OpenVAF), fitted at each corner by the model bench; model/salvo_core_model.sp puts it in salvo_core's port list |
 | salvo_port | cells/salvo_port.sp (a level above) | - | - | - |
 | salvo (port with control logic) | not built | - | - | - |
 
@@ -91,8 +91,14 @@ which needs `make layout` first). Its last line is the verdict: only
                       # kit device generators placed and strapped with klayout.db)
     make layout-png   # doc/salvo_core_layout.png from that GDS
     make core_loop    # the drawn core's loop bench on its extracted netlist (CORNER=tt)
+    make model        # the model bench at one corner (CORNER=tt): fit of model/salvo_buf.va from
+                      # that corner's transistor runs, OpenVAF, closed-loop bandwidth against
+                      # the transistors (row model_bandwidth); about a minute a corner
+    make model-records  # records on the model at the five corners (gm flatness on a fine grid,
+                      # THD against amplitude and frequency), outside CI: doc/model_records.md
 
-`make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff)
+`make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff
+biasloop model)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then it prints `signoff/pending`).
 
@@ -104,3 +110,4 @@ sign-off 77 s); it ends SIGNOFF OPEN, the open items being those in signoff/pend
 - `doc/design_review.rst`: the design review's findings R1 to R14, the run that shows each handled, status.
 - `doc/design_review.rst`: the cases of the second review of the plan.
 - `doc/failures.md`: each design failure met, with its cause and fix.
+- `doc/model_records.md`: records on the model (make model-records), generated.
