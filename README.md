@@ -26,7 +26,10 @@ over by 1:3 current mirrors), and the summing stage keeps its branches fed at ev
 Cells (hand-written SPICE, one block a file in `cells/`): `salvo_mux`, `salvo_bias`,
 `salvo_input`, `salvo_sum`, `salvo_output`, `salvo_pad`, and the levels above them, `salvo_core`
 (input, summing and output stages) and `salvo_port` (mux, bias, core in unity gain, pad network).
-Benches are plain ngspice decks in `benches/`; the THD measurement is Python in `measure/`.
+Benches are plain ngspice decks in `benches/`; the THD measurement is Python in `measure/`. The
+behavioural model `model/salvo_buf.va` (Verilog-A, OpenVAF) stands in the core's place for
+records too long for CI; the model bench (`measure/model_bench.py`) fits it at each corner from
+that corner's transistor runs and compares its closed-loop bandwidth with the transistors'.
 
 ## Pins
 

@@ -445,3 +445,54 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     The trade is the bottom fold's quiescent level: the mirror's V_DS on the edge against the
     P pair's V_SD at CM 0 V; a wider margin on both needs a lower-V_GS bottom mirror (larger
     area, against the offset and noise of entry 24) and stays an open margin, not a missed row.
+
+## Behavioural model (model/salvo_buf.va) and the model bench
+
+Figures from `signoff sim -j 1 signoff/salvo.toml model --corner C` (the model against the
+extracted core, with mux, bias and pad network as schematics) unless an entry says otherwise.
+
+50. **The model's closed-loop bandwidth 4.5 to 14.9 % under the transistors', 14.9 % at ff_hot,
+    0.2 V** (row model_bandwidth, at most 15; 7.0 tt, 5.9 ss_cold, 10.0 sf_cold, 4.5 fs_hot).
+    The first model had two poles only: a0 at DC, p2 from the loop gain's phase at the
+    unity-gain frequency fu, p1 so that |T(fu)| = 1. The
+    extracted core's loop gain loses phase past fu while |T| still falls at 20 dB/decade
+    (-109 deg at 11 MHz, -168 deg at 50 MHz, sf_cold): a right-half-plane zero, the Miller
+    capacitors' feedforward, which the nulling resistors leave at 54 to 58 MHz. Two poles
+    cannot follow it: matching the phase at fu cost magnitude past fu, and the model's
+    gain-bandwidth came out 5 to 12 % above the transistors' mid-band |T| f. Fix: the zero zr
+    in the model (vz = V(x) - (dV(x)/dt) / (2 pi zr) ahead of the output), and fit_loop takes p1
+    from |T| at fu/10 and p2 and zr from T at fu, magnitude and phase (p2 30 to 35 MHz, zr 54
+    to 58 MHz at the five corners). bw_err 2.8 % tt, 3.0 % ss_cold, 3.8 % sf_cold, 6.9 %
+    fs_hot, 10.2 % ff_hot; the model's gain-bandwidth now equals the transistors' mid-band one.
+51. **ff_hot at 0.2 V keeps 10.2 %** (open, within the row). The model's loop is fitted at
+    0.9 V; at 0.2 and 1.6 V it follows the schematic gm(vcm) of the gm run, which at ff_hot is
+    0.92 of its 0.9 V value at 0.2 V, while the extracted core's closed-loop bandwidth there
+    is that at 0.9 V (14.23 against 14.13 MHz). The model reads 12.79 MHz. A loop fit at each
+    common mode would take it in; not done, the row holds with 4.8 points of margin.
+52. **The model's slew rate under its slew current.** The first slew limit was one current,
+    the fastest step's slew rate times cc (69 uA at tt): on a 0.5 V step the tanh's knee
+    keeps vid short of full steering and the model's 30-70 % slew rate read under islew/cc, and
+    one current cannot give both the mid-rail (2 I_U) and the rail (4 I_U) slew. Fix: islew
+    against common mode, 13 knots through the current the two pairs carry at each point of the
+    gm run (schematic device probes of the pairs' halves), 51 uA mid-rail and 100 uA at the
+    rails at tt. The bench runs benches/model_slew.sp on the model too: mid-rail / rail slew
+    model against transistors 9.4 / 12.7 against 9.5 / 12.2 V/us at tt; the cold corners' mid
+    rail reads high on the model (ss_cold 10.6 against 8.7 V/us), where VDD/2 lies in the P
+    side's handover and the 0.65 to 1.15 V step crosses it. Printed, not held by a row.
+53. **The pairs' current first read as the whole tails.** N tail device plus the NMOS 1:3
+    outputs, P tail device plus the PMOS outputs (as the gm bench reads tail_max) counted the
+    current that Mrn and Mrp divert: 111 uA at CM 0 V at tt against the pairs' 90 uA. Fix: the
+    four halves of each pair read directly.
+54. **An ngspice deck with errors ran to exit 0.** The first gm deck of the model bench read a
+    vector made after the first analysis from another plot: every point failed with "Error:"
+    in the log, ngspice still exited 0 and wrote a table of zeros. The driver
+    (measure/model_bench.py) now fails a run on any error line, a failed measure or a
+    time-out, as well as on its exit code, and each table is read with its column count
+    checked.
+55. **The fine gm grid on the model read 1.8 uS at CM 0 V** (make model-records, tt). With the
+    input at a rail the model's output cannot follow it (swing vlo, vhi from the extracted
+    core: 1.5 and 1.8 mV at tt), the DC follower opens and the AC gain collapses. The grid
+    runs from 30 mV to VDD - 30 mV, and the record says so.
+56. **With the planted fault miller_cap_one_unit the model misses too** (patched copy, tt):
+    bw_err 17.2 % (limit 15), the model fitted to a loop of 35 deg phase margin; the fault's
+    row is phase_margin, caught at every corner (27 to 43 deg).
