@@ -17,6 +17,7 @@ known-answer tests.
   slew_summary    mid-rail and rail slew (the slower edge of each) and the largest slew rate
   swing           the output's settled level at the end of a window
   parse_figures   "name = number" lines of an ngspice log
+  flatness        max over min of a curve against common mode, over all of it and a window
   err_pct         100 |model - transistors| / transistors
   bw_errors       err_pct of f3db at each common mode, and the worst
 """
@@ -314,6 +315,23 @@ def parse_figures(text, names):
             raise FitError(f"figure {n} is not finite")
         out[n] = v
     return out
+
+
+def flatness(cm, y, lo=0.4, hi=1.4):
+    """(max/min of y over all points, max/min over lo <= cm <= hi, cm at the min, cm at the max).
+    Raises FitError for unequal lengths, fewer than 3 points in the window, a non-finite or a
+    non-positive y."""
+    cm = np.asarray(cm, float)
+    y = np.asarray(y, float)
+    if cm.shape != y.shape or len(cm) < 3:
+        raise FitError("flatness: points missing")
+    if not (np.all(np.isfinite(cm)) and np.all(np.isfinite(y))) or np.any(y <= 0):
+        raise FitError("flatness: a value is not finite or not positive")
+    w = (cm >= lo - 1e-9) & (cm <= hi + 1e-9)
+    if np.sum(w) < 3:
+        raise FitError(f"flatness: fewer than 3 points from {lo} to {hi} V")
+    return (y.max() / y.min(), y[w].max() / y[w].min(), float(cm[np.argmin(y)]),
+            float(cm[np.argmax(y)]))
 
 
 def err_pct(model, transistors):

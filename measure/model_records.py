@@ -71,12 +71,12 @@ def corner_runs(records, corner):
     cm, gbw = g[:, 0], g[:, 1]
     if len(cm) != 361 or np.any(gbw <= 0):
         raise mb.BenchError(f"{corner}: gain-bandwidth run gave {len(cm)} points or a zero")
-    mid = (cm >= 0.4 - 1e-9) & (cm <= 1.4 + 1e-9)
+    ratio, ratio_mid, cm_min, cm_max = mf.flatness(cm, gbw, 0.4, 1.4)
     cc = float(fit["figures"]["cc_pf"]) * 1e-12
-    res["gm"] = dict(ratio=gbw.max() / gbw.min(), ratio_mid=gbw[mid].max() / gbw[mid].min(),
+    res["gm"] = dict(ratio=ratio, ratio_mid=ratio_mid,
                      gm_min_us=1e6 * 2 * math.pi * cc * gbw.min(),
                      gm_max_us=1e6 * 2 * math.pi * cc * gbw.max(),
-                     cm_at_max=float(cm[np.argmax(gbw)]), cm_at_min=float(cm[np.argmin(gbw)]),
+                     cm_at_max=cm_max, cm_at_min=cm_min,
                      secs=time.time() - t0)
 
     def thd_run(name, amp, f0):

@@ -303,6 +303,29 @@ def test_parse_figures_missing_or_garbled(text):
         mf.parse_figures(text, ["f3db_mhz"])
 
 
+def test_flatness_known_in_both_orders():
+    cm = np.linspace(0, 1.8, 19)
+    y = np.full(19, 100.0)
+    y[2] = 50.0            # 0.2 V: outside the 0.4 to 1.4 V window
+    y[9] = 130.0           # 0.9 V
+    y[12] = 90.0           # 1.2 V
+    for c, v in ((cm, y), (cm[::-1], y[::-1])):
+        r, rm, at_min, at_max = mf.flatness(c, v)
+        assert r == pytest.approx(130 / 50)
+        assert rm == pytest.approx(130 / 90)
+        assert at_min == pytest.approx(0.2) and at_max == pytest.approx(0.9)
+
+
+def test_flatness_rejects():
+    cm = np.linspace(0, 1.8, 19)
+    with pytest.raises(FitError):
+        mf.flatness(cm, np.zeros(19) + 1.0 * (np.arange(19) != 4) - 0.0)   # a zero
+    with pytest.raises(FitError):
+        mf.flatness(cm[:5], np.ones(5))                                    # no window
+    with pytest.raises(FitError):
+        mf.flatness(cm, np.ones(18))
+
+
 def test_err_pct_known():
     assert mf.err_pct(11.0, 10.0) == pytest.approx(10.0)
     assert mf.err_pct(9.0, 10.0) == pytest.approx(10.0)
