@@ -244,6 +244,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, mf.FitError) as e:
+    except (BenchError, mf.FitError, OSError, subprocess.SubprocessError) as e:
         print(f"model bench failed: {e}", file=sys.stderr)
         sys.exit(1)
