@@ -34,7 +34,7 @@ import model_bench as mb  # noqa: E402
 import model_fit as mf  # noqa: E402
 import thd as thdmod  # noqa: E402
 
-AMPS = (0.1, 0.25, 0.5, 0.75, 0.85)      # V peak at 100 kHz, around 0.9 V
+AMPS = (0.1, 0.25, 0.5, 0.7, 0.8)        # V peak at 100 kHz, around 0.9 V (0.1 to 1.7 V at most)
 FREQS = (10e3, 30e3, 100e3, 300e3, 1e6)  # Hz at 0.5 V peak
 
 

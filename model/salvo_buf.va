@@ -88,7 +88,7 @@ module salvo_buf(inp, inm, out, vdd, vss);
     parameter real vlo = 0.01 from [0:inf);        // lowest output above vss (V)
     parameter real vhi = 0.01 from [0:inf);        // least output distance below vdd (V)
     parameter real vknee = 0.01 from (0:inf);      // knee width of the swing limits (V)
-    parameter real gx = 1e-3 from (0:inf);         // clamp conductance holding x inside the rails (S)
+    parameter real gx = 1e-3 from (0:inf);         // clamp conductance holding x near the rails (S)
 
     real vid, vcm, vsup, dv, wsum, gsum, isum, wk, gm, islew, i1, r1, ro, vx, vtop, vbot, vo, zt, zb;
     real spt, spb, xt, xb, vz;
@@ -148,9 +148,11 @@ module salvo_buf(inp, inm, out, vdd, vss);
         r1 = a0 / gm;
         vx = V(x, vss);
         I(x, vss) <+ -i1 + (vx - 0.5 * vsup) / r1 + cc * ddt(vx);
-        // x cannot leave the rails: a soft clamp (softplus, knee vknee) beyond vdd and vss
-        xt = (vx - vsup) / vknee;
-        xb = (0.0 - vx) / vknee;
+        // x cannot run far past the rails: a soft clamp (softplus, knee vknee) from 0.3 V
+        // beyond vdd and vss, where the output has long stopped at its swing limits; inside
+        // the rails its conductance is under gx exp(-30), nothing against 1/r1
+        xt = (vx - vsup - 0.3) / vknee;
+        xb = (-0.3 - vx) / vknee;
         if (xt > 40.0) spt = xt; else spt = ln(1.0 + exp(xt));
         if (xb > 40.0) spb = xb; else spb = ln(1.0 + exp(xb));
         I(x, vss) <+ gx * vknee * (spt - spb);

@@ -359,19 +359,21 @@ def osdi(tmp_path_factory):
     return out
 
 
-def test_model_loop_gain_is_its_equations(osdi, tmp_path):
+@pytest.mark.parametrize("vin", [0.9, 0.1, 1.7])
+def test_model_loop_gain_is_its_equations(osdi, tmp_path, vin):
     """The compiled model in unity gain with a pad network of riso and cl, the loop broken by
     a voltage probe between out and inm (the model's inm draws no current, so the Tian probe's
     current loop gain is infinite and T is the voltage loop gain): its loop gain must be
     a0 (1 + j f/fz) (1 - j f/zr) / ((1 + j f/p1) (1 + j f/p2)) with p1 = gm / (2 pi a0 cc),
-    fz = 1 / (2 pi riso cl), and fit_loop must return the card's a0, p1, p2 and zr."""
+    fz = 1 / (2 pi riso cl), and fit_loop must return the card's a0, p1, p2 and zr; also
+    0.1 V from either rail, where nothing but the swing limits (1 mV) may load the loop."""
     gm, cc, a0, p2, zr, riso, cl = 280e-6, 4.5e-12, 3e4, 33e6, 57e6, 270.0, 10e-12
     knots = " ".join(f"gm{k:02d}={gm} it{k:02d}=100e-6" for k in range(13))
     deck = f"""model loop gain
 .model mbuf salvo_buf {knots} vfit=1.8 cc={cc} a0={a0} p2={p2} zr={zr} cl={cl} riso={riso}
 + vlo=1e-3 vhi=1e-3
 Vdd vdd 0 1.8
-Vin inp 0 0.9
+Vin inp 0 {vin}
 N1 inp inm out vdd 0 mbuf
 Rs out pad {riso}
 Cl pad 0 {cl}

@@ -496,3 +496,12 @@ extracted core, with mux, bias and pad network as schematics) unless an entry sa
 56. **With the planted fault miller_cap_one_unit the model misses too** (patched copy, tt):
     bw_err 17.2 % (limit 15), the model fitted to a loop of 35 deg phase margin; the fault's
     row is phase_margin, caught at every corner (27 to 43 deg).
+57. **The model's loop gain fell near the rails** (make model-records, first run: the fine gm
+    grid read 16 uS at 30 mV against 282 uS mid-rail at tt, and THD at 0.85 V peak -36 dBc at
+    the 1.71 V corners). The soft clamp that keeps the Miller node x from running away started
+    at the rails themselves with a 10 mV knee: 30 mV inside a rail it already loaded x with
+    about 47 uS, against 1/r1 of 7.5 nS, and the loop gain there dropped to a few. Fix: the
+    clamp starts 0.3 V beyond either rail (under gx exp(-30) inside them); the model's own test
+    now checks its loop gain at 0.1 V from each rail, which the old clamp fails. The records'
+    largest amplitude is 0.8 V peak (0.1 to 1.7 V): 0.85 V peak took the source to 1.75 V,
+    above the 1.71 V supply of three corners.
