@@ -23,6 +23,7 @@
 //   cc dV(x)/dt = i1 - (V(x) - vdd/2) / r1,  r1 = a0 / gm
 //                                   the Miller node x: unity-gain frequency gm / (2 pi cc),
 //                                   first pole p1 = 1 / (2 pi r1 cc) = gm / (2 pi a0 cc)
+//                                   (x held within 0.3 V past the rails by a soft clamp)
 //   vz = V(x) - (dV(x)/dt) / (2 pi zr)   the Miller capacitors' feedforward zero: zr in the
 //                                   right half-plane when positive (the nulling resistors
 //                                   leave it at 50 to 60 MHz), in the left when negative
