@@ -31,6 +31,10 @@ The control logic `salvo_ctrl` (`rtl/salvo_ctrl.sv`: reset and power-down withou
 the wake-up count after bias_ok, the three-edge select change) goes through the kit's stock
 OpenROAD flow by `flow/run.sh`; its routed netlist, typed into the kit's hd cells, is
 `cells/salvo_ctrl.sp` (ports `clk rst_n pd sel1 sel0 bias_ok en_amp en_mux hold s1 s0 vdd vss`).
+The
+behavioural model `model/salvo_buf.va` (Verilog-A, OpenVAF) stands in the core's place for
+records too long for CI; the model bench (`measure/model_bench.py`) fits it at each corner from
+that corner's transistor runs and compares its closed-loop bandwidth with the transistors'.
 
 ## Pins
 
@@ -61,7 +65,7 @@ ends of the three summing-branch sense resistors (for the benches), the output n
 | salvo_mux | cells/salvo_mux.sp | not drawn | - | - |
 | salvo_bias | cells/salvo_bias.sp | not drawn | - | - |
 | salvo_pad | cells/salvo_pad.sp | not drawn | - | - |
-| salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), DRC clean in the kit's KLayout deck and Magic's full rules, LVS match | capacitance (Magic), simulated in every row whose bench holds the core | not built (Verilog-A, comes later) |
+| salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), DRC clean in the kit's KLayout deck and Magic's full rules, LVS match | capacitance (Magic), simulated in every row whose bench holds the core | model/salvo_buf.va (Verilog-A, OpenVAF), fitted at each corner by the model bench; model/salvo_core_model.sp puts it in salvo_core's port list |
 | salvo_port | cells/salvo_port.sp (a level above) | - | - | - |
 | salvo_ctrl (control logic) | rtl/salvo_ctrl.sv (SystemVerilog) | placed and routed by the kit's stock OpenROAD flow, sky130hd (`flow/run.sh`; GDS in build/flow, not committed) | cells/salvo_ctrl.sp: the routed netlist as the kit's hd cells (flow/spice_netlist.py), no wire capacitance | the logic bench's reference model (benches/logic_tb.sv) |
 | salvo (port with control logic) | not built | - | - | - |
@@ -149,8 +153,16 @@ which needs `make layout` first). Its last line is the verdict: only
     make ctrl_spice   # cells/salvo_ctrl.sp in ngspice at tt (reset, wake-up, a select change,
                       # pd with the clock running and stopped); outside CI, no row yet
 
+    make model        # the model bench at one corner (CORNER=tt): fit of model/salvo_buf.va from
+                      # that corner's transistor runs, OpenVAF, closed-loop bandwidth against
+                      # the transistors (row model_bandwidth); about a minute a corner
+    make model-records  # records on the model at the five corners (gm flatness on a fine grid,
+                      # THD against amplitude and frequency), outside CI: doc/model_records.md
+
+
 `make logic` and `make flow` run the two command benches, which have no corners (Icarus; the flow
-times the kit's slow and fast Liberty itself). `make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff biasloop)
+times the kit's slow and fast Liberty itself). `make BENCH CORNER=C` runs any bench (function
+noise ac loop gm slew thd iq offset mux irefoff biasloop model)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then it prints `signoff/pending`).
 
@@ -167,3 +179,4 @@ salvo_core.toml.
   handled, and its status.
 - `doc/crossings.md`, `doc/mismatch.md`: records of `make crossings` and `make mismatch`.
 - `doc/failures.md`: each design failure met, with its cause and fix.
+- `doc/model_records.md`: records on the model (make model-records), generated.
