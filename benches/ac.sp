@@ -2,6 +2,7 @@ SALVO ac bench: closed-loop -3 dB bandwidth from the selected input through the 
 * The port with in0 selected at {vcm} through 1 kOhm, 10 pF at the pad; small-signal AC from the
 * source. The bandwidth is where |v(pad)/v(source)| falls 3 dB below its value at 1 kHz.
 * Printed: f3db_mhz, peak_db (largest gain over the 1 kHz value, a sign of low phase margin).
+* Written: ac_pad.txt, the response (frequency, gain in dB, phase in degrees) for the datasheet.
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
@@ -45,5 +46,9 @@ let fm = f3/1e6
 let pk = gpk - g0
 echo "f3db_mhz = $&fm"
 echo "peak_db = $&pk"
+let ph = 180/pi*cph(v(pad)/v(s_in0))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_pad.txt g ph
 .endc
 .end

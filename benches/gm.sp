@@ -19,6 +19,8 @@ SALVO gm bench: input-stage transconductance against common mode, 0 V to VDD, up
 * sweep: MTN, and MTP less the well bias it feeds through XRW. The mean of the whole N and P
 * tails at VDD/2 (iu_sum_ua, printed) is no unit at the cold corners: VDD/2 lies inside the
 * P-side handover there, and it reads 1.5 to 1.6 times the tail devices' current (doc/failures.md).
+* Written: gm_cm.txt, gm in uS at each of the 49 common modes of the op and ac loop, for the
+* datasheet.
 * bp_junction_ua: the current that the P pair's forward-biased well junctions (sources of XMP1,
 * XMP2, XMRP into the n-well bp) inject, the largest over the up sweep, and bp_junction_mid_ua at
 * VDD/2 (review F7). By the current law at bp it is XMW's drain current less the well bias's own
@@ -69,6 +71,9 @@ Cf inm 0 1
 let acc = vector(6)
 * operating-point search state at each common mode: cm, found, tries; nudges in all
 let st = vector(4)
+* each common mode of the loop and its gm, for gm_cm.txt
+let gmcm = vector(49)
+let gmgm = vector(49)
 let acc[0] = 1
 let acc[1] = 0
 let acc[2] = 1
@@ -209,6 +214,8 @@ repeat 49
   if $k = 24
     let acc[4] = gv
   end
+  let gmcm[$k] = cmv
+  let gmgm[$k] = gv
   let kn = $k + 1
   set k = "$&kn"
 end
@@ -224,5 +231,12 @@ echo "ratio = $&r"
 echo "ratio_mid = $&r2"
 let nn = st[3]
 echo "gm_op_nudges = $&nn"
+setplot new
+let vcm_v = const.gmcm
+let gm_us = 1e6*const.gmgm
+setscale vcm_v
+set wr_singlescale
+set wr_vecnames
+wrdata gm_cm.txt gm_us
 .endc
 .end

@@ -3,6 +3,8 @@ SALVO noise bench: integrated output noise at the pad, 10 kHz to 10 MHz, through
 * 1 kOhm; 10 pF at the pad. .noise from the bench source to the pad over 10 kHz to 10 MHz;
 * ngspice integrates the output spectrum over the analysed band (onoise_total, V rms).
 * Printed: vn_int_uvrms (10 kHz to 10 MHz), vn_1mhz_nvrthz (spot noise at 1 MHz).
+* Written: noise_pad.txt, the output spectrum of the 10 kHz to 10 MHz run (frequency, V/rtHz),
+* for the datasheet.
 * The 1 kOhm source resistors are the bench's (the transceiver nodes' impedance) and their
 * noise is counted: it is part of what the pad shows.
 .include $ROOT/cells/salvo_core.sp
@@ -43,6 +45,10 @@ op
 let vo = v(pad)
 echo "pad_dc_v = $&vo"
 noise v(pad) V0 dec 40 10k 10MEG
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_pad.txt onoise_spectrum
 setplot noise2
 let vint = 1e6*onoise_total
 echo "vn_int_uvrms = $&vint"

@@ -20,6 +20,8 @@ SALVO slew bench: summing-branch currents over the common mode, rail slew agains
 * sr_rail_over_mid (worst rail and edge over mid-rail slew of the same edge), idd_rec_err_pct
 * (largest difference between the supply current 2 us after a step and the slow ramp's at that
 * input, R1 latch check).
+* Written: slew_mid.txt, v(pad) and the source v(s_in0) around the mid-rail steps (0.65 -> 1.15 V
+* at 96 us, back at 100 us) on an even 5 ns grid from 95.5 to 101.5 us, for the datasheet.
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
@@ -199,5 +201,12 @@ while k < 10
   let k = k + 1
 end
 echo "idd_rec_err_pct = $&emax"
+let lin-tstart = 95.5u
+let lin-tstop = 101.5u
+let lin-tstep = 5n
+linearize v(pad) v(s_in0)
+set wr_singlescale
+set wr_vecnames
+wrdata slew_mid.txt v(pad) v(s_in0)
 .endc
 .end
