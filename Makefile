@@ -16,6 +16,8 @@
 #   make ctrl_netlist  cells/salvo_ctrl.sp made again from a flow run (build/flow)
 #   make ctrl_spice    cells/salvo_ctrl.sp in ngspice at tt: reset, wake-up, a select change, pd
 #   make ctrl_wake     the port's wake-up against the logic's count (CORNER=tt, schematic)
+#   make datasheet     doc/datasheet.md and its plots from a whole sign-off run's records
+#                      (build/signoff/salvo and build/signoff/salvo_core: make signoff first)
 SHELL := /bin/bash
 CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
@@ -25,15 +27,15 @@ BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop
 # the Python with the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test signoff layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs $(BENCHES) logic flow ctrl_netlist ctrl_spice ctrl_wake clean
+.PHONY: all test signoff datasheet layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs $(BENCHES) logic flow ctrl_netlist ctrl_spice ctrl_wake clean
 
 all: test
 
 $(BENCHES): $(VENV)/bin/python build/gds/salvo_core.gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the tests run in a venv made from requirements.txt (numpy, pytest); any non-zero pytest
-# exit, 5 (no test collected) included, fails the target
+# the tests run in a venv made from requirements.txt (numpy, pytest, matplotlib for the
+# datasheet's plots); any non-zero pytest exit, 5 (no test collected) included, fails the target
 $(VENV)/bin/python: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -47,6 +49,14 @@ signoff: $(VENV)/bin/python layout
 	  case $$c in *.limits.toml|*/dev_*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; \
 	done
+
+# the datasheet: measure/datasheet.py reads a whole sign-off run's records (values.csv,
+# table.md and each bench's run folders under build/signoff/salvo and build/signoff/salvo_core,
+# as `make signoff` or .ci/run leave them) and writes doc/datasheet.md and doc/datasheet_*.png;
+# it fails if a record is missing. It runs no simulation.
+datasheet: $(VENV)/bin/python
+	$(VENV)/bin/python measure/datasheet.py --run build/signoff/salvo --core-run build/signoff/salvo_core \
+	  --out doc/datasheet.md --made-by "make datasheet"
 
 # --- records outside CI ------------------------------------------------------------------
 # Each run is one `signoff sim` on one core with its own --out folder, so that two runs go at
