@@ -54,8 +54,11 @@ signoff: $(VENV)/bin/python layout
 # table.md and each bench's run folders under build/signoff/salvo and build/signoff/salvo_core,
 # as `make signoff` or .ci/run leave them) and writes doc/datasheet.md and doc/datasheet_*.png;
 # it fails if a record is missing. It runs no simulation.
+# (DS_RUN, DS_CORE_RUN: other records' folders, e.g. those of a signoff sim --out FOLDER)
+DS_RUN ?= build/signoff/salvo
+DS_CORE_RUN ?= build/signoff/salvo_core
 datasheet: $(VENV)/bin/python
-	$(VENV)/bin/python measure/datasheet.py --run build/signoff/salvo --core-run build/signoff/salvo_core \
+	$(VENV)/bin/python measure/datasheet.py --run $(DS_RUN) --core-run $(DS_CORE_RUN) \
 	  --out doc/datasheet.md --made-by "make datasheet"
 
 # --- records outside CI ------------------------------------------------------------------

@@ -28,6 +28,8 @@ built yet) must stand in signoff/pending, whose reason the datasheet prints.
 import argparse
 import csv
 import datetime
+import itertools
+import json
 import math
 import os
 import re
@@ -48,6 +50,7 @@ TYPICAL = "tt"
 THD_F0 = 100e3                  # the thd bench's sine and its post script's window
 THD_PERIODS = 4
 THD_HARMONICS = 9
+THD_FLOOR_DBC = -130            # the THD plot's lower edge
 PLOT_VCM = "0.9"                # common mode of the ac, noise and thd curves
 STEP_RISE_US = 96.0             # the slew bench's mid-rail steps (0.65 -> 1.15 V and back)
 STEP_FALL_US = 100.0
@@ -258,6 +261,21 @@ def load_config(path):
     return out
 
 
+def run_kind(run_dir):
+    """How a run's records were made: ("signoff run", its verdict) for a whole run, which leaves
+    report.json, or ("signoff sim", "") for a bench run, which does not."""
+    p = os.path.join(run_dir, "report.json")
+    if not os.path.exists(p):
+        return "signoff sim", ""
+    try:
+        verdict = json.loads(_read_text(p))["verdict"]
+    except (ValueError, KeyError, TypeError) as e:
+        raise DatasheetError("%s: no verdict: %s" % (p, e))
+    if not isinstance(verdict, str) or not verdict:
+        raise DatasheetError("%s: no verdict" % p)
+    return "signoff run", verdict
+
+
 def span(pairs):
     """(lowest, its label, highest, its label) of (value, label) pairs; the first on a tie."""
     pairs = list(pairs)
@@ -375,11 +393,11 @@ def thd_spectrum(folder, f0=THD_F0, periods=THD_PERIODS, harmonics=THD_HARMONICS
     return f[1:], dbc[1:], r
 
 
-def plot(path, series, xlabel, ylabel, title, xlog=False, ylog=False, hlines=()):
+def plot(path, series, xlabel, ylabel, title, xlog=False, ylog=False, hlines=(), ylim=None):
     """Writes one PNG plot of one panel: series is a list of (x, y, label, style); hlines a
-    list of (y, label)."""
+    list of (y, label); ylim (bottom, top) or None."""
     plot_panels(path, [dict(series=series, xlabel=xlabel, ylabel=ylabel, title=title, xlog=xlog,
-                            ylog=ylog, hlines=hlines)])
+                            ylog=ylog, hlines=hlines, ylim=ylim)])
 
 
 def plot_panels(path, panels):
@@ -407,6 +425,8 @@ def plot_panels(path, panels):
                 ax.axhline(y, color="0.4", linestyle=":", linewidth=1, label=label)
             ax.set_xscale("log" if p.get("xlog") else "linear")
             ax.set_yscale("log" if p.get("ylog") else "linear")
+            if p.get("ylim"):
+                ax.set_ylim(*p["ylim"])
             ax.set_xlabel(p["xlabel"])
             ax.set_ylabel(p["ylabel"])
             ax.set_title(p["title"], fontsize=10)
@@ -492,6 +512,7 @@ class Run:
         self.includes = [inc] if isinstance(inc, str) else list(inc)
         self.dir = run_dir
         self.spec_dir = os.path.join(run_dir, "spec")
+        self.command, self.verdict = run_kind(run_dir)
         self.values_path = os.path.join(self.spec_dir, "values.csv")
         self.values = read_values(self.values_path)
         self.status = read_status(os.path.join(self.spec_dir, "table.md"))
@@ -504,6 +525,14 @@ class Run:
 
     def folder(self, bench, name):
         return os.path.join(self.spec_dir, bench, name)
+
+    def describe(self):
+        what = "`%s %s`" % (self.command, self.config_path)
+        if self.verdict:
+            what += " (verdict SIGNOFF %s" % self.verdict
+        else:
+            what += " (bench runs, not a whole sign-off run"
+        return what + "; values.csv written %s UTC)" % self.made().strftime("%Y-%m-%d %H:%M")
 
     def made(self):
         return datetime.datetime.fromtimestamp(os.path.getmtime(self.values_path), datetime.timezone.utc)
@@ -550,6 +579,14 @@ def row_lines(run, spec, pending):
             raise DatasheetError("%s: row %s has a value at %s, not one of its corners %s"
                                  % (run.values_path, name, v.corner, corners))
         groups.setdefault(v.at, []).append(v)
+    # every point of the row's `at` must have its values
+    points = [dict(zip(spec.get("at", {}), combo)) for combo in itertools.product(
+        *[v if isinstance(v, list) else [v] for v in spec.get("at", {}).values()])]
+    have = [{k: float(x) for k, x in at} for at in groups]
+    for pt in points:
+        if not any(set(h) == set(pt) and all(abs(h[k] - float(pt[k])) < 1e-9 for k in pt) for h in have):
+            raise DatasheetError("%s: row %s has no value at %s"
+                                 % (run.values_path, name, ", ".join("%s=%s" % kv for kv in pt.items())))
     lines = []
     for at, vs in groups.items():
         if samples:
@@ -580,7 +617,12 @@ def row_lines(run, spec, pending):
                 raise DatasheetError("%s: row %s at %s has two values at one corner"
                                      % (run.values_path, name, _at_words(at) or "its point"))
             folders = [run.folder(bench, run_folder(v.corner, at)) for v in vs]
-            cond = _at_words(at) or "-"
+            cond = [_at_words(at)] if at else []
+            if run.benches.get(bench, {}).get("no_corners"):
+                cond.append("no corner")
+            elif spec.get("corners"):
+                cond.append("%s only" % ", ".join(corners))
+            cond = ", ".join(cond) or "-"
             labels = [(v.value, v.corner) for v in vs]
             tt = [v.value for v in vs if v.corner == TYPICAL]
             typ = fmt(tt[0]) if tt else "-"
@@ -657,8 +699,12 @@ PD_WORDS = {
     "idd_pd_ua": "supply current in power-down, clock stopped, uA",
     "idd_pd_clk_ua": "supply current in power-down, clock running (50 MHz), uA",
     "pad_pd_v": "highest pad voltage in power-down, V",
+    "t_ena_us": "from pd falling to en_amp rising, us",
+    "t_ok_us": "from pd falling to bias_ok rising, us",
+    "t_hold_us": "from pd falling to hold falling, us",
+    "t_enm_us": "from pd falling to en_mux rising, us",
     "t_wake_us": "wake-up: from pd falling until the pad stays within 1 % of its input, us",
-    "idd_on_ua": "supply current awake, clock running, uA",
+    "idd_on_ua": "supply current awake, uA",
 }
 
 # the pins of the top cell and of the port without its logic
@@ -706,8 +752,8 @@ def subckt_pins(path, name):
 
 
 def _figure_ref(run, bench, corners, times, view, extra=""):
-    return ("`signoff run %s`, bench %s, %s%s, run of %s; view: %s"
-            % (run.config_path, bench, ", ".join(corners), extra, _time_span(times), view))
+    return ("`%s %s`, bench %s, %s%s, run of %s; view: %s"
+            % (run.command, run.config_path, bench, ", ".join(corners), extra, _time_span(times), view))
 
 
 def write_plots(run, out_dir):
@@ -754,7 +800,7 @@ def write_plots(run, out_dir):
         series.append((x, y, c, styles[c]))
     name = "datasheet_noise.png"
     plot(os.path.join(out_dir, name), series, "frequency (Hz)", "output noise (nV/rtHz)",
-         "Output noise density at the pad", xlog=True, ylog=True)
+         "Output noise density at the pad", xlog=True)
     plots.append((name, "Output noise density at the pad (.noise, the 1 kOhm source's noise "
                   "included), 10 kHz to 10 MHz, CM %s V. " % PLOT_VCM +
                   _figure_ref(run, "noise", corners, [run_time(f) for f in fs.values()],
@@ -787,12 +833,16 @@ def write_plots(run, out_dir):
     harm = [(k * THD_F0, db) for k, db in sorted(r.harmonics_dbc.items())]
     name = "datasheet_thd.png"
     plot(os.path.join(out_dir, name),
-         [(x[keep], dbc[keep], "spectrum", "-"),
-          ([h[0] for h in harm], [h[1] for h in harm], "harmonics 2 to %d" % THD_HARMONICS, "o")],
-         "frequency (Hz)", "dBc", "Pad spectrum, 1.0 Vpp 100 kHz at CM %s V (tt)" % PLOT_VCM)
+         [(x[keep] / 1e3, dbc[keep], "spectrum", "-"),
+          ([h[0] / 1e3 for h in harm], [h[1] for h in harm], "harmonics 2 to %d" % THD_HARMONICS, "o")],
+         "frequency (kHz)", "amplitude against the fundamental (dBc)",
+         "Pad spectrum, 1.0 Vpp 100 kHz at CM %s V (tt)" % PLOT_VCM, ylim=(THD_FLOOR_DBC, 5))
     plots.append((name, "Spectrum at the pad of a 1.0 Vpp, 100 kHz sine at CM %s V, the last four "
-                  "periods (rectangular window over whole periods, as measure/thd.py takes it); "
-                  "THD %s dBc. " % (PLOT_VCM, fmt(r.thd_dbc)) +
+                  "periods (rectangular window over whole periods, as measure/thd.py takes it; "
+                  "bins every 25 kHz, those below %d dBc off the plot); THD %s dBc, the largest "
+                  "harmonic h%d at %s dBc. "
+                  % (PLOT_VCM, THD_FLOOR_DBC, fmt(r.thd_dbc),
+                     max(r.harmonics_dbc, key=r.harmonics_dbc.get), fmt(max(r.harmonics_dbc.values()))) +
                   _figure_ref(run, "thd", [TYPICAL], [run_time(f)], bench_view("thd", f),
                               " at CM %s V" % PLOT_VCM)))
     return plots
@@ -819,11 +869,8 @@ def build(args, work):
 
     L = []
     L += ["# SALVO datasheet", ""]
-    L += ["Generated by `measure/datasheet.py` (%s) from the records of `signoff run %s` "
-          "(values.csv written %s UTC) and `signoff run %s` (values.csv written %s UTC); "
-          "made again from each CI run, not edited by hand."
-          % (args.made_by, main.config_path, main.made().strftime("%Y-%m-%d %H:%M"),
-             core.config_path, core.made().strftime("%Y-%m-%d %H:%M")), ""]
+    L += ["Generated by `measure/datasheet.py` (%s) from the records of %s and %s; not edited "
+          "by hand." % (args.made_by, main.describe(), core.describe()), ""]
     L += ["## What SALVO is", "", INTRO, ""]
 
     # pins: the top cell with its logic when it is built, else the port

@@ -31,3 +31,12 @@ figure = "model.bw_err_pct"
 max = 15
 unit = "%"
 about = "A row whose bench is not built"
+
+[[spec]]
+name = "gmt"
+figure = "gm.gm_mid_us"
+min = 100
+unit = "uS"
+corners = ["tt"]
+reason = "a row at one corner"
+about = "gm at mid-rail, typical"

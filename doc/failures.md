@@ -473,3 +473,24 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     falls 1510.8 ns, en_mux rises 1530.8 ns; a select change 1610.7 / 1630.8 / 1650.8 ns, three
     edges). Any deck that holds cells/salvo_ctrl.sp needs Gear integration or a step ceiling of
     0.1 ns.
+
+## The datasheet (measure/datasheet.py, the benches' curves)
+
+70. **The gm bench's curve came out as one row.** The gm values and common modes of the bench's
+    op and ac loop were first gathered in two vectors made before the first analysis (ngspice's
+    const plot, like the bench's accumulators) and written with wrdata: with wr_singlescale
+    ngspice refused them ("vectors have different lengths"), without it it wrote one row, because
+    wrdata pairs each vector with the current plot's scale, which after the loop is the last
+    one-point ac run's. Seen on a scratch deck before the bench was changed. Fix (benches/gm.sp):
+    after the printed figures, the two vectors are copied into a new plot whose scale is the
+    common mode (setplot new, setscale) and written from there: gm_cm.txt, 49 rows. The bench's
+    printed figures at tt are line for line those of the CI run of 2026-12-25 (`signoff sim
+    signoff/salvo.toml gm --corner tt`, schematic), as are the ac, noise and slew benches' after
+    their wrdata lines (extracted core).
+71. **A view read from the run's netlist alone named the bias loop's figure extracted.** The
+    datasheet takes each figure's view from the run's cells.spice (extracted core where it holds
+    the extracted salvo_core). The biasloop bench holds the whole port, so its folder holds the
+    extracted core, but its figure is the overshoot of salvo_bias's local loop, a schematic.
+    Fix (measure/datasheet.py): the benches whose figure is not that of the netlists they hold
+    (biasloop) or that hold none (model, logic, flow) take a fixed view, tested in
+    tests/test_datasheet.py; the others still read theirs from their records.
