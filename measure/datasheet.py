@@ -311,8 +311,8 @@ VIEWS = [
     (VIEW_EXTRACTED, "salvo_core from its extracted layout (Magic, capacitance), with the "
                      "schematics of the blocks around it (salvo_mux, salvo_bias, salvo_pad and, "
                      "in the top cell, salvo_ctrl as the kit's cells)"),
-    (VIEW_SCHEMATIC, "schematics only: the gm bench holds the core's three stages and "
-                     "salvo_bias as schematics, the mux bench salvo_mux"),
+    (VIEW_SCHEMATIC, "schematics only: the gm bench holds the core's three stages, salvo_bias "
+                     "and salvo_pad as schematics, the mux bench salvo_mux"),
     (VIEW_OF_BENCH["biasloop"], "the bias block's local loop: salvo_bias is a schematic; the "
                                 "port around it is as in the other benches"),
     ("model", "model/salvo_buf.va (Verilog-A, OpenVAF) in the core's place, fitted at that "
@@ -774,7 +774,8 @@ def write_plots(run, out_dir):
     name = "datasheet_gm.png"
     plot(os.path.join(out_dir, name), series, "input common mode (V)", "input-stage gm (uS)",
          "Input-stage gm against common mode")
-    plots.append((name, "Input-stage gm against common mode, 0 V to VDD in 49 steps. " +
+    plots.append((name, "Input-stage gm against common mode, 49 points from 0 V to VDD (an operating point "
+                  "and a 1 kHz ac run at each). " +
                   _figure_ref(run, "gm", corners, [run_time(f) for f in fs.values()],
                               ", ".join(sorted({bench_view("gm", f) for f in fs.values()})))))
 

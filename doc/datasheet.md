@@ -50,7 +50,7 @@ Supply 1.71 to 1.89 V, -40 to 85 C; each input driven through 1 kOhm, the pad lo
 Each figure says which netlist it comes from:
 
 - **extracted core**: salvo_core from its extracted layout (Magic, capacitance), with the schematics of the blocks around it (salvo_mux, salvo_bias, salvo_pad and, in the top cell, salvo_ctrl as the kit's cells).
-- **schematic**: schematics only: the gm bench holds the core's three stages and salvo_bias as schematics, the mux bench salvo_mux.
+- **schematic**: schematics only: the gm bench holds the core's three stages, salvo_bias and salvo_pad as schematics, the mux bench salvo_mux.
 - **schematic (salvo_bias; the port around it holds the extracted core)**: the bias block's local loop: salvo_bias is a schematic; the port around it is as in the other benches.
 - **model**: model/salvo_buf.va (Verilog-A, OpenVAF) in the core's place, fitted at that corner from the transistor runs of the model bench.
 - **RTL (Icarus)**: the control logic's RTL in Icarus, no corner.
@@ -157,7 +157,7 @@ Not in this run: not built: power-down with a defined wake-up (under 1 uA at typ
 
 ![datasheet_gm.png](datasheet_gm.png)
 
-Input-stage gm against common mode, 0 V to VDD in 49 steps. `signoff run signoff/salvo.toml`, bench gm, tt, ss_cold, sf_cold, fs_hot, ff_hot, run of 2026-12-25 04:05 to 04:06 UTC; view: schematic
+Input-stage gm against common mode, 49 points from 0 V to VDD (an operating point and a 1 kHz ac run at each). `signoff run signoff/salvo.toml`, bench gm, tt, ss_cold, sf_cold, fs_hot, ff_hot, run of 2026-12-25 04:05 to 04:06 UTC; view: schematic
 
 ![datasheet_ac.png](datasheet_ac.png)
 
