@@ -20,6 +20,8 @@
 #                      closed-loop bandwidth of the model against the transistors
 #   make model-records records on the model at the five corners (gm flatness on a fine grid,
 #                      THD against amplitude and frequency; outside CI): doc/model_records.md
+#   make datasheet     doc/datasheet.md and its plots from a whole sign-off run's records
+#                      (build/signoff/salvo and build/signoff/salvo_core: make signoff first)
 SHELL := /bin/bash
 CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
@@ -29,7 +31,7 @@ BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop mod
 # the Python with the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test signoff layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs \
+.PHONY: all test signoff datasheet layout layout-png core_loop crossings crossings-runs mismatch mismatch-runs \
 	model-records model-fits openvaf-check $(BENCHES) logic flow ctrl_netlist ctrl_spice ctrl_wake clean
 
 all: test
@@ -39,8 +41,8 @@ $(BENCHES): $(VENV)/bin/python build/gds/salvo_core.gds
 
 model: openvaf-check
 
-# the tests run in a venv made from requirements.txt (numpy, pytest); any non-zero pytest
-# exit, 5 (no test collected) included, fails the target
+# the tests run in a venv made from requirements.txt (numpy, pytest, matplotlib for the
+# datasheet's plots); any non-zero pytest exit, 5 (no test collected) included, fails the target
 $(VENV)/bin/python: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -54,6 +56,17 @@ signoff: $(VENV)/bin/python layout
 	  case $$c in *.limits.toml|*/dev_*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; \
 	done
+
+# the datasheet: measure/datasheet.py reads a whole sign-off run's records (values.csv,
+# table.md and each bench's run folders under build/signoff/salvo and build/signoff/salvo_core,
+# as `make signoff` or .ci/run leave them) and writes doc/datasheet.md and doc/datasheet_*.png;
+# it fails if a record is missing. It runs no simulation.
+# (DS_RUN, DS_CORE_RUN: other records' folders, e.g. those of a signoff sim --out FOLDER)
+DS_RUN ?= build/signoff/salvo
+DS_CORE_RUN ?= build/signoff/salvo_core
+datasheet: $(VENV)/bin/python
+	$(VENV)/bin/python measure/datasheet.py --run $(DS_RUN) --core-run $(DS_CORE_RUN) \
+	  --out doc/datasheet.md --made-by "make datasheet"
 
 # --- records outside CI ------------------------------------------------------------------
 # Each run is one `signoff sim` on one core with its own --out folder, so that two runs go at

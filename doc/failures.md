@@ -533,3 +533,24 @@ extracted core, with mux, bias and pad network as schematics) unless an entry sa
     now checks its loop gain at 0.1 V from each rail, which the old clamp fails. The records'
     largest amplitude is 0.8 V peak (0.1 to 1.7 V): 0.85 V peak took the source to 1.75 V,
     above the 1.71 V supply of three corners.
+
+## The datasheet (measure/datasheet.py, the benches' curves)
+
+70. **The gm bench's curve came out as one row.** The gm values and common modes of the bench's
+    op and ac loop were first gathered in two vectors made before the first analysis (ngspice's
+    const plot, like the bench's accumulators) and written with wrdata: with wr_singlescale
+    ngspice refused them ("vectors have different lengths"), without it it wrote one row, because
+    wrdata pairs each vector with the current plot's scale, which after the loop is the last
+    one-point ac run's. Seen on a scratch deck before the bench was changed. Fix (benches/gm.sp):
+    after the printed figures, the two vectors are copied into a new plot whose scale is the
+    common mode (setplot new, setscale) and written from there: gm_cm.txt, 49 rows. The bench's
+    printed figures at tt are line for line those of the CI run of 2026-12-25 (`signoff sim
+    signoff/salvo.toml gm --corner tt`, schematic), as are the ac, noise and slew benches' after
+    their wrdata lines (extracted core).
+71. **A view read from the run's netlist alone named the bias loop's figure extracted.** The
+    datasheet takes each figure's view from the run's cells.spice (extracted core where it holds
+    the extracted salvo_core). The biasloop bench holds the whole port, so its folder holds the
+    extracted core, but its figure is the overshoot of salvo_bias's local loop, a schematic.
+    Fix (measure/datasheet.py): the benches whose figure is not that of the netlists they hold
+    (biasloop) or that hold none (model, logic, flow) take a fixed view, tested in
+    tests/test_datasheet.py; the others still read theirs from their records.
