@@ -76,7 +76,7 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
    * - R14
      - small number slips (gamma_eff, R_iso's second pole)
      - noise bench 92 to 126 uVrms at 0.9 V at the four corners (budget 120 at typical); loop bench with the pad network's R_iso and 10 pF in place
-     - handled in the benches; the model's poles come with the model
+     - handled in the benches; the model (model/salvo_buf.va) takes its second pole with R_iso in place, p2 = gm_out / (C_L (1 + gm_out R_iso)), fitted at each corner by the model bench
 
 Round 3: the plan for the drawn core, the model and the logic (G1)
 ------------------------------------------------------------------
@@ -219,8 +219,8 @@ Round 4: review of the plan for the drawn core, the model and the logic (G1 to G
      - handled
    * - G4
      - a circuit fault in a drawn cell's schematic is never simulated
-     - the circuit fault is in salvo_bias, which stays schematic: tests/faults/bias_replica_regular.patch (the class-AB replica MRP2 written as a regular pfet) caught by ``iq_output`` (the [[fault]] of signoff/salvo.toml, CI run: passed, i.e. caught); the layout fault is in the script: tests/faults/layout_son_short.patch (the output nfet's guard ring strapped to son, shorting son to the substrate's vss) caught by LVS (signoff/salvo_core.toml, CI run). The model-moving fault comes with the model
-     - handled for the core; the model's fault not built yet (signoff/pending: fault_circuit_model)
+     - the circuit fault is in salvo_bias, which stays schematic: tests/faults/bias_replica_regular.patch (the class-AB replica MRP2 written as a regular pfet) caught by ``iq_output`` (the [[fault]] of signoff/salvo.toml, CI run: passed, i.e. caught); the layout fault is in the script: tests/faults/layout_son_short.patch (the output nfet's guard ring strapped to son, shorting son to the substrate's vss) caught by LVS (signoff/salvo_core.toml, CI run). The model-moving fault is in the layout script and the schematic together: tests/faults/miller_cap_one_unit.patch (CM1 and CM2 each one MIM unit, not their 2 x 2 arrays; LVS still matches) caught by ``phase_margin`` (by hand on a patched copy, extracted core: 27.0 deg at sf_cold to 43.3 at fs_hot, limit 50), the model bench printing the moved parameter (model.cc 4.82 to 1.18 pF at tt; doc/failures.md, the model's entries)
+     - handled
    * - G5
      - crossings can't run from signoff/
      - crossings/salvo_crossings.toml lives outside signoff/ with its own corners; ``make crossings`` drives ``signoff sim`` on it and writes doc/crossings.md
