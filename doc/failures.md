@@ -1,7 +1,9 @@
 # Design failures
 
 Each design failure met while building SALVO: what failed, its cause, and the fix. Figures name
-the run that made them (bench, corner, schematic or extracted). Newest last.
+the run that made them (bench, corner, schematic or extracted). Newest last within each part; the
+entries of the control logic, the model, power-down and the datasheet are numbered by part (40,
+50, 60, 70 onwards), so some numbers between the parts are unused.
 
 ## Input stage (salvo_input), first cut, on its own block bench (schematic)
 
@@ -106,7 +108,7 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     from 1.08 to 1.02 (bottom-rail rising edge 11.0 -> 10.2 V/us; limit 1.0, still met); at
     ff_hot it stays 0.86, missed before and after.
 
-## Rail slew at the hot corners (slew bench, schematic); not yet fixed
+## Rail slew at the hot corners (slew bench, schematic) (mended later: entries 19 and 34)
 
 13. **rail_slew 0.923 at ss_hot and 0.861 at ff_hot** (limit at least 1.0; tt 1.094, ss_cold
     1.036). The worse edge is the top rail's rising one at both: sr_top_rise 8.03 against
