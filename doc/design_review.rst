@@ -78,22 +78,6 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
      - noise bench 92 to 126 uVrms at 0.9 V at the four corners (budget 120 at typical); loop bench with the pad network's R_iso and 10 pF in place
      - handled in the benches; the model (model/salvo_buf.va) takes its second pole with R_iso in place, p2 = gm_out / (C_L (1 + gm_out R_iso)), fitted at each corner by the model bench
 
-Round 3: the plan for the drawn core, the model and the logic (G1)
-------------------------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 20 55 20
-
-   * - id
-     - finding
-     - bench or run that shows it
-     - status
-   * - G1
-     - power-down current with a running clock
-     - reset and pd clear the logic's reset synchroniser with no clock edge, and its output clears every other flop (rtl/salvo_ctrl.sv; 14 flops). Logic bench (RTL and routed netlist): the safe state (en_amp low, hold high, en_mux low, s 00) 6 ns after rst_n or pd is asserted, before any edge, in every phase, and with the clock stopped, asserted and released. ctrl_spice deck (``make ctrl_spice``, tt, cells/salvo_ctrl.sp as transistors, no wire capacitance): safe state 1.42 ns after pd; supply current of the logic in pd 0.0025 uA with the clock stopped, 15.9 uA with it running at 50 MHz (18.8 uA while counting)
-     - the logic's part handled at tt; the power-down row and its bench, the logic as transistors on the port's vdd, not built yet (signoff/pending: power_down)
-
 Where the cells depart from the plan's port lists
 -------------------------------------------------
 
@@ -207,8 +191,8 @@ Round 4: review of the plan for the drawn core, the model and the logic (G1 to G
      - status
    * - G1
      - power-down current with a running clock
-     - comes with the control logic and power-down: the power-down rows hold the current with the clock stopped and print it with the clock running, the logic as transistors on the port's vdd
-     - not built yet (signoff/pending: logic, power_down)
+     - reset and pd clear the logic's reset synchroniser with no clock edge, and its output clears every other flop (rtl/salvo_ctrl.sv; 14 flops). Logic bench (RTL and routed netlist): the safe state (en_amp low, hold high, en_mux low, s 00) 6 ns after rst_n or pd is asserted, before any edge, in every phase, and with the clock stopped, asserted and released. ctrl_spice deck (``make ctrl_spice``, tt, cells/salvo_ctrl.sp as transistors, no wire capacitance): safe state 1.42 ns after pd; supply current of the logic in pd 0.0025 uA with the clock stopped, 15.9 uA with it running at 50 MHz (18.8 uA while counting)
+     - the logic's part handled at tt; the power-down row and its bench, the logic as transistors on the port's vdd, not built yet (signoff/pending: power_down)
    * - G2
      - the gm bench loses its cells once the core is drawn
      - benches/gm.sp includes cells/salvo_input.sp, salvo_sum.sp and salvo_output.sp itself (doc/failures.md 21); gm_ratio, gm_ratio_mismatch, tail_max, gm_flat_mid and tail_min_rail run there at the five corners (CI run), a schematic row as the specification says
