@@ -81,7 +81,7 @@ nfet, enable gates); the two Miller capacitors as 2 x 2 MIM arrays on the right.
 ## Results
 
 Figures from `signoff run signoff/salvo.toml` and `signoff run signoff/salvo_core.toml` of
-2026-12-25 (the CI run at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
+2026-12-25, 05:21 to 05:32 UTC (the CI run at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
 -40 C; fs_hot fs 1.71 V 85 C; ff_hot ff 1.89 V 85 C). View: "extracted core" is salvo_core from
 its extracted layout with salvo_mux, salvo_bias and salvo_pad from their schematics (signoff's
 status column says "met on the schematic" for these rows because three of the four blocks are
@@ -117,11 +117,17 @@ with each row's corner, is build/signoff/salvo/spec/table.md after a run.
 | hold_pad | <= 0.1 V | 2.9e-6 (ff_hot) | 1.4e-6 to 2.9e-6 | extracted core | met |
 | bias_loop_overshoot | <= 23 % | 0.284 (sf_cold) | - | schematic (salvo_bias) | met |
 | core_phase_margin (salvo_core.toml) | >= 50 deg | 71.41 (sf_cold) | 71.41 to 79.0 | extracted core | met |
-| model_bandwidth, logic_*, flow_* | - | - | - | - | not built (signoff/pending) |
+| model_bandwidth | <= 15 % | 10.16 (ff_hot, CM 0.2 V) | 2.81 to 10.16 | model against extracted core | met |
+| logic_bench, logic_reset (RTL) | 0 failures, 0 unknown | 0, 0 | no corner | RTL (Icarus) | met |
+| flow_setup, flow_hold (slow and fast, 5 % derate) | >= 0 ns | 12.31, 0.084 | no corner | routed netlist | met |
+| flow_violations | 0 | 0 | no corner | routed netlist | met |
+| flow_netlist, logic_gate_bench, logic_gate_reset | 0 | 0, 0, 0 | no corner | routed netlist | met |
 
 salvo_core.toml: DRC (the kit's KLayout deck and Magic's full rules) zero errors, LVS match,
 capacitance extracted, area 65 517 um^2, the layout fault caught: SIGNOFF PASS. salvo.toml:
-SIGNOFF OPEN, open only on the rows whose parts are not built yet (signoff/pending).
+SIGNOFF PASS (every row met, the three planted faults caught; the stretch rows missed are printed
+and listed in signoff/pending). Power-down and the top cell salvo with its logic are not built
+yet: they stand in signoff/pending and no row holds them yet.
 
 ## Sign-off
 
@@ -171,11 +177,10 @@ at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.c
 (tests, then the sign-off, then the datasheet from that run's records into build/datasheet/,
 then it prints `signoff/pending`).
 
-.ci/run on a clean clone with an empty HOME took 1105 s (18 min 25 s) on 8 cores on 2026-12-25,
-the machine shared with other simulation jobs at the time (tests 4 s, `make layout`, then the
-sign-off: salvo.toml's benches 1019 s, its fault 33 s; salvo_core.toml about 1 min). It ends
-SIGNOFF OPEN for salvo.toml, the open items being those in signoff/pending, and SIGNOFF PASS for
-salvo_core.toml.
+.ci/run on a clean clone with an empty HOME took 713 s (11 min 53 s) on 8 cores on 2026-12-25,
+the machine shared with another simulation job at the time (tests, `make layout`, then the
+sign-off: salvo.toml's benches 602 s, its three faults 48 s; salvo_core.toml about 1 min; the
+datasheet 3 s). It ends SIGNOFF PASS for both configurations.
 
 ## Documents
 
