@@ -1,5 +1,7 @@
 # SALVO: benches, tests and sign-off.
-#   make function      the main job: the whole port at the typical corner, pad error for each code
+#   make function      the main job: the top cell salvo (port and logic) at the typical corner,
+#                      pad error for each code
+#   make pd            power-down and wake-up of salvo at one corner (CORNER=tt by default)
 #   make BENCH         one bench at one corner (CORNER=tt by default), e.g. make noise CORNER=ff_hot
 #   make test          the measurement code's tests (pytest)
 #   make signoff       signoff run on each configuration in signoff/ (the sign-off; minutes)
@@ -15,7 +17,7 @@ CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
 VENV := build/venv
 comma := ,
-BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop
+BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop pd
 # the Python with the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 

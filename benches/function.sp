@@ -1,27 +1,54 @@
-SALVO function bench: the whole port from a supply ramp, each select code in turn (typical and every corner)
-* The port powers up from a 1 us supply ramp with the amplifier enabled and the pad held low;
-* at 4 us hold is released and the mux closes on code 00. Each code then holds for 10 us; a
-* select change takes three edges (en_mux low, then s1 s0, then en_mux high; review R9). The
-* codes run 00 01 10 11 and back to 00, so the port sees three rising steps and one full falling
-* step. Printed: the pad error against the selected source at the end of each code (err<k>_mv,
-* worst err_mv), the supply current at the end of each code (idd<k>_ua; latch check, R1), and the
-* pad's highest voltage from 2 to 4 us, while hold is high, the amplifier on and the mux open:
-* hold turns the output devices off and the pad network's pull-down holds the pad low
-* (hold_pad_v; design review F3).
+SALVO function bench: the top cell salvo from a supply ramp, woken by pd, each select code in turn through the logic (typical and every corner)
+* The port and its logic (salvo: salvo_port and salvo_ctrl as transistors on one vdd) come up
+* from a 1 us supply ramp in power-down (pd high, rst_n low until 1.5 us). pd falls at tpd; the
+* logic raises en_amp, waits for bias_ok and its count, releases hold and closes the mux on code
+* 00 near tb (about 1.4 us after pd). Each code then holds for 10 us; the transceiver's logic
+* changes sel1 sel0 at tb + k x 10 us, between clock edges, and salvo_ctrl moves the mux by three
+* edges (en_mux low, then s1 s0, then en_mux high; review R9). The codes run 00 01 10 11 and back
+* to 00, so the port sees three rising steps and one full falling step.
+* Clock: 50 MHz (0.5 ns edges, through 1 kOhm) in bursts, held low between them: 105 periods
+* from 0.1 us ahead of pd falling (the wake-up; pd falls 5 ns after a rising edge), and 10 periods around each select change (the
+* change 50 ns after the burst's first rising edge). The logic's state is static and needs no
+* edge to hold (G1); between bursts its outputs do not move, and each clocked period costs about
+* as much simulation time as a microsecond of the unclocked port.
+* Printed:
+*   err<k>_mv, err_mv   the pad against the selected source over the last microsecond of each
+*                       code (k = 0..4), and the worst
+*   idd<k>_ua           supply current of the vdd pin (port and logic) at the end of each code,
+*                       clock stopped (latch check, review R1)
+*   hold_pad_v          the pad's highest voltage while hold is high with the amplifier on and
+*                       the mux open: from 0.3 us after pd falls (en_amp up, the bias settled) to
+*                       20 ns before the logic lets hold fall (review F3)
+*   stray_gate_v        the highest NMOS gate voltage of any transmission gate other than the
+*                       selected code's, over each code's time from 25 ns after its select change
+*                       (the old gate opened on the first edge; the select lines move on the
+*                       second): no wrong code on the way
+*   step<k>_mv, step_mv after each select change (k = 1..4), how far the pad went outside the
+*                       range between the old and the new source in the following 2 us, and the
+*                       worst
+* Integration: Gear, with the steps held short just ahead of each clock edge by the breakpoints
+* of Vtk (see there). Run time: RUNTIME at tt (one thread).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
+.include $ROOT/cells/salvo.sp
 .include $ROOT/benches/iref_source.sp
 
-.param tr=1u tb=4u tw=10u te=5n
+.param tr=1u tpd=2.605u tb=4u tw=10u te=5n
 * supply ramp 0 -> vdd in 1 us
 Vdd vdd 0 pwl(0 0 {tr} {vdd})
 * the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
 Vddr vddr 0 pwl(0 0 {tr} {vdd})
 Vss vss 0 0
 
-* reference: the transceiver's 10 uA source, a kit pfet mirror that pd turns off (pd low here)
-Xref nrefo pdn vddr salvo_tb_iref
-Vpd pdn 0 0
+* pd: high with the supply, falls at tpd; one node drives the port's pd and the reference's
+Vpd c_pd 0 pwl(0 0 {tr} {vdd} {tpd} {vdd} {tpd+te} 0)
+Rpd c_pd pd 1k
+* rst_n: low through the ramp, high at 1.5 us
+Vrst c_rst 0 pwl(0 0 1.5u 0 {1.5u+te} {vdd})
+Rrst c_rst rst_n 1k
+
+* reference: the transceiver's 10 uA source, a kit pfet mirror that pd turns off
+Xref nrefo pd vddr salvo_tb_iref
 Viref nrefo iref 0
 
 * sources: each transceiver node through 1 kOhm
@@ -34,39 +61,67 @@ R1 s_in1 in1 1k
 R2 s_in2 in2 1k
 R3 s_in3 in3 1k
 
-* controls: static levels with real 5 ns edges through 1 kOhm
-* en_amp follows the supply; hold high until tb; en_mux high from tb+40n
-Vena c_ena 0 pwl(0 0 {tr} {vdd})
-Vhold c_hold 0 pwl(0 0 {tr} {vdd} {tb} {vdd} {tb+te} 0)
-Venm c_enm 0 pwl(0 0 {tb+40n} 0 {tb+40n+te} {vdd}
-+ {tb+tw} {vdd} {tb+tw+te} 0 {tb+tw+40n} 0 {tb+tw+40n+te} {vdd}
-+ {tb+2*tw} {vdd} {tb+2*tw+te} 0 {tb+2*tw+40n} 0 {tb+2*tw+40n+te} {vdd}
-+ {tb+3*tw} {vdd} {tb+3*tw+te} 0 {tb+3*tw+40n} 0 {tb+3*tw+40n+te} {vdd}
-+ {tb+4*tw} {vdd} {tb+4*tw+te} 0 {tb+4*tw+40n} 0 {tb+4*tw+40n+te} {vdd})
-* s0: 0 1 0 1 0 ; s1: 0 0 1 1 0 (changes 20 ns after en_mux falls)
-Vs0 c_s0 0 pwl(0 0 {tb+tw+20n} 0 {tb+tw+20n+te} {vdd} {tb+2*tw+20n} {vdd} {tb+2*tw+20n+te} 0
-+ {tb+3*tw+20n} 0 {tb+3*tw+20n+te} {vdd} {tb+4*tw+20n} {vdd} {tb+4*tw+20n+te} 0)
-Vs1 c_s1 0 pwl(0 0 {tb+2*tw+20n} 0 {tb+2*tw+20n+te} {vdd} {tb+4*tw+20n} {vdd} {tb+4*tw+20n+te} 0)
-Rena c_ena en_amp 1k
-Rhold c_hold hold 1k
-Renm c_enm en_mux 1k
-Rs0 c_s0 s0 1k
-Rs1 c_s1 s1 1k
+* select code from the transceiver's logic, 5 ns edges through 1 kOhm, at tb + k tw:
+* sel0 0 1 0 1 0 ; sel1 0 0 1 1 0
+Vs0 c_s0 0 pwl(0 0 {tb+tw} 0 {tb+tw+te} {vdd} {tb+2*tw} {vdd} {tb+2*tw+te} 0
++ {tb+3*tw} 0 {tb+3*tw+te} {vdd} {tb+4*tw} {vdd} {tb+4*tw+te} 0)
+Vs1 c_s1 0 pwl(0 0 {tb+2*tw} 0 {tb+2*tw+te} {vdd} {tb+4*tw} {vdd} {tb+4*tw+te} 0)
+Rs0 c_s0 sel0 1k
+Rs1 c_s1 sel1 1k
 
-Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+* clock bursts, one source each, in series (each is 0 V outside its burst): rising edges from
+* 2.5 us, 105 ns ahead of pd falling (105 periods, to tpd + 2.0 us; pd falls 5 ns after an
+* edge), and from 50 ns ahead of each select change (10)
+Vck0 c_clk ck1 pulse(0 {vdd} {tpd-105n} 0.5n 0.5n 9.5n 20n 105)
+Vck1 ck1 ck2 pulse(0 {vdd} {tb+tw-50n} 0.5n 0.5n 9.5n 20n 10)
+Vck2 ck2 ck3 pulse(0 {vdd} {tb+2*tw-50n} 0.5n 0.5n 9.5n 20n 10)
+Vck3 ck3 ck4 pulse(0 {vdd} {tb+3*tw-50n} 0.5n 0.5n 9.5n 20n 10)
+Vck4 ck4 0 pulse(0 {vdd} {tb+4*tw-50n} 0.5n 0.5n 9.5n 20n 10)
+Rclk c_clk clk 1k
+* Vtk*: pacing sources for the integrator, connected to nothing of the circuit (1 MOhm to
+* ground): each corner of their waveforms is a breakpoint, four in the 1.5 ns ahead of each
+* clock edge of the bursts, so that the steps just before an edge are short. With steps of 5 ns
+* or more ahead of the edges the kit's flip-flops in salvo_ctrl took wrong states on some edges
+* (the wake-up count ran 10 -> 12, 15 -> 1; doc/failures.md); so paced they counted right.
+Vtk0 tk tk1 pulse(0 1 {tpd-106.5n} 0.5n 0.5n 0.5n 10n 210)
+Vtk1 tk1 tk2 pulse(0 1 {tb+tw-51.5n} 0.5n 0.5n 0.5n 10n 20)
+Vtk2 tk2 tk3 pulse(0 1 {tb+2*tw-51.5n} 0.5n 0.5n 0.5n 10n 20)
+Vtk3 tk3 tk4 pulse(0 1 {tb+3*tw-51.5n} 0.5n 0.5n 0.5n 10n 20)
+Vtk4 tk4 0 pulse(0 1 {tb+4*tw-51.5n} 0.5n 0.5n 0.5n 10n 20)
+* and a breakpoint every 0.125 ns for 10 ns from pd falling, while the logic's reset synchroniser
+* is released (at sf_cold, with pd falling on a clock edge and steps of 1 ns there, both of its
+* flops took the release on one edge; doc/failures.md)
+Vtkp tkp tk pulse(0 1 {tpd} 0.125n 0.125n 0.125n 0.5n 20)
+Rtk tkp 0 1meg
+
+Xdut in0 in1 in2 in3 sel0 sel1 pd clk rst_n iref pad vdd vss salvo
 Cpad pad 0 10p
 
-.save v(pad) i(Vdd) i(Viref) v(s_in0) v(s_in1) v(s_in2) v(s_in3)
+* Gear integration: under the trapezoidal rule the kit's flip-flops in salvo_ctrl took wrong
+* states on some edges (doc/failures.md)
+.option method=gear
+.save v(pad) i(Vdd) v(xdut.hold) v(xdut.xport.xmux.ng0) v(xdut.xport.xmux.ng1)
++ v(xdut.xport.xmux.ng2) v(xdut.xport.xmux.ng3)
 .control
 tran 10n 54u 0 20n
 let idd = -i(Vdd)
-meas tran holdmax max v(pad) from=2u to=3.99u
+* hold high, amplifier on, mux open: from tpd + 0.3 us to 20 ns before hold falls
+meas tran thold when v(xdut.hold)=0.9 fall=1 from=2.6u
+let th2 = thold - 20n
+meas tran holdmax max v(pad) from=2.9u to=$&th2
 echo "hold_pad_v = $&holdmax"
 let tb = 4u
 let tw = 10u
-let code = 0
 let errmax = 0
-* windows: codes 0 1 2 3 0 ; the source voltage of each window
+let stray = 0
+let stepmax = 0
+* windows: codes 0 1 2 3 0 ; the code and source voltage of each window
+let code = vector(5)
+let code[0] = 0
+let code[1] = 1
+let code[2] = 2
+let code[3] = 3
+let code[4] = 0
 let src = vector(5)
 let src[0] = 0.3
 let src[1] = 0.7
@@ -88,8 +143,53 @@ while k < 5
   if e > errmax
     let errmax = e
   end
+* gates other than this code's: off from 25 ns after the select change (the first window: from
+* the end of the supply ramp)
+  let ts = tb + k*tw + 25n
+  if k = 0
+    let ts = 1u
+  end
+  let te2 = tb + k*tw + tw
+  let j = 0
+  while j < 4
+    if j <> code[k]
+      meas tran gmax max v(xdut.xport.xmux.ng$&j) from=$&ts to=$&te2
+      if gmax > stray
+        let stray = gmax
+      end
+    end
+    let j = j + 1
+  end
+* the step into this code: the pad's excursion beyond the old and the new source
+  if k > 0
+    let lo = src[k-1]
+    let hi = src[k]
+    if src[k] < src[k-1]
+      let lo = src[k]
+      let hi = src[k-1]
+    end
+    let ts = tb + k*tw
+    let tq = ts + 2u
+    meas tran pmax max v(pad) from=$&ts to=$&tq
+    meas tran pmin min v(pad) from=$&ts to=$&tq
+    let ov = 0
+    if pmax > hi
+      let ov = pmax - hi
+    end
+    if lo - pmin > ov
+      let ov = lo - pmin
+    end
+    let ov = 1000*ov
+    set nm = "step$&k"
+    echo "{$nm}_mv = $&ov"
+    if ov > stepmax
+      let stepmax = ov
+    end
+  end
   let k = k + 1
 end
 echo "err_mv = $&errmax"
+echo "stray_gate_v = $&stray"
+echo "step_mv = $&stepmax"
 .endc
 .end

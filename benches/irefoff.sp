@@ -33,15 +33,15 @@ Rhold 0 hold 1k
 Rs0 0 s0 1k
 Rs1 0 s1 1k
 
-Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
 Cpad pad 0 10p
 
-.save i(Vdd) v(xdut.bias_ok) v(xdut.out) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vdd)
+.save i(Vdd) v(bias_ok) v(xdut.out) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vdd)
 .control
 tran 10n 20u 0 50n
 let idd = -i(Vdd)
 meas tran iddq avg idd from=18u to=20u
-meas tran okv avg v(xdut.bias_ok) from=18u to=20u
+meas tran okv avg v(bias_ok) from=18u to=20u
 meas tran outv avg v(xdut.out) from=18u to=20u
 meas tran gpv avg v(xdut.xcore.gp) from=18u to=20u
 meas tran gnv avg v(xdut.xcore.gn) from=18u to=20u

@@ -9,11 +9,13 @@
 *        hold      high turns the output devices off and pulls the pad low
 *        iref      10 uA reference current into the bias block (the transceiver's own source)
 *        pad       the bonded pad (10 pF outside)
+*        bias_ok   output of the bias block: high while the mirrored bias current is above about
+*                  half its value (it gates the output devices here, and the logic in salvo)
 *        vdd vss
 *
 * The C elements named Cw* are estimated wire loads between blocks placed apart on the die; they
 * are estimates, not devices.
-.subckt salvo_port in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss
+.subckt salvo_port in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss
 xmux in0 in1 in2 in3 s0 s1 en_mux vin vdd vss salvo_mux
 xbias iref en_amp vbn vbp vcn vcp van vap vrn vrp bias_ok vdd vss salvo_bias
 xcore vin out out en_amp bias_ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2

@@ -1,0 +1,137 @@
+SALVO power-down bench: the top cell salvo, logic as transistors on the port's vdd (every corner)
+* The port comes up from a 1 us supply ramp in power-down (pd high, rst_n low until 1.5 us): the
+* logic holds the pad (hold high), opens the mux and keeps the bias and the amplifier off, and the
+* transceiver's reference source (salvo_tb_iref) is off with the same pd. The clock is held low
+* until tclk, then runs at 50 MHz (20 ns, 0.5 ns edges, through 1 kOhm); pd falls at tpd (5 ns
+* after a rising clock edge) and the logic wakes the port on its own: en_amp on its second edge, bias_ok through its two-flop
+* synchroniser, its count of 64 edges, hold low, then en_mux high on code 00. The clock stops
+* (held low) 2.0 us after pd falls, once the logic has released the pad (about 1.5 us after pd),
+* which the logic allows (its state is static; reset and pd need no edge); its outputs are static
+* from the release on. If the logic has not released by then, the pad never settles and the
+* wake-up row fails.
+* Integration: Gear, with the integrator's steps held short just ahead of each clock edge by the
+* breakpoints of Vtk (see there and the .option line).
+* Printed:
+*   idd_pd_ua      supply current of the vdd pin in power-down, clock stopped (4.5 to 5 us; the
+*                  leakage is still falling from the supply ramp then, so this is an upper bound)
+*   idd_pd_clk_ua  the same with the clock running, over the 25 whole periods ahead of tpd
+*   pad_pd_v       the pad's highest voltage from the end of the supply ramp to tpd
+*   t_ena_us t_ok_us t_hold_us t_enm_us   from pd falling: en_amp rising, bias_ok rising, hold
+*                  falling, en_mux rising (the logic's count shows as t_hold_us - t_ok_us, about
+*                  66 periods)
+*   t_wake_us      from pd falling, the time after which the pad stays within 1 % of its input
+*                  (in0, 0.9 V: 9 mV); if the pad is outside that band at the end of the run
+*                  (10.5 us after pd), 10.5 is printed, and the row (at most 10 us) fails
+*   idd_on_ua      supply current in the last 0.5 us, the port awake (clock stopped)
+* The vdd pin feeds the port and the logic alike; the reference source and the clock source are
+* the transceiver's, on their own supplies. Run time: RUNTIME at tt (one thread).
+.include $ROOT/cells/salvo_core.sp
+.include $ROOT/cells/salvo_port.sp
+.include $ROOT/cells/salvo.sp
+.include $ROOT/benches/iref_source.sp
+
+.param tr=1u tclk=5u tpd=5.605u te=5n
+* supply ramp 0 -> vdd in 1 us; the reference source on its own (the transceiver's) supply
+Vdd vdd 0 pwl(0 0 {tr} {vdd})
+Vddr vddr 0 pwl(0 0 {tr} {vdd})
+Vss vss 0 0
+
+* pd: high with the supply, falls at tpd; one node drives the port's pd and the reference's
+Vpd c_pd 0 pwl(0 0 {tr} {vdd} {tpd} {vdd} {tpd+te} 0)
+Rpd c_pd pd 1k
+* rst_n: low through the ramp, high at 1.5 us
+Vrst c_rst 0 pwl(0 0 1.5u 0 {1.5u+te} {vdd})
+Rrst c_rst rst_n 1k
+* clock: held low until tclk, then 130 periods of 50 MHz (to tpd + 2.0 us) with 0.5 ns edges
+Vclk c_clk 0 pulse(0 {vdd} {tclk} 0.5n 0.5n 9.5n 20n 130)
+* Vtk: a pacing source for the integrator, connected to nothing of the circuit (1 MOhm to ground):
+* each corner of its waveform is a breakpoint, four in the 1.5 ns ahead of each clock edge, so
+* that the steps just before an edge are short. With steps of 5 ns or more ahead of the edges
+* the kit's flip-flops in salvo_ctrl took wrong states on some edges under either integration
+* rule (the wake-up count ran 10 -> 12, 15 -> 1; doc/failures.md); so paced, or with every step
+* under 1 ns, they counted right at every corner. A ceiling on every step would cost the whole
+* run what the edges cost.
+Vtk tk 0 pulse(0 1 {tclk-1.5n} 0.5n 0.5n 0.5n 10n 260)
+* and a breakpoint every 0.125 ns for 10 ns from pd falling, while the logic's reset synchroniser
+* is released (at sf_cold, with pd falling on a clock edge and steps of 1 ns there, both of its
+* flops took the release on one edge; doc/failures.md)
+Vtkp tkp tk pulse(0 1 {tpd} 0.125n 0.125n 0.125n 0.5n 20)
+Rtk tkp 0 1meg
+Rclk c_clk clk 1k
+* select code 00 (in0), static
+Rsel0 0 sel0 1k
+Rsel1 0 sel1 1k
+
+* reference: the transceiver's 10 uA source, a kit pfet mirror that pd turns off
+Xref nrefo pd vddr salvo_tb_iref
+Viref nrefo iref 0
+
+* sources: each transceiver node through 1 kOhm; the selected one at mid-rail
+V0 s_in0 0 0.9
+V1 s_in1 0 0.3
+V2 s_in2 0 1.1
+V3 s_in3 0 1.5
+R0 s_in0 in0 1k
+R1 s_in1 in1 1k
+R2 s_in2 in2 1k
+R3 s_in3 in3 1k
+
+Xdut in0 in1 in2 in3 sel0 sel1 pd clk rst_n iref pad vdd vss salvo
+Cpad pad 0 10p
+
+* charge meter (bench only): the vdd pin's current into 1 uF, so that v(qdd) is the charge drawn
+* from vdd (1 V a microcoulomb), integrated by the same rule as the circuit; the currents below
+* are its slopes (an average of the sampled current would depend on where the steps fell)
+Fqdd 0 qdd Vdd -1
+Cqdd qdd 0 1u
+
+* Gear integration: under the trapezoidal rule the kit's flip-flops in salvo_ctrl took wrong
+* states on some edges (doc/failures.md)
+.option method=gear
+.save v(pad) i(Vdd) v(qdd) v(xdut.bias_ok) v(xdut.en_amp) v(xdut.hold) v(xdut.en_mux)
+.control
+tran 10n 16.2u 0 10n
+let idd = -i(Vdd)
+let tpd = 5.605u
+meas tran q1 find v(qdd) at=4.5u
+meas tran q2 find v(qdd) at=5u
+meas tran q3 find v(qdd) at=5.1u
+meas tran q4 find v(qdd) at=5.6u
+meas tran q5 find v(qdd) at=15.6u
+meas tran q6 find v(qdd) at=16.1u
+let ipdstop = 1e-6*(q2 - q1)/0.5u
+let ipdclk = 1e-6*(q4 - q3)/0.5u
+let ion = 1e-6*(q6 - q5)/0.5u
+meas tran padpd max v(pad) from=1u to=5.6u
+let a = 1e6*ipdstop
+echo "idd_pd_ua = $&a"
+let a = 1e6*ipdclk
+echo "idd_pd_clk_ua = $&a"
+echo "pad_pd_v = $&padpd"
+let a = 1e6*ion
+echo "idd_on_ua = $&a"
+* the logic's edges after pd falls (each must happen: a missing one voids the run)
+meas tran tena when v(xdut.en_amp)=0.9 rise=1 from=5.6u
+meas tran tok when v(xdut.bias_ok)=0.9 rise=1 from=5.6u
+meas tran thold when v(xdut.hold)=0.9 fall=1 from=5.6u
+meas tran tenm when v(xdut.en_mux)=0.9 rise=1 from=5.6u
+let a = 1e6*(tena - tpd)
+echo "t_ena_us = $&a"
+let a = 1e6*(tok - tpd)
+echo "t_ok_us = $&a"
+let a = 1e6*(thold - tpd)
+echo "t_hold_us = $&a"
+let a = 1e6*(tenm - tpd)
+echo "t_enm_us = $&a"
+* wake-up: the pad's distance from its input less 1 % of the input; the last crossing of zero
+* after tpd is the time from which the pad stays inside the band, provided it ends inside
+let dev = abs(v(pad) - 0.9) - 0.009
+meas tran devend max dev from=16u to=16.1u
+meas tran tin when dev=0 cross=last from=5.6u
+let tw = 1e6*(tin - tpd)
+if devend > 0
+  let tw = 10.5
+end
+echo "t_wake_us = $&tw"
+.endc
+.end

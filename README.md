@@ -30,7 +30,22 @@ Benches are plain ngspice decks in `benches/`; the THD measurement is Python in 
 
 ## Pins
 
-salvo_port (the port without its control logic; the top cell `salvo` with the logic comes later):
+salvo (the top cell, `cells/salvo.sp`: salvo_port and its control logic salvo_ctrl on one vdd
+and vss), ports in order `in0 in1 in2 in3 sel0 sel1 pd clk rst_n iref pad vdd vss`:
+
+| Pin | Direction | Level | What it does |
+|---|---|---|---|
+| in0 in1 in2 in3 | analog in | 0 V to VDD | the four observed nodes: baseband I, baseband Q, RSSI, reference |
+| sel1 sel0 | digital in | CMOS, 0 / VDD, synchronous to clk | select code 00..11 picks in0..in3; the logic moves the mux in three clock edges (en_mux low, then s1 s0, then en_mux high) |
+| pd | digital in | CMOS, asynchronous | high: power-down with no clock edge: hold high (pad pulled low), mux open, bias and amplifier off; the transceiver's reference source turns off with the same pd. Falling: wake-up (en_amp, bias_ok, a count of 64 clocks, hold low, then the mux closes) |
+| clk | digital in | CMOS, 50 MHz, edges of 0.5 ns | the logic's clock; it may be stopped while pd is high or once the logic has released the pad (its state is static) |
+| rst_n | digital in | CMOS, asynchronous | low: the same safe state as pd, with no clock edge; released on clock edges |
+| iref | current in | 10 uA into the pin (an nfet diode to vss) | the transceiver's reference current; absent, bias_ok stays low, the output stays off and the logic holds the pad |
+| pad | analog out | 0 V to VDD | the bonded pad, 10 pF outside, through R_iso (about 0.2 kOhm) and the clamps |
+| vdd vss | supply | 1.71 to 1.89 V | supply and ground of the port and the logic |
+
+salvo_port (the port without its control logic), ports in order `in0 in1 in2 in3 s0 s1 en_mux
+en_amp hold iref pad bias_ok vdd vss`:
 
 | Pin | Direction | Level | What it does |
 |---|---|---|---|
@@ -41,6 +56,7 @@ salvo_port (the port without its control logic; the top cell `salvo` with the lo
 | hold | digital in | CMOS | high turns the output devices off and pulls the pad low (about 20 kOhm) |
 | iref | current in | 10 uA into the pin (an nfet diode to vss) | the transceiver's reference current; absent, bias_ok stays low and the output stays off |
 | pad | analog out | 0 V to VDD | the bonded pad, 10 pF outside, through R_iso (about 0.2 kOhm) and the clamps |
+| bias_ok | digital out | CMOS | high while the bias block's mirrored current is above about half its value; it gates the output devices, and in salvo it is the logic's input |
 | vdd vss | supply | 1.71 to 1.89 V | supply and ground |
 
 salvo_core (the drawn amplifier, `layout/salvo_core.py`), ports in order: `inp inm out en ok hold
@@ -59,7 +75,8 @@ ends of the three summing-branch sense resistors (for the benches), the output n
 | salvo_pad | cells/salvo_pad.sp | not drawn | - | - |
 | salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), DRC clean in the kit's KLayout deck and Magic's full rules, LVS match | capacitance (Magic), simulated in every row whose bench holds the core | not built (Verilog-A, comes later) |
 | salvo_port | cells/salvo_port.sp (a level above) | - | - | - |
-| salvo (port with control logic) | not built | - | - | - |
+| salvo_ctrl (control logic) | rtl/salvo_ctrl.sv; cells/salvo_ctrl.sp, the routed netlist in the kit's sky130_fd_sc_hd cells (generated) | the stock OpenROAD flow | - | - |
+| salvo (port with control logic) | cells/salvo.sp (a level above salvo_port and salvo_ctrl) | - | - | - | - |
 
 ![salvo_core layout](doc/salvo_core_layout.png)
 
@@ -85,16 +102,18 @@ which needs `make layout` first). Its last line is the verdict: only
 
 ## Commands
 
-    make function     # the main job: the whole port at typical, pad error for each select code
+    make function     # the main job: the top cell salvo (port and logic) at typical, woken by pd,
+                      # pad error for each select code
+    make pd           # power-down and wake-up of salvo (CORNER=tt)
     make test         # the measurement code's tests (pytest, in build/venv from requirements.txt)
     make layout       # the drawn core, build/gds/salvo_core.gds (layout/salvo_core.py: Magic's
                       # kit device generators placed and strapped with klayout.db)
     make layout-png   # doc/salvo_core_layout.png from that GDS
     make core_loop    # the drawn core's loop bench on its extracted netlist (CORNER=tt)
 
-`make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff)
-at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
-(tests, then the sign-off, then it prints `signoff/pending`).
+`make BENCH CORNER=C` runs any bench (function noise ac loop gm slew thd iq offset mux irefoff
+biasloop pd) at one corner through `signoff sim`; `make signoff` runs the whole sign-off;
+`.ci/run` is CI (tests, then the sign-off, then it prints `signoff/pending`).
 
 .ci/run on a clean clone with an empty HOME took 86 s on 8 cores on 2026-12-24 (tests 2 s,
 sign-off 77 s); it ends SIGNOFF OPEN, the open items being those in signoff/pending.

@@ -445,3 +445,55 @@ the run that made them (bench, corner, schematic or extracted). Newest last.
     The trade is the bottom fold's quiescent level: the mirror's V_DS on the edge against the
     P pair's V_SD at CM 0 V; a wider margin on both needs a lower-V_GS bottom mirror (larger
     area, against the offset and noise of entry 24) and stays an open margin, not a missed row.
+
+## Power-down and the top cell salvo (pd bench, function bench on salvo)
+
+The port alone was measured first (a scratch deck outside the project, on salvo_port with the
+controls driven by the bench through 1 kOhm with 5 ns edges, extracted core, the five corners):
+with en_amp low, en_mux low, hold high and the reference source off, the vdd pin drew 0.010
+(ss_cold), 0.017 (sf_cold), 0.027 (tt), 0.28 (fs_hot) and 0.57 uA (ff_hot), the pad stayed under
+3 mV; from en_amp rising, bias_ok rose in 23 to 26 ns, the bias lines settled within 1 % in
+0.10 to 0.27 us, and with hold released 2 us after en_amp the pad was within 1 % of 0.9 V
+0.14 to 0.16 us later. Nothing in the circuit needed mending for the power-down. bias_ok rises
+ahead of the bias lines' settling; the logic's count of 64 clocks (1.28 us) covers it.
+
+60. **The whole port with its logic miscounted at long steps** (pd bench, tt, salvo with
+    cells/salvo_ctrl.sp, Gear integration, steps of at most 5 ns: hold never fell within the
+    clock burst; the wake-up count ran 10 -> 12, 15 -> 1). Gear alone (entry 42) was not enough
+    here: the logic's own deck also steps at most 0.5 ns. Runs of the logic alone (scratch
+    decks, 1.9 us, 0.5 ns clock edges): Gear counted right with steps of at most 1 or 2 ns and
+    wrong at 5 ns (tt); breakpoints every 1 ns did not help; four breakpoints in the 1.5 ns
+    ahead of every clock edge did, at tt and ff_hot, with steps of up to 5 or 20 ns elsewhere.
+    A 1 ns ceiling on the whole pd run (7 us) took 329 s at tt, most of it in the unclocked
+    parts. Fix (benches): Gear, and a pacing source (Vtk in benches/pd.sp and
+    benches/function.sp, 1 MOhm to ground, nothing of the circuit) whose waveform puts those
+    four breakpoints ahead of every edge of each clock burst. The 1 ns-ceiling run and the paced
+    run agree at tt (hold falls 1.361 us after pd, 66 periods after en_amp; wake-up 1.507 us).
+    The clock runs in bursts (the wake-up, each select change) and is held low between them.
+61. **Both flops of the reset synchroniser took pd's release on one edge** (pd bench, sf_cold,
+    paced as in entry 60, pd falling on a rising clock edge): en_amp rose 5.6 ns after pd, not
+    on the second edge; the saved waveforms show the release of arst_n, the first flop, the
+    second flop and the hold buffer after it all within one step of about 0.5 to 1 ns, 4 ns
+    after the edge, where the pacing breakpoints had stopped: a numerical result (a hold buffer
+    that switches in 0.4 ns), not the circuit. A logic-alone run at sf_cold that scanned pd's
+    release across the edge in 0.05 ns steps never saw it. Fix (benches): pd falls 5 ns after a
+    rising edge, and a second pacing source puts a breakpoint every 0.125 ns for 10 ns from pd
+    falling (Vtkp).
+62. **Clocked supply current read from sampled current** (pd bench, tt): the average of the
+    sampled vdd current over 25 clock periods read 12.6 uA with a 1 ns ceiling and 14.0 uA when
+    paced, while the charge drawn (the current integrated into 1 uF by the same rule as the
+    circuit) read 16.2 uA. The logic alone (scratch deck, tt): charge 19.4 uA with steps of at
+    most 0.1 ns and 20.0 uA paced, sampled average 17.9 uA in both; the sampled average misses
+    the edges' spikes. Fix (bench): the pd bench's currents are slopes of that charge (Fqdd,
+    Cqdd).
+63. **The logic's netlist cannot run at ss_cold** (any deck that holds cells/salvo_ctrl.sp at
+    ss; a scratch deck with one transistor of each size in the netlist's cells, at the five
+    corners): ngspice stops with "Fatal: Pclm = -0.186547 is not positive" for
+    sky130_fd_pr__pfet_01v8_hvt at W 0.42 um, L 0.5 um (bin 46 of the kit's ss parameters, at
+    -40 C and at 27 C alike). Every other transistor size of the sky130_fd_sc_hd library bins at
+    ss, and every size of the netlist's cells at tt, sf, fs and ff. That size is used by one
+    cell of the library, sky130_fd_sc_hd__dlygate4sd3_1, and the flow's hold repair put seven of
+    them in salvo_ctrl (hold12 to hold18). So the pd and function benches can't run at ss_cold,
+    and their rows there stand in signoff/pending. Open: the flow leaves dlygate4sd3_1 out of
+    its hold repair (the kit's other delay cells and buffers bin at every corner) and the
+    netlist is generated again.
