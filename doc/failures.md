@@ -604,7 +604,8 @@ ahead of the bias lines' settling; the logic's count of 64 clocks (1.28 us) cove
     -40 C and at 27 C alike). Every other transistor size of the sky130_fd_sc_hd library bins at
     ss, and every size of the netlist's cells at tt, sf, fs and ff. That size is used by one
     cell of the library, sky130_fd_sc_hd__dlygate4sd3_1, and the flow's hold repair put seven of
-    them in salvo_ctrl (hold12 to hold18). So the pd and function benches can't run at ss_cold,
-    and their rows there stand in signoff/pending. Open: the flow leaves dlygate4sd3_1 out of
-    its hold repair (the kit's other delay cells and buffers bin at every corner) and the
-    netlist is generated again.
+    them in salvo_ctrl (hold12 to hold18), so the pd and function benches could not run at
+    ss_cold. Fix (flow/config.mk): DONT_USE_CELLS adds sky130_fd_sc_hd__dlygate4sd3_1; the flow's
+    hold repair took clkdlybuf4s25_1 and clkdlybuf4s50_1 instead (flow bench: hold slack 0.09 ns,
+    setup 12.30 ns, no routing violation; the logic bench on the routed netlist 0 failures) and
+    cells/salvo_ctrl.sp was generated again.
