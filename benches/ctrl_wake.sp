@@ -44,7 +44,7 @@ Renm c_enm en_mux 1k
 Rs0 c_s0 s0 1k
 Rs1 c_s1 s1 1k
 
-Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
 Cpad pad 0 10p
 
 .csparam vddc={vdd}

@@ -38,7 +38,7 @@ Rhold 0 hold 1k
 Rs0 0 s0 1k
 Rs1 0 s1 1k
 
-Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
 Cpad pad 0 10p
 
 .save v(s_in0) v(pad)

@@ -36,7 +36,7 @@ Rhold c_hold hold 1k
 Rs0 0 s0 1k
 Rs1 0 s1 1k
 
-Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad vdd vss salvo_port
+Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
 Cpad pad 0 10p
 
 * 5 us of power-up, then six periods; steps of a 2000th of a period
