@@ -60,7 +60,7 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
    * - R10
      - no defined state without iref, or in power-down
      - the iref diode stays on, en gates only the mirrored branches, bias_ok gates the output stage (salvo_bias, salvo_output). irefoff bench (CI run), rows ``iref_absent_idd`` and ``iref_absent_ok``: supply current 0.0015 to 0.62 uA, bias_ok below 0.1 mV, both output gates at their rails, out held near vss by the off output nfet's leakage (62 to 73 mV). The logic holds hold high and en_mux low while its synchronised bias_ok is low and runs the release again when it returns (logic bench: bias_ok lost for 1, 2 and 30 cycles in each phase; rows ``logic_bench``, ``logic_gate_bench``). Power-down and wake-up come later
-     - iref absent handled, schematic; the logic's part handled; power-down not built yet (signoff/pending: power_down)
+     - handled: iref absent (irefoff bench) and power-down (pd bench on the top cell salvo, the logic as transistors: rows pd_idd, pd_pad, wake_up; CI run of 2026-12-25, see G1)
    * - R11
      - THD has no margin
      - switch trips centred and gm_N near gm_P at mid-rail (doc/failures.md, 16); gm bench's ratio over 0.4 to 1.4 V printed at every corner as the stretch row ``gm_flat_mid``: 1.16 tt, 1.26 ss_cold, 1.18 ss_hot, 1.14 ff_hot (target 1.12); thd bench: -66.7 tt, -63.1 ss_cold, -60.4 ss_hot, -62.8 dBc ff_hot (limit -55)
@@ -192,7 +192,7 @@ Round 4: review of the plan for the drawn core, the model and the logic (G1 to G
    * - G1
      - power-down current with a running clock
      - reset and pd clear the logic's reset synchroniser with no clock edge, and its output clears every other flop (rtl/salvo_ctrl.sv; 14 flops). Logic bench (RTL and routed netlist): the safe state (en_amp low, hold high, en_mux low, s 00) 6 ns after rst_n or pd is asserted, before any edge, in every phase, and with the clock stopped, asserted and released. ctrl_spice deck (``make ctrl_spice``, tt, cells/salvo_ctrl.sp as transistors, no wire capacitance): safe state 1.42 ns after pd; supply current of the logic in pd 0.0025 uA with the clock stopped, 15.9 uA with it running at 50 MHz (18.8 uA while counting)
-     - the logic's part handled at tt; the power-down row and its bench, the logic as transistors on the port's vdd, not built yet (signoff/pending: power_down)
+     - handled. pd bench (benches/pd.sp, the top cell salvo with cells/salvo_ctrl.sp as the kit's transistors on the port's vdd, CI run of 2026-12-25, extracted core): power-down current with the clock stopped 0.051 uA at tt (row pd_idd, at most 1), 0.026 to 0.59 uA over the five corners (stretch row pd_idd_corners); with the clock running at 50 MHz 13.9 to 21.5 uA, 16.2 at tt (stretch row pd_idd_clock, printed, missed against 1 uA: signoff/pending); pad in power-down 23 to 41 mV (row pd_pad, at most 0.1 V); wake-up from pd falling to the pad within 1 % 1.49 to 1.51 us (row wake_up, at most 10 us)
    * - G2
      - the gm bench loses its cells once the core is drawn
      - benches/gm.sp includes cells/salvo_input.sp, salvo_sum.sp and salvo_output.sp itself (doc/failures.md 21); gm_ratio, gm_ratio_mismatch, tail_max, gm_flat_mid and tail_min_rail run there at the five corners (CI run), a schematic row as the specification says

@@ -132,6 +132,10 @@ with each row's corner, is build/signoff/salvo/spec/table.md after a run.
 | iref_absent_ok | <= 0.1 V | 6.8e-5 (ff_hot) | - | extracted core | met |
 | hold_pad | <= 0.1 V | 2.9e-6 (ff_hot) | 1.4e-6 to 2.9e-6 | extracted core | met |
 | bias_loop_overshoot | <= 23 % | 0.284 (sf_cold) | - | schematic (salvo_bias) | met |
+| pd_idd (clock stopped, tt) | <= 1 uA | 0.051 | 0.026 to 0.594 (stretch row at every corner) | extracted core, logic as transistors | met |
+| pd_idd_clock (50 MHz, stretch) | <= 1 uA | 21.5 (ff_hot) | 13.9 to 21.5 | extracted core, logic as transistors | missed (stretch) |
+| pd_pad | <= 0.1 V | 0.041 (fs_hot) | 0.023 to 0.041 | extracted core, logic as transistors | met |
+| wake_up (pd falling to pad within 1 %) | <= 10 us | 1.51 (fs_hot) | 1.49 to 1.51 | extracted core, logic as transistors | met |
 | core_phase_margin (salvo_core.toml) | >= 50 deg | 71.41 (sf_cold) | 71.41 to 79.0 | extracted core | met |
 | model_bandwidth | <= 15 % | 10.16 (ff_hot, CM 0.2 V) | 2.81 to 10.16 | model against extracted core | met |
 | logic_bench, logic_reset (RTL) | 0 failures, 0 unknown | 0, 0 | no corner | RTL (Icarus) | met |
@@ -141,9 +145,13 @@ with each row's corner, is build/signoff/salvo/spec/table.md after a run.
 
 salvo_core.toml: DRC (the kit's KLayout deck and Magic's full rules) zero errors, LVS match,
 capacitance extracted, area 65 517 um^2, the layout fault caught: SIGNOFF PASS. salvo.toml:
-SIGNOFF PASS (every row met, the three planted faults caught; the stretch rows missed are printed
-and listed in signoff/pending). Power-down and the top cell salvo with its logic are not built
-yet: they stand in signoff/pending and no row holds them yet.
+every row met in the CI run of 05:21 to 05:32 UTC. The power-down rows and the function bench
+through the top cell salvo are from the CI run of 06:22 to 06:47 UTC (commit 2800b0d), whose
+other rows gave the same figures; that run ended SIGNOFF FAIL on model_bandwidth alone, whose
+decks still had salvo_port's old port list (the bench exited 1 at every corner). The next commit
+mends the decks; the model bench, rerun alone at the five corners (`signoff sim -j 1
+signoff/salvo.toml model --corner C`), gives 2.81 to 10.16 % again; .ci/run was not run whole
+after that commit.
 
 ## Sign-off
 
@@ -195,10 +203,11 @@ at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.c
 (tests, then the sign-off, then the datasheet from that run's records into build/datasheet/,
 then it prints `signoff/pending`).
 
-.ci/run on a clean clone with an empty HOME took 713 s (11 min 53 s) on 8 cores on 2026-12-25,
-the machine shared with another simulation job at the time (tests, `make layout`, then the
-sign-off: salvo.toml's benches 602 s, its three faults 48 s; salvo_core.toml about 1 min; the
-datasheet 3 s). It ends SIGNOFF PASS for both configurations.
+.ci/run on a clean clone with an empty HOME took 1491 s (24 min 51 s) on 8 cores on
+2026-12-25 (commit 2800b0d, the machine shared with another simulation job): the function bench
+through the logic (up to about 15 minutes at sf_cold on one thread) and the pd bench set it; the
+run before the top cell (713 s) ended SIGNOFF PASS on both configurations. doc/datasheet.md is
+from that earlier run (its power-down section says it was not in that run).
 
 ## Documents
 
