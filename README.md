@@ -130,7 +130,7 @@ with each row's corner, is build/signoff/salvo/spec/table.md after a run.
 | iq_output | 66.7 to 150 uA | 139.2 (ff_hot) | 95.0 to 139.2 | extracted core | met |
 | iref_absent_idd | <= 5 uA | 0.620 (ff_hot) | 0.0016 to 0.620 | extracted core | met |
 | iref_absent_ok | <= 0.1 V | 6.8e-5 (ff_hot) | - | extracted core | met |
-| hold_pad | <= 0.1 V | 2.9e-6 (ff_hot) | 1.4e-6 to 2.9e-6 | extracted core | met |
+| hold_pad (function bench through the logic, 06:22 run) | <= 0.1 V | 2.9e-5 (sf_cold) | -3.6e-4 to 2.9e-5 | extracted core | met |
 | bias_loop_overshoot | <= 23 % | 0.284 (sf_cold) | - | schematic (salvo_bias) | met |
 | pd_idd (clock stopped, tt) | <= 1 uA | 0.051 | 0.026 to 0.594 (stretch row at every corner) | extracted core, logic as transistors | met |
 | pd_idd_clock (50 MHz, stretch) | <= 1 uA | 21.5 (ff_hot) | 13.9 to 21.5 | extracted core, logic as transistors | missed (stretch) |
