@@ -155,7 +155,7 @@ same day, unless the row names another run.
      - handled, schematic
    * - F3
      - hold does not hold the pad
-     - hold turns the output devices off as en and bias_ok do (salvo_output); row ``hold_pad`` (function bench, 2 to 4 us: hold high, amplifier on, mux open; at most 0.1 V): 1.4 to 2.9 uV at the five corners (CI run); the bench's comment made true (doc/failures.md 20)
+     - hold turns the output devices off as en and bias_ok do (salvo_output); row ``hold_pad`` (function bench, hold high, amplifier on, mux open; at most 0.1 V): 1.4 to 2.9 uV at the five corners with the enables driven by the bench (CI run, 05:21 UTC), -0.36 to +0.03 mV with the bench driving the top cell salvo through its logic (CI run, 06:22 UTC); the bench's comment made true (doc/failures.md 20)
      - handled, schematic and extracted core
    * - F4
      - salvo_bias_ab's local loop MRP1, p2, MRL, p1 not shown stable
