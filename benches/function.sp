@@ -7,10 +7,11 @@ SALVO function bench: the top cell salvo from a supply ramp, woken by pd, each s
 * edges (en_mux low, then s1 s0, then en_mux high; review R9). The codes run 00 01 10 11 and back
 * to 00, so the port sees three rising steps and one full falling step.
 * Clock: 50 MHz (0.5 ns edges, through 1 kOhm) in bursts, held low between them: 105 periods
-* from 0.1 us ahead of pd falling (the wake-up; pd falls 5 ns after a rising edge), and 10 periods around each select change (the
-* change 50 ns after the burst's first rising edge). The logic's state is static and needs no
-* edge to hold (G1); between bursts its outputs do not move, and each clocked period costs about
-* as much simulation time as a microsecond of the unclocked port.
+* from 0.1 us ahead of pd falling (the wake-up; pd falls 5 ns after a rising edge), and 10
+* periods around each select change (the change 50 ns after the burst's first rising edge). The
+* logic's state is static and needs no edge to hold (G1); between bursts its outputs do not
+* move, and each clocked period costs about as much simulation time as a microsecond of the
+* unclocked port.
 * Printed:
 *   err<k>_mv, err_mv   the pad against the selected source over the last microsecond of each
 *                       code (k = 0..4), and the worst
@@ -26,8 +27,9 @@ SALVO function bench: the top cell salvo from a supply ramp, woken by pd, each s
 *   step<k>_mv, step_mv after each select change (k = 1..4), how far the pad went outside the
 *                       range between the old and the new source in the following 2 us, and the
 *                       worst
-* Integration: Gear, with the steps held short just ahead of each clock edge by the breakpoints
-* of Vtk (see there). Run time: RUNTIME at tt (one thread).
+* Integration: Gear, with the steps held short just ahead of each clock edge and through pd's
+* falling edge by the breakpoints of Vtk0 to Vtk4 and Vtkp (see there). Run time on one thread
+* (a shared machine): 5.5 to 7 minutes at tt, ss_cold, fs_hot and ff_hot, 12.5 at sf_cold.
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/cells/salvo.sp

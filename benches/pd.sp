@@ -3,14 +3,14 @@ SALVO power-down bench: the top cell salvo, logic as transistors on the port's v
 * logic holds the pad (hold high), opens the mux and keeps the bias and the amplifier off, and the
 * transceiver's reference source (salvo_tb_iref) is off with the same pd. The clock is held low
 * until tclk, then runs at 50 MHz (20 ns, 0.5 ns edges, through 1 kOhm); pd falls at tpd (5 ns
-* after a rising clock edge) and the logic wakes the port on its own: en_amp on its second edge, bias_ok through its two-flop
-* synchroniser, its count of 64 edges, hold low, then en_mux high on code 00. The clock stops
-* (held low) 2.0 us after pd falls, once the logic has released the pad (about 1.5 us after pd),
-* which the logic allows (its state is static; reset and pd need no edge); its outputs are static
-* from the release on. If the logic has not released by then, the pad never settles and the
-* wake-up row fails.
-* Integration: Gear, with the integrator's steps held short just ahead of each clock edge by the
-* breakpoints of Vtk (see there and the .option line).
+* after a rising clock edge) and the logic wakes the port on its own: en_amp on its second edge,
+* bias_ok through its two-flop synchroniser, its count of 64 edges, hold low, then en_mux high on
+* code 00. The clock stops (held low) 2.0 us after pd falls, once the logic has released the pad
+* (about 1.4 us after pd), which the logic allows (its state is static; reset and pd need no
+* edge); its outputs are static from the release on. If the logic has not released by then, the
+* pad never settles and the wake-up row fails.
+* Integration: Gear, with the integrator's steps held short just ahead of each clock edge and
+* through pd's falling edge by the breakpoints of Vtk and Vtkp (see there).
 * Printed:
 *   idd_pd_ua      supply current of the vdd pin in power-down, clock stopped (4.5 to 5 us; the
 *                  leakage is still falling from the supply ramp then, so this is an upper bound)
@@ -24,7 +24,8 @@ SALVO power-down bench: the top cell salvo, logic as transistors on the port's v
 *                  (10.5 us after pd), 10.5 is printed, and the row (at most 10 us) fails
 *   idd_on_ua      supply current in the last 0.5 us, the port awake (clock stopped)
 * The vdd pin feeds the port and the logic alike; the reference source and the clock source are
-* the transceiver's, on their own supplies. Run time: RUNTIME at tt (one thread).
+* the transceiver's, on their own supplies. Run time on one thread (a shared machine): 4.5 to 6
+* minutes at tt, ss_cold, fs_hot and ff_hot, 11 at sf_cold.
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/cells/salvo.sp
@@ -84,6 +85,8 @@ Cpad pad 0 10p
 * are its slopes (an average of the sampled current would depend on where the steps fell)
 Fqdd 0 qdd Vdd -1
 Cqdd qdd 0 1u
+* the meter starts at 0 (it has no DC path of its own: the operating point holds it there)
+.ic v(qdd)=0
 
 * Gear integration: under the trapezoidal rule the kit's flip-flops in salvo_ctrl took wrong
 * states on some edges (doc/failures.md)
@@ -110,6 +113,14 @@ echo "idd_pd_clk_ua = $&a"
 echo "pad_pd_v = $&padpd"
 let a = 1e6*ion
 echo "idd_on_ua = $&a"
+* the meter's own check: with the port awake and the clock stopped the current is steady, and
+* the charge's slope must agree with the sampled average within 2 %; if not, the run is voided
+* (an unknown vector is an ngspice error), so that no current figure stands on a broken meter
+meas tran ionsamp avg idd from=15.6u to=16.1u
+if abs(ion - ionsamp) > 0.02*abs(ionsamp)
+  echo "the charge meter disagrees with the sampled supply current"
+  let void = charge_meter_check_failed
+end
 * the logic's edges after pd falls (each must happen: a missing one voids the run)
 meas tran tena when v(xdut.en_amp)=0.9 rise=1 from=5.6u
 meas tran tok when v(xdut.bias_ok)=0.9 rise=1 from=5.6u

@@ -56,10 +56,10 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
    * - R9
      - a select change closes two gates at once
      - en is the last input of every gate driver and both gates of a TG come from complementary outputs of that last stage (salvo_mux); the function bench changes code by three edges (en_mux low, then s1 s0, then en_mux high). The logic (rtl/salvo_ctrl.sv) changes code in three edges, s moving only on an edge where en_mux is low and stays low; its self-checking bench (benches/logic_tb.sv, Icarus) compares every cycle with its model and fails if s differs at two checks a cycle apart while en_mux is high at either, with changes back to back and in flight: row ``logic_bench`` 0 failures in 86880 checks over four seeds (RTL; 272 more in the reset test), row ``logic_gate_bench`` 0 on the routed netlist (flow bench). The planted fault ``select_same_edge`` (s and en_mux on one edge) gives 5766 failures (logic bench on the patched copy)
-     - circuit and logic handled (RTL and routed netlist); the whole-port select-change run with the logic comes with the top cell (signoff/pending: salvo)
+     - handled: circuit, logic (RTL and routed netlist) and the whole port. The function bench drives the top cell salvo (cells/salvo.sp, the logic as the kit's transistors): the transceiver changes sel1 sel0 between clock edges and salvo_ctrl moves the mux in three edges; ``stray_gate_v``, the highest NMOS gate voltage of any transmission gate but the selected one from 25 ns after each change, 0.014 to 0.020 V at the five corners; after each change the pad stays within 46 mV of the range between the old and the new input (``step_mv``, 45.7 mV at ff_hot on the full falling step) and each code settles within 0.24 to 0.52 mV (row ``function``). Clean-clone CI run of commit 2800b0d, 2026-12-25 06:22 UTC, extracted core
    * - R10
      - no defined state without iref, or in power-down
-     - the iref diode stays on, en gates only the mirrored branches, bias_ok gates the output stage (salvo_bias, salvo_output). irefoff bench (CI run), rows ``iref_absent_idd`` and ``iref_absent_ok``: supply current 0.0015 to 0.62 uA, bias_ok below 0.1 mV, both output gates at their rails, out held near vss by the off output nfet's leakage (62 to 73 mV). The logic holds hold high and en_mux low while its synchronised bias_ok is low and runs the release again when it returns (logic bench: bias_ok lost for 1, 2 and 30 cycles in each phase; rows ``logic_bench``, ``logic_gate_bench``). Power-down and wake-up come later
+     - the iref diode stays on, en gates only the mirrored branches, bias_ok gates the output stage (salvo_bias, salvo_output). irefoff bench (CI run), rows ``iref_absent_idd`` and ``iref_absent_ok``: supply current 0.0015 to 0.62 uA, bias_ok below 0.1 mV, both output gates at their rails, out held near vss by the off output nfet's leakage (62 to 73 mV). The logic holds hold high and en_mux low while its synchronised bias_ok is low and runs the release again when it returns (logic bench: bias_ok lost for 1, 2 and 30 cycles in each phase; rows ``logic_bench``, ``logic_gate_bench``). Power-down and wake-up: the pd bench on the top cell salvo (G1)
      - handled: iref absent (irefoff bench) and power-down (pd bench on the top cell salvo, the logic as transistors: rows pd_idd, pd_pad, wake_up; CI run of 2026-12-25, see G1)
    * - R11
      - THD has no margin

@@ -535,6 +535,15 @@ extracted core, with mux, bias and pad network as schematics) unless an entry sa
     now checks its loop gain at 0.1 V from each rail, which the old clamp fails. The records'
     largest amplitude is 0.8 V peak (0.1 to 1.7 V): 0.85 V peak took the source to 1.75 V,
     above the 1.71 V supply of three corners.
+58. **The model bench failed at every corner after salvo_port gained a port** (clean-clone
+    .ci/run of commit 2800b0d, row model_bandwidth: "incomplete or empty netlist" at the five
+    corners; every other row met). The top cell brought salvo_port's bias_ok output (after pad),
+    and the benches that hold the port took it, but benches/model_slew.sp and model_thd.sp (the
+    transistor side of the model bench's slew and THD runs) and benches/ctrl_wake.sp still
+    called salvo_port with the old port list, so ngspice read one node too few and the run was
+    voided. Fix (decks): each instance names bias_ok; the model bench, run alone at the five
+    corners, read bw_err 2.8 to 10.2 % again. Any change of a cell's ports is checked with
+    `grep` over benches/ for every instance of it.
 
 ## The datasheet (measure/datasheet.py, the benches' curves)
 
@@ -565,13 +574,16 @@ with en_amp low, en_mux low, hold high and the reference source off, the vdd pin
 (ss_cold), 0.017 (sf_cold), 0.027 (tt), 0.28 (fs_hot) and 0.57 uA (ff_hot), the pad stayed under
 3 mV; from en_amp rising, bias_ok rose in 23 to 26 ns, the bias lines settled within 1 % in
 0.10 to 0.27 us, and with hold released 2 us after en_amp the pad was within 1 % of 0.9 V
-0.14 to 0.16 us later. Nothing in the circuit needed mending for the power-down. bias_ok rises
-ahead of the bias lines' settling; the logic's count of 64 clocks (1.28 us) covers it.
+0.14 to 0.16 us later. While the amplifier came up with hold high, the pad dipped to -51 to
+-61 mV for about 0.1 us (the clamps stay off). Nothing in the circuit needed mending for the
+power-down. bias_ok rises ahead of the bias lines' settling; the logic's count of 64 clocks
+(1.28 us) covers it.
 
 60. **The whole port with its logic miscounted at long steps** (pd bench, tt, salvo with
     cells/salvo_ctrl.sp, Gear integration, steps of at most 5 ns: hold never fell within the
-    clock burst; the wake-up count ran 10 -> 12, 15 -> 1). Gear alone (entry 42) was not enough
-    here: the logic's own deck also steps at most 0.5 ns. Runs of the logic alone (scratch
+    clock burst; the wake-up count ran 10 -> 12, 15 -> 1). Gear alone, the fix of the logic's own
+    transistor deck under the trapezoidal rule, was not enough here: that deck also steps at
+    most 0.5 ns. Runs of the logic alone (scratch
     decks, 1.9 us, 0.5 ns clock edges): Gear counted right with steps of at most 1 or 2 ns and
     wrong at 5 ns (tt); breakpoints every 1 ns did not help; four breakpoints in the 1.5 ns
     ahead of every clock edge did, at tt and ff_hot, with steps of up to 5 or 20 ns elsewhere.
@@ -581,15 +593,18 @@ ahead of the bias lines' settling; the logic's count of 64 clocks (1.28 us) cove
     four breakpoints ahead of every edge of each clock burst. The 1 ns-ceiling run and the paced
     run agree at tt (hold falls 1.361 us after pd, 66 periods after en_amp; wake-up 1.507 us).
     The clock runs in bursts (the wake-up, each select change) and is held low between them.
+    Slower clock edges need shorter steps still: with 2 ns edges at ff_hot the logic alone
+    counted wrong at 1 ns steps and right at 0.2 ns; the benches keep 0.5 ns edges.
 61. **Both flops of the reset synchroniser took pd's release on one edge** (pd bench, sf_cold,
     paced as in entry 60, pd falling on a rising clock edge): en_amp rose 5.6 ns after pd, not
     on the second edge; the saved waveforms show the release of arst_n, the first flop, the
     second flop and the hold buffer after it all within one step of about 0.5 to 1 ns, 4 ns
     after the edge, where the pacing breakpoints had stopped: a numerical result (a hold buffer
-    that switches in 0.4 ns), not the circuit. A logic-alone run at sf_cold that scanned pd's
-    release across the edge in 0.05 ns steps never saw it. Fix (benches): pd falls 5 ns after a
-    rising edge, and a second pacing source puts a breakpoint every 0.125 ns for 10 ns from pd
-    falling (Vtkp).
+    that switches in 0.4 ns), not the circuit. Logic-alone runs at sf_cold with pd falling from
+    7 ns ahead of the edge to 0.5 ns after it (0.05 ns apart where the first flop's capture
+    changes edge) never saw it: the first flop took the release on one edge or the next, the
+    second one edge later. Fix (benches): pd falls 5 ns after a rising edge, and a second pacing
+    source puts a breakpoint every 0.125 ns for 10 ns from pd falling (Vtkp).
 62. **Clocked supply current read from sampled current** (pd bench, tt): the average of the
     sampled vdd current over 25 clock periods read 12.6 uA with a 1 ns ceiling and 14.0 uA when
     paced, while the charge drawn (the current integrated into 1 uF by the same rule as the
@@ -597,15 +612,19 @@ ahead of the bias lines' settling; the logic's count of 64 clocks (1.28 us) cove
     most 0.1 ns and 20.0 uA paced, sampled average 17.9 uA in both; the sampled average misses
     the edges' spikes. Fix (bench): the pd bench's currents are slopes of that charge (Fqdd,
     Cqdd).
-63. **The logic's netlist cannot run at ss_cold** (any deck that holds cells/salvo_ctrl.sp at
-    ss; a scratch deck with one transistor of each size in the netlist's cells, at the five
-    corners): ngspice stops with "Fatal: Pclm = -0.186547 is not positive" for
-    sky130_fd_pr__pfet_01v8_hvt at W 0.42 um, L 0.5 um (bin 46 of the kit's ss parameters, at
-    -40 C and at 27 C alike). Every other transistor size of the sky130_fd_sc_hd library bins at
-    ss, and every size of the netlist's cells at tt, sf, fs and ff. That size is used by one
-    cell of the library, sky130_fd_sc_hd__dlygate4sd3_1, and the flow's hold repair put seven of
-    them in salvo_ctrl (hold12 to hold18), so the pd and function benches could not run at
-    ss_cold. Fix (flow/config.mk): DONT_USE_CELLS adds sky130_fd_sc_hd__dlygate4sd3_1; the flow's
-    hold repair took clkdlybuf4s25_1 and clkdlybuf4s50_1 instead (flow bench: hold slack 0.09 ns,
-    setup 12.30 ns, no routing violation; the logic bench on the routed netlist 0 failures) and
-    cells/salvo_ctrl.sp was generated again.
+63. **The hold buffers' model at ss is unphysical** (scratch decks at the five corners, one
+    transistor of each size in the netlist's cells; then one sky130_fd_sc_hd__dlygate4sd3_1
+    alone). Run without signoff's start-up file, ngspice stops with "Fatal: Pclm = -0.186547 is
+    not positive" (and Dsub = -0.14) for sky130_fd_pr__pfet_01v8_hvt at W 0.42 um, L 0.5 um: bin
+    46 of the kit's ss parameters, at -40 C and at 27 C alike. signoff's start-up file, like the
+    kit's own, sets ng_nomodcheck, so the benches ran at ss_cold, with those parameters. Every
+    other transistor size of the sky130_fd_sc_hd library passes the check at ss, and every size
+    of the netlist's cells at tt, sf, fs and ff. Of the library's cells only dlygate4sd3_1 uses
+    that size; the flow's hold repair put seven of them in salvo_ctrl (hold12 to hold18). One
+    such cell alone, static: 52 nA from vdd at ss_cold, 0.01 to 0.09 nA at tt and ff_hot; the pd
+    bench's clock-stopped current at ss_cold read 0.38 uA, about 0.36 uA of it this model. Fix
+    (flow/config.mk): DONT_USE_CELLS adds sky130_fd_sc_hd__dlygate4sd3_1; the flow's hold repair
+    took clkdlybuf4s25_1 and clkdlybuf4s50_1 instead (flow bench: hold slack 0.09 ns, setup
+    12.30 ns, no routing violation; the logic bench on the routed netlist 0 failures) and
+    cells/salvo_ctrl.sp was generated again. The clean-clone CI run of commit 2800b0d then read
+    0.026 uA at ss_cold (row pd_idd_corners).
