@@ -56,7 +56,7 @@ ss_cold, ss_hot, ff_hot), schematic, unless a later round below gives newer ones
    * - R9
      - a select change closes two gates at once
      - en is the last input of every gate driver and both gates of a TG come from complementary outputs of that last stage (salvo_mux); the function bench changes code by three edges (en_mux low, then s1 s0, then en_mux high). The logic (rtl/salvo_ctrl.sv) changes code in three edges, s moving only on an edge where en_mux is low and stays low; its self-checking bench (benches/logic_tb.sv, Icarus) compares every cycle with its model and fails if s differs at two checks a cycle apart while en_mux is high at either, with changes back to back and in flight: row ``logic_bench`` 0 failures in 86880 checks over four seeds (RTL; 272 more in the reset test), row ``logic_gate_bench`` 0 on the routed netlist (flow bench). The planted fault ``select_same_edge`` (s and en_mux on one edge) gives 5766 failures (logic bench on the patched copy)
-     - handled: circuit, logic (RTL and routed netlist) and the whole port. The function bench drives the top cell salvo (cells/salvo.sp, the logic as the kit's transistors): the transceiver changes sel1 sel0 between clock edges and salvo_ctrl moves the mux in three edges; ``stray_gate_v``, the highest NMOS gate voltage of any transmission gate but the selected one from 25 ns after each change, 0.014 to 0.020 V at the five corners; after each change the pad stays within 46 mV of the range between the old and the new input (``step_mv``, 45.7 mV at ff_hot on the full falling step) and each code settles within 0.24 to 0.52 mV (row ``function``). Clean-clone CI run of commit 2800b0d, 2026-12-25 06:22 UTC, extracted core
+     - handled: circuit, logic (RTL and routed netlist) and the whole port. The function bench drives the top cell salvo (cells/salvo.sp, the logic as the kit's transistors): the transceiver changes sel1 sel0 between clock edges and salvo_ctrl moves the mux in three edges; ``stray_gate_v``, the highest NMOS gate voltage of any transmission gate but the selected one from 25 ns after each change, 0.014 to 0.020 V at the five corners; after each change the pad stays within 46 mV of the range between the old and the new input (``step_mv``, 45.7 mV at ff_hot on the full falling step) and each code settles within 0.24 to 0.52 mV (row ``function``). Clean-clone CI runs of commits 2800b0d (06:22 UTC) and a5803ec (08:21 UTC, SIGNOFF PASS), the same figures in both, extracted core
    * - R10
      - no defined state without iref, or in power-down
      - the iref diode stays on, en gates only the mirrored branches, bias_ok gates the output stage (salvo_bias, salvo_output). irefoff bench (CI run), rows ``iref_absent_idd`` and ``iref_absent_ok``: supply current 0.0015 to 0.62 uA, bias_ok below 0.1 mV, both output gates at their rails, out held near vss by the off output nfet's leakage (62 to 73 mV). The logic holds hold high and en_mux low while its synchronised bias_ok is low and runs the release again when it returns (logic bench: bias_ok lost for 1, 2 and 30 cycles in each phase; rows ``logic_bench``, ``logic_gate_bench``). Power-down and wake-up: the pd bench on the top cell salvo (G1)
@@ -155,7 +155,7 @@ same day, unless the row names another run.
      - handled, schematic
    * - F3
      - hold does not hold the pad
-     - hold turns the output devices off as en and bias_ok do (salvo_output); row ``hold_pad`` (function bench, hold high, amplifier on, mux open; at most 0.1 V): 1.4 to 2.9 uV at the five corners with the enables driven by the bench (CI run, 05:21 UTC), -0.36 to +0.03 mV with the bench driving the top cell salvo through its logic (CI run, 06:22 UTC); the bench's comment made true (doc/failures.md 20)
+     - hold turns the output devices off as en and bias_ok do (salvo_output); row ``hold_pad`` (function bench, hold high, amplifier on, mux open; at most 0.1 V): 1.4 to 2.9 uV at the five corners with the enables driven by the bench (CI run, 05:21 UTC), -0.36 to +0.03 mV with the bench driving the top cell salvo through its logic (CI runs of 06:22 and 08:21 UTC, the same figures); the bench's comment made true (doc/failures.md 20)
      - handled, schematic and extracted core
    * - F4
      - salvo_bias_ab's local loop MRP1, p2, MRL, p1 not shown stable
@@ -192,7 +192,7 @@ Round 4: review of the plan for the drawn core, the model and the logic (G1 to G
    * - G1
      - power-down current with a running clock
      - reset and pd clear the logic's reset synchroniser with no clock edge, and its output clears every other flop (rtl/salvo_ctrl.sv; 14 flops). Logic bench (RTL and routed netlist): the safe state (en_amp low, hold high, en_mux low, s 00) 6 ns after rst_n or pd is asserted, before any edge, in every phase, and with the clock stopped, asserted and released. ctrl_spice deck (``make ctrl_spice``, tt, cells/salvo_ctrl.sp as transistors, no wire capacitance): safe state 1.42 ns after pd; supply current of the logic in pd 0.0025 uA with the clock stopped, 15.9 uA with it running at 50 MHz (18.8 uA while counting)
-     - handled. pd bench (benches/pd.sp, the top cell salvo with cells/salvo_ctrl.sp as the kit's transistors on the port's vdd, CI run of 2026-12-25, extracted core): power-down current with the clock stopped 0.051 uA at tt (row pd_idd, at most 1), 0.026 to 0.59 uA over the five corners (stretch row pd_idd_corners); with the clock running at 50 MHz 13.9 to 21.5 uA, 16.2 at tt (stretch row pd_idd_clock, printed, missed against 1 uA: signoff/pending); pad in power-down 23 to 41 mV (row pd_pad, at most 0.1 V); wake-up from pd falling to the pad within 1 % 1.49 to 1.51 us (row wake_up, at most 10 us)
+     - handled. pd bench (benches/pd.sp, the top cell salvo with cells/salvo_ctrl.sp as the kit's transistors on the port's vdd, clean-clone CI run of commit a5803ec, 2026-12-25 08:21 UTC, SIGNOFF PASS, extracted core): power-down current with the clock stopped 0.044 uA at tt (row pd_idd, at most 1), 0.014 to 0.59 uA over the five corners (stretch row pd_idd_corners); with the clock running at 50 MHz 13.9 to 21.4 uA, 16.1 at tt (stretch row pd_idd_clock, printed, missed against 1 uA: signoff/pending); pad in power-down 23 to 40 mV (row pd_pad, at most 0.1 V); wake-up from pd falling to the pad within 1 % 1.49 to 1.51 us (row wake_up, at most 10 us)
    * - G2
      - the gm bench loses its cells once the core is drawn
      - benches/gm.sp includes cells/salvo_input.sp, salvo_sum.sp and salvo_output.sp itself (doc/failures.md 21); gm_ratio, gm_ratio_mismatch, tail_max, gm_flat_mid and tail_min_rail run there at the five corners (CI run), a schematic row as the specification says
@@ -203,7 +203,7 @@ Round 4: review of the plan for the drawn core, the model and the logic (G1 to G
      - handled
    * - G4
      - a circuit fault in a drawn cell's schematic is never simulated
-     - the circuit fault is in salvo_bias, which stays schematic: tests/faults/bias_replica_regular.patch (the class-AB replica MRP2 written as a regular pfet) caught by ``iq_output`` (the [[fault]] of signoff/salvo.toml, CI run: passed, i.e. caught); the layout fault is in the script: tests/faults/layout_son_short.patch (the output nfet's guard ring strapped to son, shorting son to the substrate's vss) caught by LVS (signoff/salvo_core.toml, CI run). The model-moving fault is in the layout script and the schematic together: tests/faults/miller_cap_one_unit.patch (CM1 and CM2 each one MIM unit, not their 2 x 2 arrays; LVS still matches) caught by ``phase_margin`` (by hand on a patched copy, extracted core: 27.0 deg at sf_cold to 43.3 at fs_hot, limit 50), the model bench printing the moved parameter (model.cc 4.82 to 1.18 pF at tt; doc/failures.md, the model's entries)
+     - the circuit fault is in salvo_bias, which stays schematic: tests/faults/bias_replica_regular.patch (the class-AB replica MRP2 written as a regular pfet) caught by ``iq_output`` (a [[fault]] of signoff/salvo.toml, CI run of 08:21 UTC: 1222 to 3528 uA at the five corners, limit 66.7 to 150); the layout fault is in the script: tests/faults/layout_son_short.patch (the output nfet's guard ring strapped to son, shorting son to the substrate's vss) caught by LVS (signoff/salvo_core.toml, CI run). The model-moving fault is in the layout script and the schematic together: tests/faults/miller_cap_one_unit.patch (CM1 and CM2 each one MIM unit, not their 2 x 2 arrays; LVS still matches) caught by ``phase_margin`` (the third [[fault]] of signoff/salvo.toml, built with ``make layout`` on the patched copy and extracted; clean-clone CI run of commit a5803ec, 2026-12-25 08:21 UTC: 27.0 deg at sf_cold, all 15 values from 27.0 to 47.3 deg under the limit of 50), the model bench printing the moved parameter (model.cc 4.82 to 1.18 pF at tt; doc/failures.md, the model's entries)
      - handled
    * - G5
      - crossings can't run from signoff/

@@ -97,7 +97,7 @@ nfet, enable gates); the two Miller capacitors as 2 x 2 MIM arrays on the right.
 ## Results
 
 Figures from `signoff run signoff/salvo.toml` and `signoff run signoff/salvo_core.toml` of
-2026-12-25, 05:21 to 05:32 UTC (the CI run at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
+2026-12-25, 08:21 to 08:41 UTC (the clean-clone CI run of commit a5803ec at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
 -40 C; fs_hot fs 1.71 V 85 C; ff_hot ff 1.89 V 85 C). View: "extracted core" is salvo_core from
 its extracted layout with salvo_mux, salvo_bias and salvo_pad from their schematics (signoff's
 status column says "met on the schematic" for these rows because three of the four blocks are
@@ -130,28 +130,23 @@ with each row's corner, is build/signoff/salvo/spec/table.md after a run.
 | iq_output | 66.7 to 150 uA | 139.2 (ff_hot) | 95.0 to 139.2 | extracted core | met |
 | iref_absent_idd | <= 5 uA | 0.620 (ff_hot) | 0.0016 to 0.620 | extracted core | met |
 | iref_absent_ok | <= 0.1 V | 6.8e-5 (ff_hot) | - | extracted core | met |
-| hold_pad (function bench through the logic, 06:22 run) | <= 0.1 V | 2.9e-5 (sf_cold) | -3.6e-4 to 2.9e-5 | extracted core | met |
+| hold_pad (function bench through the logic) | <= 0.1 V | 2.9e-5 (sf_cold) | -3.6e-4 to 2.9e-5 | extracted core | met |
 | bias_loop_overshoot | <= 23 % | 0.284 (sf_cold) | - | schematic (salvo_bias) | met |
-| pd_idd (clock stopped, tt) | <= 1 uA | 0.051 | 0.026 to 0.594 (stretch row at every corner) | extracted core, logic as transistors | met |
-| pd_idd_clock (50 MHz, stretch) | <= 1 uA | 21.5 (ff_hot) | 13.9 to 21.5 | extracted core, logic as transistors | missed (stretch) |
-| pd_pad | <= 0.1 V | 0.041 (fs_hot) | 0.023 to 0.041 | extracted core, logic as transistors | met |
+| pd_idd (clock stopped, tt) | <= 1 uA | 0.044 | 0.014 to 0.587 (stretch row at every corner) | extracted core, logic as transistors | met |
+| pd_idd_clock (50 MHz, stretch) | <= 1 uA | 21.4 (ff_hot) | 13.9 to 21.4 | extracted core, logic as transistors | missed (stretch) |
+| pd_pad | <= 0.1 V | 0.040 (fs_hot) | 0.023 to 0.040 | extracted core, logic as transistors | met |
 | wake_up (pd falling to pad within 1 %) | <= 10 us | 1.51 (fs_hot) | 1.49 to 1.51 | extracted core, logic as transistors | met |
 | core_phase_margin (salvo_core.toml) | >= 50 deg | 71.41 (sf_cold) | 71.41 to 79.0 | extracted core | met |
 | model_bandwidth | <= 15 % | 10.16 (ff_hot, CM 0.2 V) | 2.81 to 10.16 | model against extracted core | met |
 | logic_bench, logic_reset (RTL) | 0 failures, 0 unknown | 0, 0 | no corner | RTL (Icarus) | met |
-| flow_setup, flow_hold (slow and fast, 5 % derate) | >= 0 ns | 12.31, 0.084 | no corner | routed netlist | met |
+| flow_setup, flow_hold (slow and fast, 5 % derate) | >= 0 ns | 12.30, 0.090 | no corner | routed netlist | met |
 | flow_violations | 0 | 0 | no corner | routed netlist | met |
 | flow_netlist, logic_gate_bench, logic_gate_reset | 0 | 0, 0, 0 | no corner | routed netlist | met |
 
 salvo_core.toml: DRC (the kit's KLayout deck and Magic's full rules) zero errors, LVS match,
-capacitance extracted, area 65 517 um^2, the layout fault caught: SIGNOFF PASS. salvo.toml:
-every row met in the CI run of 05:21 to 05:32 UTC. The power-down rows and the function bench
-through the top cell salvo are from the CI run of 06:22 to 06:47 UTC (commit 2800b0d), whose
-other rows gave the same figures; that run ended SIGNOFF FAIL on model_bandwidth alone, whose
-decks still had salvo_port's old port list (the bench exited 1 at every corner). The next commit
-mends the decks; the model bench, rerun alone at the five corners (`signoff sim -j 1
-signoff/salvo.toml model --corner C`), gives 2.81 to 10.16 % again; .ci/run was not run whole
-after that commit.
+capacitance extracted, area 65 517 um^2, the layout fault caught: SIGNOFF PASS. salvo.toml: every
+row met, the three planted faults caught, the stretch rows of signoff/pending printed as missed:
+SIGNOFF PASS. Both from the one CI run named above.
 
 ## Sign-off
 
@@ -203,11 +198,11 @@ at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.c
 (tests, then the sign-off, then the datasheet from that run's records into build/datasheet/,
 then it prints `signoff/pending`).
 
-.ci/run on a clean clone with an empty HOME took 1491 s (24 min 51 s) on 8 cores on
-2026-12-25 (commit 2800b0d, the machine shared with another simulation job): the function bench
-through the logic (up to about 15 minutes at sf_cold on one thread) and the pd bench set it; the
-run before the top cell (713 s) ended SIGNOFF PASS on both configurations. doc/datasheet.md is
-from that earlier run (its power-down section says it was not in that run).
+.ci/run on a clean clone with an empty HOME took 1256 s (20 min 56 s) on 8 cores on
+2026-12-25, 08:21 to 08:41 UTC (commit a5803ec): tests 8 s, the layout, then the sign-off, the
+function bench through the logic (871 s at sf_cold on one thread) and the pd bench (730 s there)
+setting its length; it ended SIGNOFF PASS on both configurations. doc/datasheet.md is from that
+run (`make datasheet DS_RUN=... DS_CORE_RUN=...` on its records).
 
 ## Documents
 
