@@ -104,16 +104,21 @@ Cpad pad 0 10p
 .option method=gear
 .save v(pad) i(Vdd) v(xdut.hold) v(xdut.xport.xmux.ng0) v(xdut.xport.xmux.ng1)
 + v(xdut.xport.xmux.ng2) v(xdut.xport.xmux.ng3)
+* the times that .control measures from, taken from the .param line above
+.csparam tpd={tpd}
+.csparam tb={tb}
+.csparam tw={tw}
 .control
 tran 10n 54u 0 20n
 let idd = -i(Vdd)
-* hold high, amplifier on, mux open: from tpd + 0.3 us to 20 ns before hold falls
-meas tran thold when v(xdut.hold)=0.9 fall=1 from=2.6u
+* hold high, amplifier on, mux open: from tpd + 0.3 us to 20 ns before hold falls (hold's fall
+* is looked for from 5 ns ahead of pd falling)
+let t0 = tpd - 5n
+let t1 = tpd + 0.3u
+meas tran thold when v(xdut.hold)=0.9 fall=1 from=$&t0
 let th2 = thold - 20n
-meas tran holdmax max v(pad) from=2.9u to=$&th2
+meas tran holdmax max v(pad) from=$&t1 to=$&th2
 echo "hold_pad_v = $&holdmax"
-let tb = 4u
-let tw = 10u
 let errmax = 0
 let stray = 0
 let stepmax = 0

@@ -92,20 +92,27 @@ Cqdd qdd 0 1u
 * states on some edges (doc/failures.md)
 .option method=gear
 .save v(pad) i(Vdd) v(qdd) v(xdut.bias_ok) v(xdut.en_amp) v(xdut.hold) v(xdut.en_mux)
+* the times that .control measures from, taken from the .param line above
+.csparam tclk={tclk}
+.csparam tpd={tpd}
 .control
 tran 10n 16.2u 0 10n
 let idd = -i(Vdd)
-let tpd = 5.605u
-meas tran q1 find v(qdd) at=4.5u
-meas tran q2 find v(qdd) at=5u
-meas tran q3 find v(qdd) at=5.1u
-meas tran q4 find v(qdd) at=5.6u
+* windows: clock stopped, the 0.5 us ahead of tclk; clocked, the 0.5 us ending 5 ns ahead of
+* pd falling (t0); awake, 15.6 to 16.1 us
+let tq1 = tclk - 0.5u
+let t0 = tpd - 5n
+let tq3 = t0 - 0.5u
+meas tran q1 find v(qdd) at=$&tq1
+meas tran q2 find v(qdd) at=$&tclk
+meas tran q3 find v(qdd) at=$&tq3
+meas tran q4 find v(qdd) at=$&t0
 meas tran q5 find v(qdd) at=15.6u
 meas tran q6 find v(qdd) at=16.1u
 let ipdstop = 1e-6*(q2 - q1)/0.5u
 let ipdclk = 1e-6*(q4 - q3)/0.5u
 let ion = 1e-6*(q6 - q5)/0.5u
-meas tran padpd max v(pad) from=1u to=5.6u
+meas tran padpd max v(pad) from=1u to=$&t0
 let a = 1e6*ipdstop
 echo "idd_pd_ua = $&a"
 let a = 1e6*ipdclk
@@ -122,10 +129,10 @@ if abs(ion - ionsamp) > 0.02*abs(ionsamp)
   let void = charge_meter_check_failed
 end
 * the logic's edges after pd falls (each must happen: a missing one voids the run)
-meas tran tena when v(xdut.en_amp)=0.9 rise=1 from=5.6u
-meas tran tok when v(xdut.bias_ok)=0.9 rise=1 from=5.6u
-meas tran thold when v(xdut.hold)=0.9 fall=1 from=5.6u
-meas tran tenm when v(xdut.en_mux)=0.9 rise=1 from=5.6u
+meas tran tena when v(xdut.en_amp)=0.9 rise=1 from=$&t0
+meas tran tok when v(xdut.bias_ok)=0.9 rise=1 from=$&t0
+meas tran thold when v(xdut.hold)=0.9 fall=1 from=$&t0
+meas tran tenm when v(xdut.en_mux)=0.9 rise=1 from=$&t0
 let a = 1e6*(tena - tpd)
 echo "t_ena_us = $&a"
 let a = 1e6*(tok - tpd)
@@ -138,7 +145,7 @@ echo "t_enm_us = $&a"
 * after tpd is the time from which the pad stays inside the band, provided it ends inside
 let dev = abs(v(pad) - 0.9) - 0.009
 meas tran devend max dev from=16u to=16.1u
-meas tran tin when dev=0 cross=last from=5.6u
+meas tran tin when dev=0 cross=last from=$&t0
 let tw = 1e6*(tin - tpd)
 if devend > 0
   let tw = 10.5

@@ -38,7 +38,8 @@ export EQUIVALENCE_CHECK = 0
 export POST_FINAL_REPORT_TCL = $(SALVO_ROOT)/flow/corner_report.tcl
 
 # hold repair must not use sky130_fd_sc_hd__dlygate4sd3_1: its pfet_01v8_hvt at W 0.42 um,
-# L 0.5 um has no valid model at the kit's ss corner in ngspice (Pclm not positive), so a
-# netlist that holds it can't run at ss_cold (doc/failures.md, 63); the kit's other delay
-# cells and buffers bin at every corner
+# L 0.5 um has unphysical parameters at the kit's ss corner (Pclm not positive: ngspice's model
+# check stops on it, and with the check off, as under signoff, one such cell drew 52 nA static
+# at ss_cold; doc/failures.md, 63); the kit's other delay cells and buffers pass the check at
+# every corner
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
