@@ -100,7 +100,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds each row's least, typ
 value over the corners with its run; the table below is its summary.
 
 Figures from `signoff run signoff/salvo.toml` and `signoff run signoff/salvo_core.toml` of
-2026-12-25, 08:21 to 08:41 UTC (the clean-clone CI run of commit a5803ec at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
+2026-12-25, 08:56 to 09:24 UTC (the clean-clone CI run of commit c0fcd0a, whose figures are those of the
+run of a5803ec at 08:21 to 08:41 UTC to the last digit, at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
 -40 C; fs_hot fs 1.71 V 85 C; ff_hot ff 1.89 V 85 C). View: "extracted core" is salvo_core from
 its extracted layout with salvo_mux, salvo_bias and salvo_pad from their schematics (signoff's
 status column says "met on the schematic" for these rows because three of the four blocks are
@@ -201,11 +202,13 @@ at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.c
 (tests, then the sign-off, then the datasheet from that run's records into build/datasheet/,
 then it prints `signoff/pending`).
 
-.ci/run on a clean clone with an empty HOME took 1256 s (20 min 56 s) on 8 cores on
-2026-12-25, 08:21 to 08:41 UTC (commit a5803ec): tests 8 s, the layout, then the sign-off, the
-function bench through the logic (871 s at sf_cold on one thread) and the pd bench (730 s there)
-setting its length; it ended SIGNOFF PASS on both configurations. doc/datasheet.md is from that
-run (`make datasheet DS_RUN=... DS_CORE_RUN=...` on its records).
+.ci/run on a clean clone with an empty HOME took 1661 s (27 min 41 s) on 8 cores on
+2026-12-25, 08:56 to 09:24 UTC (commit c0fcd0a), and 1256 s for commit a5803ec at 08:21 to
+08:41 UTC; both ended SIGNOFF PASS on both configurations. The function bench through the logic
+and the pd bench set its length: at sf_cold 1085 and 913 s on one thread in the later run (871
+and 730 s in the earlier one, eight runs sharing the eight cores either way), close to the
+30-minute aim. doc/datasheet.md is from the later run (`make datasheet DS_RUN=... DS_CORE_RUN=...`
+on its records).
 
 ## Documents
 
