@@ -100,8 +100,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds each row's least, typ
 value over the corners with its run; the table below is its summary.
 
 Figures from `signoff run signoff/salvo.toml` and `signoff run signoff/salvo_core.toml` of
-2026-12-25, 08:56 to 09:24 UTC (the clean-clone CI run of commit c0fcd0a, whose figures are those of the
-run of a5803ec at 08:21 to 08:41 UTC to the last digit, at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
+2026-12-25, 08:56 to 09:24 UTC (the clean-clone CI run of commit c0fcd0a, whose datasheet figures, as
+printed there, equal those of the run of a5803ec at 08:21 to 08:41 UTC, at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
 -40 C; fs_hot fs 1.71 V 85 C; ff_hot ff 1.89 V 85 C). View: "extracted core" is salvo_core from
 its extracted layout with salvo_mux, salvo_bias and salvo_pad from their schematics (signoff's
 status column says "met on the schematic" for these rows because three of the four blocks are
