@@ -167,8 +167,8 @@ same day, unless the row names another run.
      - tail_min_rail missed at ff_hot only (stretch, signoff/pending); rail_slew held with thin margin
    * - F6
      - noise and offset set by the summing mirrors
-     - analysis, .noise contributions of the noise bench at tt, CM 0.9 V, extracted core (total 114 uVrms; a run with the bench's own ``print`` of the contributions, not part of CI): bottom summing mirror, right device 51.4 uVrms (20 % of the power), top mirror right 40.9 (13 %), top mirror left 21.4 (3.5 %), P pair 34.5 and 29.9 (9.2 and 6.9 %), Mrp 32 (7.9 %), class-AB MA1 31.8 (7.8 %), MTN 29.8 (6.8 %), MOP 20.6, top cascode 20, MTP 20, MON 18.2. With the lvt bottom mirror at 24/1 in four units and the top mirror at 140/0.7, the mirrors are now about 37 % of the noise power (85 % on the first circuit). The current noise of a mirror goes as its gm, gm = 2 I / V_ov: a larger V_ov (more fold headroom) or a longer, wider device lowers it; the headroom is what rail_slew and the P pair at CM 0 V share (doc/failures.md 34). Offset: the same mirrors' V_T mismatch over their gm ratio to the pairs'; one recorded attempt at four times the mirrors' gate area: offset -11.5 / +11.3 mV (3 sigma, tt) but gm_ratio 1.653 at sf_cold, not kept (doc/failures.md 24). CI run: offset -17.1 / +17.5 mV (stretch 10 mV); spot_noise 29.4 to 47.1 nV/rtHz (stretch 20)
-     - recorded; offset and spot-noise stretch rows missed (signoff/pending)
+     - analysis. Corrected after the review of the signed-off port (H4): the earlier text of this row named Mrp, MA1 and MTN among the large sources and put the mirrors at 37 % of the noise power; they are not. Per-device .noise of the noise bench's deck (tt, CM 0.9 V, 10 kHz to 10 MHz, the landed schematic of commit 7a195b3 for all four blocks, one ngspice run outside CI with .noise's per-device summary; total 114.9 uVrms): bottom summing mirror (XMN1A..D, XMN2A..D, 30.1 uVrms each) 54.7 % of the power, top summing mirror (XMP1A..D, XMP2A..D, 23.1 each) 32.4 %, the two pairs 7.2 % (N 13.7, P 7.2 uVrms a half), the summing cascodes 0.08 %; Mrp, MA1, MTN and the degeneration resistors under 0.5 % each. So the summing mirrors are about 87 % of the noise power. The current noise of a mirror goes as its gm, gm = 2 I / V_ov: a larger V_ov (more fold headroom) or a longer device lowers it; the headroom is what rail_slew and the P pair at CM 0 V share (doc/failures.md 34). Offset: the same mirrors' V_T mismatch over their gm ratio to the pairs'; one recorded attempt at four times the mirrors' gate area: offset -11.5 / +11.3 mV (3 sigma, tt) but gm_ratio 1.653 at sf_cold, not kept (doc/failures.md 24). The mend of H4 (round 5) lowers the mirrors' gm/I
+     - recorded and corrected; offset and spot-noise stretch rows missed (signoff/pending); the mend in round 5 (H4)
    * - F7
      - the P pair's well is forward biased
      - gm bench prints ``bp_junction_ua`` (largest over the sweep) and ``bp_junction_mid_ua`` (CM 0.9 V): fs_hot 0.21 and 0.14 uA, ff_hot 0.085 and 0.052 uA, tt 0.002 uA, under 0.001 uA at the cold corners (CI run, schematic stages). The well with XMP1, XMP2, XMRP is drawn alone with its own n-tap ring and a p-tap guard ring (layout/salvo_core.py; doc/salvo_core_layout.png)
