@@ -23,16 +23,18 @@ XMOP out gp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=174 as=174 pd=1
 XMON out gn son vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * split Miller capacitors with nulling resistors
 XRZ1 out zp vss sky130_fd_pr__res_high_po_1p41 l=1
-* each 32 x 32 um drawn as four 16 x 16 um units in parallel (a 2 x 2 array, top plate first)
-XCM1A zp cpn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM1B zp cpn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM1C zp cpn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM1D zp cpn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* each 32 x 32 um drawn as four 16 x 16 um units in parallel (a 2 x 2 array, top plate first):
+* top plates on cpn and gn; the bottom plates (metal3, with their capacitance to the substrate)
+* on the nulling-resistor side zp and zn, which out drives, not on the high-impedance nodes
+XCM1A cpn zp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM1B cpn zp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM1C cpn zp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM1D cpn zp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRZ2 out zn vss sky130_fd_pr__res_high_po_1p41 l=1
-XCM2A zn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM2B zn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM2C zn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM2D zn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM2A gn zn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM2B gn zn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM2C gn zn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM2D gn zn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * enable: hb = NOT(hold); nd = NAND(en, ok, hb); on = NOT(nd). Minimum-size static gates; the
 * NAND's series nfets at twice the width so that its pull-down matches one nfet.
 XG7 hb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,22 +1,28 @@
 """salvo_core layout: builds build/gds/salvo_core.gds from cells/salvo_core.sp's three stages.
 
-Run with $PYTHON_EXE (klayout.db); `make layout`. Magic's kit device generators draw each
-transistor, resistor and MIM array (a Tcl file written to build/gds and run in batch); this script
-places them at fixed coordinates and draws straight straps:
+Run with $PYTHON_EXE (klayout.db); `make layout`. Magic's kit device generators draw each unit
+(transistors with their own ring turned off, poly resistors, the MIM arrays; a Tcl file written to
+build/gds and run in batch); this script places them at fixed coordinates and draws straight
+straps. Drawn by signal flow, left to right:
 
-  channel P   horizontal metal4 tracks, one per net                       (top)
-  row P       pfets: the P pair's well with its own substrate ring, the P side's resistors,
-              the vdd well, XMF1's and XMA1's wells
-  row N       nfets and the other poly resistors; four isolated p-wells over deep n-well
-  channel N   horizontal metal4 tracks, one per net                       (bottom)
-  MIM arrays CM1, CM2 on the right, between the two channels; a substrate ring around all.
+  input block    N quad with Mrn (isolated p-well) at the top, beside the top summing mirror; the
+                 1:3 mirror rows and the tails in the middle; P quad with Mrp (its own well) at the
+                 bottom, beside the bottom summing mirror; their resistors beside each quad
+  summing block  top mirror row over its cascode row (one n-well), the FCS, the class-AB control,
+                 the followers and the sense resistors in the middle, the bottom cascode row over
+                 the bottom mirror row (one ring)
+  output block   the output pfet over the output nfet, face to face on one wide out strap; the
+                 Miller arrays beside them (CM1 by the pfet, CM2 by the nfet); the enable gates
 
-Each device has its fingers strapped on metal2 (drains above it, sources below it), its gates on
-metal1 bars (joined at its left), its guard ring (the generator's tap ring, the body) on the right;
-each terminal rises on its own metal3 stub to its net's track. A net with pins in both channels
-is joined by a metal3 riser at the left edge. Sizes are the named constants below; each names the
-schematic device that it draws.
+Each matched group is one ring (a p tap ring in the substrate, an n tap ring in an n-well, a p
+tap ring in an isolated p-well over deep n-well with its n-well ring), with its units abutted at
+the diffusion spacing in rows and dummy units at the rows' ends. Every ring is strapped all round
+in metal1 and tied to its net at both ends of two tracks. Each row's fingers rise on metal2 to
+metal3 tracks beside the row (drains on one side, sources and gates on the other); metal4 spines
+join a net's tracks. Every size is a named constant below, naming the schematic device it draws,
+and every coordinate follows from the generated devices' extents.
 """
+import math
 import os
 import subprocess
 import sys
@@ -28,49 +34,50 @@ OUT = os.path.join(ROOT, "build", "gds")
 TOP = "salvo_core"
 
 # ---- sizes: (finger width, length, fingers) of each drawn unit, and the schematic device it draws
-# salvo_input XMN1, XMN2 (lvt 8/1): each two halves of 4/1, cross-coupled quad with dummies
+# salvo_input XMN1A XMN1B XMN2A XMN2B (lvt): the N pair's four quad units
 N_PAIR = (4.0, 1.0, 1)
-# salvo_input XMRN (lvt 24/1), in the pair's isolated p-well
+# salvo_input XMRN (lvt), in the pair's isolated p-well
 N_RN = (8.0, 1.0, 3)
-# salvo_input XMTN (80/1)
+# salvo_input XMTN, the N tail
 N_TN = (10.0, 1.0, 8)
-# salvo_input XMM0..XMM3 (30/1 units): each unit two halves of 15/1, one row 1 2 3 0 0 3 2 1
+# salvo_input XMM1..XMM3: each drawn as two halves, one row 1 2 3 0 0 3 2 1
 N_MIR = (7.5, 1.0, 2)
-# salvo_input XMM0, the diode (31.2/1: each output 0.96 of its input), two halves of 15.6/1
+# salvo_input XMM0, the diode: two halves
 N_MIR0 = (7.8, 1.0, 2)
-# salvo_input XMW (6.4/1)
+# salvo_input XMW, the well-bias sink
 N_W = (6.4, 1.0, 1)
-# salvo_input XMP1, XMP2 (340/0.18): each two halves of 170/0.18, cross-coupled quad with dummies
+# salvo_input XMP1A XMP1B XMP2A XMP2B: the P pair's four quad units
 P_PAIR = (10.0, 0.18, 17)
-# salvo_input XMRP (340/0.16), in the pair's well
+# salvo_input XMRP, in the pair's well: one row over the quad
 P_RP = (10.0, 0.16, 34)
-# salvo_input XMTP (270/1)
+# salvo_input XMTP, the P tail: two halves
 P_TP = (10.0, 1.0, 27)
-# salvo_input XMQ0..XMQ3 (60/1 units): each unit two halves of 30/1, one row 1 2 3 0 0 3 2 1
+P_TP_HALVES = (14, 13)
+# salvo_input XMQ1..XMQ3: each two halves, one row 1 2 3 0 0 3 2 1
 P_MIR = (10.0, 1.0, 3)
-# salvo_input XMQ0, the diode (57/1: each output 1.05 of its input), two halves of 28.5/1
+# salvo_input XMQ0, the diode: two halves
 P_MIR0 = (9.5, 1.0, 3)
-# salvo_sum XMP1, XMP2 (140/0.7): each four units of 35/0.7, interdigitated A B A B B A B A
+# salvo_sum XMP1A..D, XMP2A..D: the top mirror's eight units, interdigitated A B A B B A B A
 P_SUM = (8.75, 0.7, 4)
-# salvo_sum XMPC1, XMPC2 (120/0.7): each four units of 30/0.7, interdigitated
+# salvo_sum XMPC1A..D, XMPC2A..D: the top cascodes' eight units
 P_SUMC = (7.5, 0.7, 4)
-# salvo_sum XMN1, XMN2 (lvt 24/1): each four units of 6/1, interdigitated
+# salvo_sum XMN1A..D, XMN2A..D (lvt): the bottom mirror's eight units
 N_SUM = (6.0, 1.0, 1)
-# salvo_sum XMNC1, XMNC2 (lvt 120/1, 16 fingers): each four units of 30/1, interdigitated
+# salvo_sum XMNC1A..D, XMNC2A..D (lvt): the bottom cascodes' eight units
 N_SUMC = (7.5, 1.0, 4)
-# salvo_sum XMF1 (lvt pfet 90/0.35), XMF2 (lvt 100/0.5)
+# salvo_sum XMF1 (lvt pfet, own well at isr), XMF2 (lvt): the floating current source
 P_F1 = (13.0, 0.35, 8)
 N_F2 = (11.5, 0.5, 10)
-# salvo_sum XMLL (lvt 6/0.5), XMSL1 and XMSR1..4 (lvt 2.2/4)
+# salvo_sum XMLL (lvt, own isolated p-well), XMSL1 and XMSR1..4 (lvt sinks)
 N_LL = (6.0, 0.5, 1)
 N_SINK = (2.2, 4.0, 1)
-# salvo_sum XMA1 (lvt pfet 42/0.35), XMA2 (lvt 15/0.5)
+# salvo_sum XMA1 (lvt pfet, own well at irt2), XMA2 (lvt): the class-AB control
 P_A1 = (16.0, 0.35, 3)
 N_A2 = (5.75, 0.5, 3)
-# salvo_sum XMLR (lvt 240/0.5), XMKT and XMKB (lvt 2/0.5)
-N_LR = (10.0, 0.5, 24)
+# salvo_sum XMLR (lvt, own isolated p-well): drawn as two halves; XMKT (own isolated p-well), XMKB
+N_LR = (10.0, 0.5, 12)
 N_K = (2.0, 0.5, 1)
-# salvo_output XMOP (600/0.5, 60 fingers), XMON (lvt 120/0.5, 12 fingers)
+# salvo_output XMOP: one row of 60 fingers; XMON (lvt): one row
 P_OP = (10.0, 0.5, 60)
 N_ON = (10.0, 0.5, 12)
 # salvo_output enable gates and off switches
@@ -78,33 +85,53 @@ N_HB, P_HB = (0.42, 0.15, 1), (0.84, 0.15, 1)       # XG7, XG8 (hb = NOT hold)
 N_ND, P_ND = (1.0, 0.15, 1), (1.0, 0.15, 1)         # XG1 XG2 XG9 XG5, XG3 XG4 XG10
 P_ON = (2.0, 0.15, 1)                               # XG6
 N_SWN, P_SWP = (2.0, 0.15, 1), (4.0, 0.15, 1)       # XMSWN, XMSWP
-# dummies: one finger of their row's unit, the P pair's four (wide enough to stack)
-P_PAIR_DUMMY_NF = 4
-# poly resistors (kit PCell l): XRN1 XRN2 1p41 l=3.5; XRD1 XRD2 0p69 l=1.8; XRW 0p35 l=180 drawn
-# as a snake of 12 segments (Magic extracts the snake's l, bends included, within 0.1 % of 180);
-# XRL XRT XRB 5p73 l=0.51 (Magic's P+poly.1a refuses l 0.5); XRG 5p73 l=1; XRZ1 XRZ2 1p41 l=1
+# dummy fingers at each row's ends (the P pair's wide enough to give its edge gates a neighbour)
+DUMMY_NF, P_PAIR_DUMMY_NF = 1, 2
+# poly resistors (kit PCell l): XRN1 XRN2 1p41; XRD1 XRD2 0p69; XRW 0p35 l=180 drawn as a snake
+# of R_W segments (Magic extracts the snake's l, bends included, within 0.1 % of 180); XRL XRT
+# XRB 5p73 l=0.51 (Magic's P+poly.1a refuses l 0.5); XRG 5p73; XRZ1 XRZ2 1p41
 R_N, R_D, R_S, R_G, R_Z = 3.5, 1.8, 0.51, 1.0, 1.0
 R_W = (15.23, 12)
-# salvo_output CM1, CM2 (cap_mim_m3_1 32 x 32 um): each four 16 x 16 units, 2 x 2
+# salvo_output XCM1A..D, XCM2A..D (cap_mim_m3_1): each array 2 x 2 units of C_UNIT x C_UNIT um
 C_UNIT = 16.0
+C_ARRAY = (2, 2)
+
+# ---- currents for the straps (mA): a pad shorted to a rail draws about 1.8 V / 0.2 kOhm through
+# R_iso, and the kit's tech LEF gives the densities (mA/um of width, mA a via; Tj 90 C)
+I_SHORT = 9.0
+J_M12, J_M34 = 2.8, 6.8
+I_MCON, I_VIA1, I_VIA23 = 0.36, 0.29, 0.48
 
 # ---- layout grid (um)
-TRACK_W, TRACK_PITCH, RAIL_W = 0.4, 0.7, 1.2     # metal4 tracks; vdd and vss wider
-STUB_W, RISER_PITCH = 0.4, 0.7                   # metal3 stubs and risers
-GROUP_GAP = 2.5                                  # between wells of different nets
-DNW_IN = 2.4                                     # deep n-well edge to the devices' rings
-DNW_GAP = 7.0                                    # between deep n-wells (dnwell.3: 6.3)
-ROW_GAP = 7.0                                    # row N top to row P bottom (nwell to dnwell 4.5)
-STACK_GAP = 2.2                                  # between the two rows of a quad
-CAP_SPAN = 42.0                                  # a MIM array with its straps, channel to channel
-OUTER_RING = 2.0                                 # the core's substrate ring, outside everything
+DIFF_GAP = 0.27         # between abutted units' diffusions (difftap.3)
+RES_GAP = 0.48          # between abutted resistors' poly (the generator's own array pitch)
+TRACK_W, TRACK_SP = 0.4, 0.3     # metal3 tracks
+M2_W = 0.26             # a finger's metal2 riser
+ROW_CLEAR = 0.45        # a row's outermost shape to its nearest track's edge
+RING_T = 0.5            # tap ring width
+RING_IN = 0.9           # ring's inner edge to the nearest unit's cell edge, left and right
+RING_TRACK = 0.45       # ring to the nearest track's edge
+GROUP_GAP = 0.7         # between two groups' outlines (tap rings, n-wells)
+NW_ENC = 0.3            # n-well beyond an n tap ring
+NW_GAP = 1.4            # between n-wells of different nets
+DNW_ENC = 2.4           # deep n-well edge beyond its p-well's ring
+NWR_OUT, NWR_W = 0.5, 1.8        # n-well ring around a deep n-well: outside, width
+DNW_GAP = 7.0           # between deep n-wells (dnwell.3: 6.3)
+DNW_NW_GAP = 4.6        # deep n-well to another n-well (4.5)
+SPINE_W = 0.4           # metal4 spines
+IN_GAP = 3.2            # between the bands: room for inp and inm
+SUB_RING = 1.0          # a forward-biased well's substrate ring, beyond its n-well
+OUTER = 1.0             # the core's outer substrate ring beyond everything
 
 NFET, NLVT, PFET, PLVT = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
-LAYERS = dict(nwell=(64, 20), dnwell=(64, 18), tap=(65, 44), nsdm=(93, 44), psdm=(94, 20),
-              licon=(66, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44),
-              m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20),
-              m4lbl=(71, 5), diff=(65, 20))
+LAYERS = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), nsdm=(93, 44),
+              psdm=(94, 20), poly=(66, 20), licon=(66, 44), li=(67, 20), mcon=(67, 44),
+              m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44),
+              m4=(71, 20), m3lbl=(70, 5), m4lbl=(71, 5), lvtn=(125, 44), hvtp=(78, 44),
+              rpm=(86, 20), npc=(95, 20))
+SPACE = dict(m2=0.14, m3=0.3, m4=0.3)
+FILL = {"mos": ("nsdm", "psdm", "lvtn", "hvtp"), "res": ("psdm", "rpm", "npc")}
 
 
 def sn(v):
@@ -112,162 +139,94 @@ def sn(v):
 
 
 # ---------------------------------------------------------------------------- the netlist drawn
-def mos(name, model, size, d, g, s, b):
-    return dict(kind="mos", name=name, model=model, w=size[0], l=size[1], nf=size[2],
-                nets=dict(d=d, g=g, s=s, b=b))
+def mos(name, model, size, d, g, s, b, nf=None):
+    return dict(kind="mos", name=name, model=model, w=size[0], l=size[1],
+                nf=nf or size[2], nets=dict(d=d, g=g, s=s, b=b), dummy=False)
 
 
-def dummy(model, size, b, nf=1):
-    return mos("dummy", model, (size[0], size[1], nf), b, b, b, b)
+def dummy(model, size, b, nf=DUMMY_NF):
+    u = mos("dummy", model, size, b, b, b, b, nf)
+    u["dummy"] = True
+    return u
 
 
 def res(name, model, l, a, z, snake=None):
-    return dict(kind="res", name=name, model=model, l=l, snake=snake, nets=dict(a=a, z=z, b="vss"))
+    return dict(kind="res", name=name, model=model, l=l, snake=snake,
+                nets=dict(a=a, z=z, b="vss"), dummy=False)
 
 
-def groups():
-    """Rows of groups: (well, body, devices). well: sub (p substrate), nw (n-well), dnw (isolated
-    p-well over deep n-well), ring = substrate guard ring around the group."""
-    # -- row N, input stage
-    mir_n = [dummy(NFET, N_MIR, "vss")]
-    for u in "1230":
-        mir_n.append(mos(f"XMM{u}A", NFET, N_MIR0 if u == "0" else N_MIR, "xn" if u == "0" else "sn", "xn", "vss", "vss"))
-    for u in "0321":
-        mir_n.append(mos(f"XMM{u}B", NFET, N_MIR0 if u == "0" else N_MIR, "xn" if u == "0" else "sn", "xn", "vss", "vss"))
-    mir_n.append(dummy(NFET, N_MIR, "vss"))
-    # the N pair and XMRN: body at sn (the degenerated tail), so the pair's threshold does not
-    # move with common mode; hence the isolated p-well
-    # cross-coupled quad: columns (near the channel, far from it) A B / B A, dummy columns
-    npair = [(dummy(NLVT, N_PAIR, "sn"), dummy(NLVT, N_PAIR, "sn")),
-             (mos("XMN1A", NLVT, N_PAIR, "dn1", "inp", "n1", "sn"),
-              mos("XMN2A", NLVT, N_PAIR, "dn2", "inm", "n2", "sn")),
-             (mos("XMN2B", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
-              mos("XMN1B", NLVT, N_PAIR, "dn1", "inp", "n1", "sn")),
-             (dummy(NLVT, N_PAIR, "sn"), dummy(NLVT, N_PAIR, "sn")),
-             mos("XMRN", NLVT, N_RN, "xp", "vrn", "sn", "sn")]
-    nsum = [dummy(NLVT, N_SUM, "vss")]
-    for u in "ABABBABA":
-        nsum.append(mos("XMN" + ("1" if u == "A" else "2"), NLVT, N_SUM,
-                        "dp2" if u == "A" else "dp1", "bl", "vss", "vss"))
-    nsum.append(dummy(NLVT, N_SUM, "vss"))
-    nsumc = [dummy(NLVT, N_SUMC, "vss")]
-    for u in "ABABBABA":
-        nsumc.append(mos("XMNC" + ("1" if u == "A" else "2"), NLVT, N_SUMC,
-                         "bl" if u == "A" else "irb2", "vcn", "dp2" if u == "A" else "dp1", "vss"))
-    nsumc.append(dummy(NLVT, N_SUMC, "vss"))
-    row_n = [
-        ("sub", "vss", [mos("XMTN", NFET, N_TN, "sn", "vbn", "vss", "vss"),
-                        mos("XMW", NFET, N_W, "bp", "vbn", "vss", "vss")] + mir_n +
-         [res("dummy", "1p41", R_N, "vss", "vss"), res("XRN1", "1p41", R_N, "n1", "sn"),
-          res("XRN2", "1p41", R_N, "n2", "sn"), res("dummy", "1p41", R_N, "vss", "vss")]),
-        ("dnw", "sn", npair),
-        ("sub", "vss", nsum + nsumc + [
-            mos("XMF2", NLVT, N_F2, "isr", "van", "bl", "vss"),
-            mos("XMSL1", NLVT, N_SINK, "xl", "vcn", "vss", "vss")] +
-         [mos(f"XMSR{i}", NLVT, N_SINK, "gp", "vcn", "vss", "vss") for i in range(1, 5)] + [
-            mos("XMA2", NLVT, N_A2, "irt2", "van", "irb1", "vss"),
-            mos("XMKB", NLVT, N_K, "dp1", "dp1", "vss", "vss"),
-            res("XRB", "5p73", R_S, "irb1", "irb2"), res("XRG", "5p73", R_G, "irb1", "gn")]),
-        # the lvt followers, body at source so that the level shifts carry no body effect:
-        # each its own isolated p-well (xl, gp)
-        ("dnw", "xl", [mos("XMLL", NLVT, N_LL, "vdd", "isr", "xl", "xl")]),
-        ("sub", "vss", [mos("XMON", NLVT, N_ON, "out", "gn", "son", "vss")]),
-        ("dnw", "gp", [mos("XMLR", NLVT, N_LR, "vdd", "irt2", "gp", "gp")]),
-        ("sub", "vss", [res("XRZ1", "1p41", R_Z, "out", "zp"),
-                        res("XRZ2", "1p41", R_Z, "out", "zn"),
-                        mos("XG7", NFET, N_HB, "hb", "hold", "vss", "vss"),
-                        mos("XG1", NFET, N_ND, "nd", "en", "x1", "vss"),
-                        mos("XG2", NFET, N_ND, "x1", "ok", "x2", "vss"),
-                        mos("XG9", NFET, N_ND, "x2", "hb", "vss", "vss"),
-                        mos("XG5", NFET, N_ND, "on", "nd", "vss", "vss"),
-                        mos("XMSWN", NFET, N_SWN, "gn", "nd", "vss", "vss")]),
-        # the top clamp, body at its source dn1 so that it turns on at one lvt threshold below
-        # vdd: its own isolated p-well
-        ("dnw", "dn1", [mos("XMKT", NLVT, N_K, "vdd", "vdd", "dn1", "dn1")]),
-    ]
-    # -- row P
-    pdum = (dummy(PFET, P_PAIR, "bp", P_PAIR_DUMMY_NF), dummy(PFET, P_PAIR, "bp", P_PAIR_DUMMY_NF))
-    ppair = [pdum,
-             (mos("XMP1A", PFET, P_PAIR, "dp1", "inp", "s1", "bp"),
-              mos("XMP2A", PFET, P_PAIR, "dp2", "inm", "s2", "bp")),
-             (mos("XMP2B", PFET, P_PAIR, "dp2", "inm", "s2", "bp"),
-              mos("XMP1B", PFET, P_PAIR, "dp1", "inp", "s1", "bp")),
-             pdum,
-             mos("XMRP", PFET, P_RP, "xn", "vrp", "tp", "bp")]
-    mir_p = [dummy(PFET, P_MIR, "vdd")]
-    for u in "1230":
-        mir_p.append(mos(f"XMQ{u}A", PFET, P_MIR0 if u == "0" else P_MIR, "xp" if u == "0" else "tp", "xp", "vdd", "vdd"))
-    for u in "0321":
-        mir_p.append(mos(f"XMQ{u}B", PFET, P_MIR0 if u == "0" else P_MIR, "xp" if u == "0" else "tp", "xp", "vdd", "vdd"))
-    mir_p.append(dummy(PFET, P_MIR, "vdd"))
-    psum = [dummy(PFET, P_SUM, "vdd")]
-    for u in "ABABBABA":
-        psum.append(mos("XMP" + ("1" if u == "A" else "2"), PFET, P_SUM,
-                        "dn2" if u == "A" else "dn1", "xl", "vdd", "vdd"))
-    psum.append(dummy(PFET, P_SUM, "vdd"))
-    psumc = [dummy(PFET, P_SUMC, "vdd")]
-    for u in "ABABBABA":
-        psumc.append(mos("XMPC" + ("1" if u == "A" else "2"), PFET, P_SUMC,
-                         "isl" if u == "A" else "irt1", "vcp", "dn2" if u == "A" else "dn1", "vdd"))
-    psumc.append(dummy(PFET, P_SUMC, "vdd"))
-    row_p = [
-        # the P pair and XMRP in their own forward-biased well at bp, a substrate ring around it
-        ("nw_ring", "bp", ppair),
-        # the P pair's source resistors and the well-bias resistor; the top sense resistors
-        ("sub", "vss", [res("dummy", "0p69", R_D, "vss", "vss"),
-                        res("XRD1", "0p69", R_D, "tp", "s1"), res("XRD2", "0p69", R_D, "tp", "s2"),
-                        res("dummy", "0p69", R_D, "vss", "vss"),
-                        res("XRW", "0p35", 180, "tp", "bp", snake=R_W),
-                        res("XRL", "5p73", R_S, "isl", "isr"),
-                        res("XRT", "5p73", R_S, "irt1", "irt2")]),
-        ("nw", "vdd", [mos("XMTP", PFET, P_TP, "tp", "vbp", "vdd", "vdd")] + mir_p + psum + psumc),
-        ("nw", "isr", [mos("XMF1", PLVT, P_F1, "bl", "vap", "isr", "isr")]),
-        ("nw", "irt2", [mos("XMA1", PLVT, P_A1, "irb1", "vap", "irt2", "irt2")]),
-        ("nw", "vdd", [mos("XMOP", PFET, P_OP, "out", "gp", "vdd", "vdd"),
-                       mos("XG8", PFET, P_HB, "hb", "hold", "vdd", "vdd"),
-                       mos("XG3", PFET, P_ND, "nd", "en", "vdd", "vdd"),
-                       mos("XG4", PFET, P_ND, "nd", "ok", "vdd", "vdd"),
-                       mos("XG10", PFET, P_ND, "nd", "hb", "vdd", "vdd"),
-                       mos("XG6", PFET, P_ON, "on", "nd", "vdd", "vdd"),
-                       mos("XMSWP", PFET, P_SWP, "gp", "on", "vdd", "vdd")]),
-    ]
-    caps = [("XCM1", "zp", "irt2"), ("XCM2", "zn", "gn")]
-    return row_n, row_p, caps
+def res_dummy(model, l):
+    u = res("dummy", model, l, "vss", "vss")
+    u["dummy"] = True
+    return u
+
+
+def with_dummies(units, nf=DUMMY_NF):
+    """A row's units with a dummy of the first unit's size at each end."""
+    u = units[0]
+    return [dummy(u["model"], (u["w"], u["l"]), u["nets"]["b"], nf)] + units + \
+        [dummy(u["model"], (u["w"], u["l"]), u["nets"]["b"], nf)]
+
+
+class Row:
+    """Units abutted left to right. orient "up": drains (resistors' z) on the upper side, sources,
+    gates (resistors' a) on the lower side; "down" the other way. lo, hi: nets of the tracks on
+    each side, nearest the row first (the rest follow in the order met, left to right)."""
+
+    def __init__(self, units, orient="up", lo=(), hi=(), wide=None, vias=None, share=False):
+        self.units, self.orient, self.order = units, orient, {"lo": list(lo), "hi": list(hi)}
+        self.share = share              # outermost upper track shared with the next row
+        self.wide = wide or {}          # net: track width
+        self.vias = vias or {}          # net: (via1, via2) a finger, metal2 width
+
+
+class Group:
+    """Rows in one ring. well: sub (p tap ring), nw (n-well, n tap ring), nwsub (nw with a
+    substrate ring outside), dnw (isolated p-well: p tap ring, deep n-well, n-well ring at vdd)."""
+
+    def __init__(self, name, well, body, rows):
+        self.name, self.well, self.body, self.rows = name, well, body, rows
 
 
 # ---------------------------------------------------------------------------- Magic devices
-def cell_key(d):
-    if d["kind"] == "mos":
-        return f"D_{d['model']}_w{d['w']}_l{d['l']}_nf{d['nf']}".replace(".", "p")
-    if d["snake"]:
-        return f"D_res_{d['model']}_snake{d['snake'][0]}x{d['snake'][1]}".replace(".", "p")
-    return f"D_res_{d['model']}_l{d['l']}".replace(".", "p")
+def side_of(orient, term):
+    """lo or hi: where a row's terminal goes."""
+    up = orient == "up"
+    return {"s": "lo" if up else "hi", "g": "lo" if up else "hi",
+            "d": "hi" if up else "lo", "a": "lo" if up else "hi", "z": "hi" if up else "lo"}[term]
 
 
-def magic_devices(devs):
-    """Writes and runs the Tcl that draws each distinct device with the kit's generator."""
+def cell_key(u, orient):
+    if u["kind"] == "mos":
+        gs = side_of(orient, "g")
+        if u["dummy"]:
+            gs = "hi" if gs == "lo" else "lo"
+        return f"D_{u['model']}_w{u['w']}_l{u['l']}_nf{u['nf']}_{gs}".replace(".", "p")
+    if u["snake"]:
+        return f"D_res_{u['model']}_snake{u['snake'][0]}x{u['snake'][1]}".replace(".", "p")
+    return f"D_res_{u['model']}_l{u['l']}".replace(".", "p")
+
+
+def magic_devices(keys):
+    """Writes and runs the Tcl that draws each distinct unit with the kit's generator."""
     tcl = ["drc off", "proc gen {name dev params} {", "  load $name -force", "  box 0 0 0 0",
            "  set p [sky130::${dev}_defaults]", "  foreach {k v} $params { dict set p $k $v }",
            "  magic::gencell sky130::$dev I {*}$p", "}"]
-    seen = []
-    for d in devs:
-        key = cell_key(d)
-        if key in seen:
-            continue
-        seen.append(key)
-        if d["kind"] == "mos":
-            prm = f"w {d['w']} l {d['l']} nf {d['nf']} topc 1 botc 1 guard 1 viagr 100"
-            tcl.append(f"gen {key} sky130_fd_pr__{d['model']} {{{prm}}}")
-        elif d["kind"] == "res":
-            if d["snake"]:
-                prm = f"l {d['snake'][0]} nx {d['snake'][1]} snake 1 viagr 100"
-            else:
-                prm = f"l {d['l']} viagr 100"
-            tcl.append(f"gen {key} sky130_fd_pr__res_high_po_{d['model']} {{{prm}}}")
-    tcl.append(f"gen D_mim sky130_fd_pr__cap_mim_m3_1 {{w {C_UNIT} l {C_UNIT} nx 2 ny 2}}")
-    seen.append("D_mim")
+    for key, u in keys.items():
+        if key == "D_mim":
+            tcl.append(f"gen D_mim sky130_fd_pr__cap_mim_m3_1 {{w {C_UNIT} l {C_UNIT} "
+                       f"nx {C_ARRAY[0]} ny {C_ARRAY[1]}}}")
+        elif u["kind"] == "mos":
+            top = 1 if key.endswith("_hi") else 0
+            prm = f"w {u['w']} l {u['l']} nf {u['nf']} guard 0 topc {top} botc {1 - top}"
+            tcl.append(f"gen {key} sky130_fd_pr__{u['model']} {{{prm}}}")
+        elif u["snake"]:
+            prm = f"l {u['snake'][0]} nx {u['snake'][1]} snake 1 guard 0"
+            tcl.append(f"gen {key} sky130_fd_pr__res_high_po_{u['model']} {{{prm}}}")
+        else:
+            tcl.append(f"gen {key} sky130_fd_pr__res_high_po_{u['model']} {{l {u['l']} guard 0}}")
     tcl += ["load devlib -force"]
-    for i, key in enumerate(seen):
+    for i, key in enumerate(keys):
         tcl += [f"box {i * 80}um 0 {i * 80}um 0", f"getcell {key}"]
     tcl += [f"gds write {OUT}/salvo_core_devices.gds", "quit -noprompt"]
     path = os.path.join(OUT, "salvo_core_devices.tcl")
@@ -286,421 +245,971 @@ class Drawing:
         self.ly = db.Layout()
         self.ly.read(os.path.join(OUT, "salvo_core_devices.gds"))
         self.top = self.ly.create_cell(TOP)
-        self.cell = self.top                 # where rect() and place() draw
-        self.extent = {"N": [], "P": []}     # outlines of the rows' columns and wells
         self.lay = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
-        self.pins = {"P": [], "N": []}     # (net, x, [ys]) for each channel
         self.geo = {}
+        self.tagged = {"m2": [], "m3": [], "m4": []}    # (net, box) for the net check
+        self.buses = []          # metal3 tracks and straps: dict(net, y, x0, x1, w)
+        self.length = {}         # net: metal3 and metal4 strap length (um), centre lines
+        self.straps = []         # rows of the straps table
 
-    def rect(self, k, x0, y0, x1, y1):
-        self.cell.shapes(self.lay[k]).insert(db.DBox(sn(min(x0, x1)), sn(min(y0, y1)),
-                                                    sn(max(x0, x1)), sn(max(y0, y1))))
+    # -- primitives
+    def rect(self, k, x0, y0, x1, y1, net=None):
+        b = db.DBox(sn(min(x0, x1)), sn(min(y0, y1)), sn(max(x0, x1)), sn(max(y0, y1)))
+        self.top.shapes(self.lay[k]).insert(b)
+        if net is not None and k in self.tagged:
+            self.tagged[k].append((net, b))
+        return b
 
-    def via1(self, x, y):
+    def via1(self, x, y, net=None, horiz=False):
+        """via1 with its pads: horiz puts the metal1 pad's long side along x (on a gate bar)."""
         self.rect("via1", x - .075, y - .075, x + .075, y + .075)
-        self.rect("m1", x - .13, y - .16, x + .13, y + .16)
-        self.rect("m2", x - .13, y - .16, x + .13, y + .16)
+        if horiz:
+            self.rect("m1", x - .16, y - .13, x + .16, y + .13)
+        else:
+            self.rect("m1", x - .13, y - .16, x + .13, y + .16)
+        self.rect("m2", x - .13, y - .16, x + .13, y + .16, net)
 
-    def via2(self, x, y):
+    def via2(self, x, y, net=None):
         self.rect("via2", x - .1, y - .1, x + .1, y + .1)
-        self.rect("m2", x - .185, y - .185, x + .185, y + .185)
-        self.rect("m3", x - .2, y - .2, x + .2, y + .2)
+        self.rect("m2", x - .14, y - .185, x + .14, y + .185, net)
+        self.rect("m3", x - .2, y - .2, x + .2, y + .2, net)
 
-    def via3(self, x, y):
+    def via3(self, x, y, net=None):
         self.rect("via3", x - .1, y - .1, x + .1, y + .1)
-        self.rect("m3", x - .2, y - .2, x + .2, y + .2)
-        self.rect("m4", x - .2, y - .2, x + .2, y + .2)
-
-    def mcon(self, x, y):
-        self.rect("mcon", x - .085, y - .085, x + .085, y + .085)
-        self.rect("m1", x - .145, y - .115, x + .145, y + .115)
+        self.rect("m3", x - .2, y - .2, x + .2, y + .2, net)
+        self.rect("m4", x - .2, y - .2, x + .2, y + .2, net)
 
     def shapes(self, cell, key):
         return [p.bbox().to_dtype(self.ly.dbu) for p in
                 db.Region(cell.begin_shapes_rec(self.lay[key])).merged().each()]
 
+    def place(self, key, dx, dy):
+        self.top.insert(db.DCellInstArray(self.ly.cell(key).cell_index(),
+                                          db.DTrans(db.DVector(sn(dx), sn(dy)))))
+
     def analyse(self, key):
-        """Where the generator put the device's strips, gate pads, ring and terminals."""
+        """Where the generator put a unit's diffusion, strips, gate pads or terminals."""
         if key in self.geo:
             return self.geo[key]
         cell = self.ly.cell(key)
-        g = {"cell": cell}
-        tap = self.shapes(cell, "tap")
-        g["ring"] = tap[0] if tap else None
+        g = {"bbox": cell.dbbox()}
         m1 = self.shapes(cell, "m1")
-        rx1 = g["ring"].right
-        g["ringm1"] = [b for b in m1 if b.left > rx1 - 0.4][0]
-        rest = [b for b in m1 if b.left <= rx1 - 0.4]
         diff = self.shapes(cell, "diff")
-        if diff:                                   # a transistor
-            dbox = diff[0]
-            g["diff"] = dbox
-            g["strips"] = sorted([b for b in rest if b.bottom >= dbox.bottom - .01 and
-                                  b.top <= dbox.top + .01], key=lambda b: b.left)
-            g["top"] = [b for b in rest if b.bottom >= dbox.top]
-            g["bot"] = [b for b in rest if b.top <= dbox.bottom]
-        else:                                      # a poly resistor: terminal pads
-            if rest:
-                g["terms"] = sorted(rest, key=lambda b: (b.bottom, b.left))
-            else:                                  # the snake: li terminals only
+        if diff:
+            d = diff[0]
+            g["diff"] = d
+            g["strips"] = sorted([b for b in m1 if b.bottom >= d.bottom - .01 and
+                                  b.top <= d.top + .01], key=lambda b: b.left)
+            g["pads"] = {"hi": [b for b in m1 if b.bottom >= d.top],
+                         "lo": [b for b in m1 if b.top <= d.bottom]}
+            g["body"] = d
+        else:
+            poly = self.shapes(cell, "poly")
+            body = poly[0]
+            for p in poly[1:]:
+                body = body + p
+            g["body"] = body
+            if m1:
+                g["heads"] = sorted(m1, key=lambda b: b.bottom)
+            else:                                   # the snake: li terminals at its bottom
                 li = [b for b in self.shapes(cell, "li") if b.width() < 1.0 and b.height() < 3]
                 g["terms"] = sorted(li, key=lambda b: b.left)
-                g["li_terms"] = True
         self.geo[key] = g
         return g
 
-    def place(self, key, dx, dy):
-        cell = self.ly.cell(key)
-        self.cell.insert(db.DCellInstArray(cell.cell_index(),
-                                           db.DTrans(db.DVector(sn(dx), sn(dy)))))
+    def track(self, net, y, x0, x1, w=TRACK_W):
+        b = dict(net=net, y=sn(y), x0=sn(x0), x1=sn(x1), w=w)
+        self.rect("m3", x0, y - w / 2, x1, y + w / 2, net)
+        self.buses.append(b)
+        self.length[net] = self.length.get(net, 0) + (x1 - x0)
+        return b
 
-    def column(self, entry, x, ybase, row):
-        """One device, or a stack of two (near the channel, far from it) whose stubs interleave:
-        the far one's gate and body stubs 0.8 um further out, its drain and source stubs 0.8 um
-        further from the centre."""
-        if isinstance(entry, dict):
-            xn, r, w = self.device(entry, x + 1.1, ybase, row)
-            return xn + 0.5, [r], [w] if w else []
-        near, far = entry
-        ring = self.analyse(cell_key(far))["ring"]
-        if ring.width() < 2.6:
-            sys.exit(f"{far['name']}: too narrow to stack (its stubs would meet the near one's)")
-        xn, r1, w1 = self.device(near, x + 2.0, ybase, row, 0.1)
-        yfar = r1.top + STACK_GAP if row == "N" else r1.bottom - STACK_GAP
-        xf, r2, w2 = self.device(far, x + 2.0, yfar, row, 0.9, 0.8)
-        return max(xn, xf) + 0.5, [r1, r2], [w for w in (w1, w2) if w]
+    def extend(self, b, x):
+        """A track drawn on to reach x."""
+        if x - .2 < b["x0"]:
+            self.rect("m3", x - .2, b["y"] - b["w"] / 2, b["x0"], b["y"] + b["w"] / 2, b["net"])
+            self.length[b["net"]] += b["x0"] - x
+            b["x0"] = sn(x - .2)
+        if x + .2 > b["x1"]:
+            self.rect("m3", b["x1"], b["y"] - b["w"] / 2, x + .2, b["y"] + b["w"] / 2, b["net"])
+            self.length[b["net"]] += x - b["x1"]
+            b["x1"] = sn(x + .2)
 
-    # -- one device (ring's left edge at rl); row N stubs run down, row P stubs up
-    def device(self, d, rl, ybase, row, gb_off=0.0, ds_off=0.0):
-        key = cell_key(d)
-        g = self.analyse(key)
-        ring = g["ring"]
-        ox = sn(rl - ring.left)
-        oy = sn(ybase - ring.bottom) if row == "N" else sn(ybase - ring.top)
-        self.place(key, ox, oy)
-        r = ring.moved(db.DVector(ox, oy))
-        xg, xb = sn(r.left - 0.6 - gb_off), sn(r.right + 0.6 + gb_off)
-        cy = sn(r.center().y)
-        nets = d["nets"]
-        pins = []
-        # body: the ring's right metal1
-        rm = g["ringm1"].moved(db.DVector(ox, oy))
-        xr = sn(rm.center().x)
-        self.via1(xr, cy)
-        self.rect("m2", xr - .13, cy - .2, xb + .2, cy + .2)
-        self.via2(xb, cy)
-        pins.append((nets["b"], xb, [cy]))
-        if d["kind"] == "mos":
-            cx = sn(g["diff"].moved(db.DVector(ox, oy)).center().x)
-            xd, xs = sn(cx - 0.4 - ds_off), sn(cx + 0.4 + ds_off)
-            yu, yl = sn(r.top + 0.55), sn(r.bottom - 0.55)
-            dx_, sx_ = [xd], [xs]
-            for k, s in enumerate(g["strips"]):
-                s = s.moved(db.DVector(ox, oy))
-                # each finger's via at the end of its strip nearer its strap, so that drain and
-                # source straps do not run side by side over the fingers
-                sx = sn(s.center().x)
-                if k % 2 == 1:                      # drains between gates, sources at the ends
-                    sy = sn(s.top - 0.16)
-                    self.via1(sx, sy)
-                    self.rect("m2", sx - .13, sy, sx + .13, yu)
-                    dx_.append(sx)
-                else:
-                    sy = sn(s.bottom + 0.16)
-                    self.via1(sx, sy)
-                    self.rect("m2", sx - .13, yl, sx + .13, sy)
-                    sx_.append(sx)
-            self.rect("m2", min(dx_) - .2, yu - .2, max(dx_) + .2, yu + .2)
-            self.rect("m2", min(sx_) - .2, yl - .2, max(sx_) + .2, yl + .2)
-            self.via2(xd, yu)
-            self.via2(xs, yl)
-            pins.append((nets["d"], xd, [yu]))
-            pins.append((nets["s"], xs, [yl]))
-            gys = []
-            for side in ("top", "bot"):
-                pads = [p.moved(db.DVector(ox, oy)) for p in g[side]]
-                if not pads:
-                    continue
-                if side == "top":
-                    y0 = min(p.bottom for p in pads)
-                    y1 = y0 + 0.32
-                else:
-                    y1 = max(p.top for p in pads)
-                    y0 = y1 - 0.32
-                self.rect("m1", xg - .2, y0, max(p.right for p in pads), y1)
-                gy = sn((y0 + y1) / 2)
-                self.via1(xg, gy)
-                self.via2(xg, gy)
-                gys.append(gy)
-            pins.append((nets["g"], xg, gys))
-        else:
-            terms = [t.moved(db.DVector(ox, oy)) for t in g["terms"]]
-            cx = sn(r.center().x)
-            if g.get("li_terms"):                   # snake: both ends at the bottom
-                for t, net in zip(terms, (nets["a"], nets["z"])):
-                    tx = sn(t.center().x)
-                    self.rect("m1", t.left, t.bottom, t.right, t.top)
-                    for yy in (t.bottom + 0.3, t.center().y, t.top - 0.3):
-                        self.rect("mcon", tx - .085, yy - .085, tx + .085, yy + .085)
-                    ty = sn(t.center().y)
-                    self.via1(tx, ty)
-                    self.via2(tx, ty)
-                    pins.append((net, tx, [ty]))
-            else:                                   # straight: a below, z above
-                for t, net, tx in ((terms[0], nets["a"], sn(cx + 0.4)),
-                                   (terms[-1], nets["z"], sn(cx - 0.4))):
-                    ty = sn(t.center().y)
-                    self.rect("m1", sn(t.center().x), ty - .16, tx, ty + .16)
-                    self.via1(tx, ty)
-                    self.via2(tx, ty)
-                    pins.append((net, tx, [ty]))
-        for p in pins:
-            self.pins[row].append(p)
-        well = None
-        nw = self.shapes(g["cell"], "nwell")
-        if nw:
-            well = nw[0].moved(db.DVector(ox, oy))
-        return xb, r, well
+    def via3s(self, x, y, net, n, wx):
+        """n via3 in an array centred at (x, y) within a spine of width wx."""
+        cols = max(1, int((wx - 0.2) / 0.4) + 1) if n > 1 else 1
+        rows = math.ceil(n / cols)
+        for i in range(cols):
+            for j in range(rows):
+                xx = x + (i - (cols - 1) / 2) * 0.4
+                yy = y + (j - (rows - 1) / 2) * 0.4
+                self.via3(sn(xx), sn(yy), net)
 
-    def tap_ring(self, box, width, ptype, net, row, nwell=False):
-        """A tap ring inside box (a substrate guard ring, or a deep n-well's n-well ring), tied
-        on metal1 along the side facing the channel."""
+    def others(self, net, layer):
+        r = db.Region()
+        for n, b in self.tagged[layer]:
+            if n != net:
+                r.insert(b.to_itype(self.ly.dbu))
+        return r
+
+    def free(self, reg, box, space):
+        probe = db.Region(box.enlarged(space - 0.005, space - 0.005).to_itype(self.ly.dbu))
+        return (probe & reg).is_empty()
+
+    def find_x(self, net, bs, xa, xb, w=SPINE_W, y_to=None, step=0.35):
+        """The first x from xa towards xb where a spine joining tracks bs (each drawn on to x)
+        meets no other net's metal3 or metal4."""
+        m3, m4 = self.others(net, "m3"), self.others(net, "m4")
+        ys = [b["y"] for b in bs] + ([y_to] if y_to is not None else [])
+        n = int(abs(xb - xa) / step) + 1
+        for i in range(n):
+            x = sn(xa + (i * step if xb >= xa else -i * step))
+            if not self.free(m4, db.DBox(x - w / 2, min(ys) - .2, x + w / 2, max(ys) + .2),
+                             SPACE["m4"]):
+                continue
+            ok = True
+            for b in bs:
+                e = db.DBox(min(x - .2, b["x0"]), b["y"] - b["w"] / 2,
+                            max(x + .2, b["x1"]), b["y"] + b["w"] / 2)
+                if not self.free(m3, e, SPACE["m3"]):
+                    ok = False
+                    break
+            if ok:
+                return x
+        sys.exit(f"no room for a spine of {net} between x {xa:.2f} and {xb:.2f}")
+
+    def spine(self, net, x, bs, w=SPINE_W, n3=1, y_to=None):
+        """A metal4 spine at x joining the tracks bs, each drawn on to x if short of it; y_to
+        draws the spine on to that y (a port at an edge)."""
+        if len(bs) < 1 or (len(bs) < 2 and y_to is None):
+            sys.exit(f"spine {net} at {x:.2f}: {len(bs)} tracks")
+        done = []
+        for b in sorted(bs, key=lambda b: -b["w"]):
+            self.extend(b, x)
+            if all(abs(b["y"] - y) > 0.45 for y in done):
+                self.via3s(x, b["y"], net, n3, w)
+                done.append(b["y"])
+        ys = [b["y"] for b in bs] + ([y_to] if y_to is not None else [])
+        y0, y1 = min(ys) - .2, max(ys) + .2
+        self.rect("m4", x - w / 2, y0, x + w / 2, y1, net)
+        self.length[net] = self.length.get(net, 0) + (y1 - y0)
+        return y0, y1
+
+    # -- rings
+    def ring(self, box, ptype, net, nwell=False, width=RING_T):
+        """A tap ring whose outer edge is box, strapped all round in metal1, contacts on every
+        side (kept 0.8 um from the corners)."""
         x0, y0, x1, y1 = box.left, box.bottom, box.right, box.top
         imp = "psdm" if ptype else "nsdm"
-        if nwell:
-            for b in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-                      (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
-                self.rect("nwell", *b)
-        t = 0.5
-        m = (width - t) / 2
-        tx0, ty0, tx1, ty1 = x0 + m, y0 + m, x1 - m, y1 - m
-        for b in ((tx0, ty0, tx1, ty0 + t), (tx0, ty1 - t, tx1, ty1),
-                  (tx0, ty0, tx0 + t, ty1), (tx1 - t, ty0, tx1, ty1)):
+        t = width
+        sides = ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1),
+                 (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1))
+        for b in sides:
             self.rect("tap", *b)
             self.rect("li", *b)
+            self.rect("m1", *b)
             self.rect(imp, b[0] - .125, b[1] - .125, b[2] + .125, b[3] + .125)
-        # licons around, mcons and metal1 on the side facing the channel
-        n = int((tx1 - tx0 - 1.6) / 0.5) + 1
-        yc = sn(ty0 + t / 2) if row == "N" else sn(ty1 - t / 2)
-        yo = sn(ty1 - t / 2) if row == "N" else sn(ty0 + t / 2)
+        if nwell:
+            self.rect("nwell", x0 - NW_ENC, y0 - NW_ENC, x1 + NW_ENC, y1 + NW_ENC)
+        xs = [sn(x0 + t / 2), sn(x1 - t / 2)]
+        ys = [sn(y0 + t / 2), sn(y1 - t / 2)]
+        n = int((x1 - x0 - 1.6) / 0.5) + 1
         for i in range(n):
-            xx = sn(tx0 + 0.8 + i * 0.5)
-            for yy in (yc, yo):
-                self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
-            self.rect("mcon", xx - .085, yc - .085, xx + .085, yc + .085)
-        n = int((ty1 - ty0 - 1.6) / 0.5) + 1
-        for i in range(n):
-            yy = sn(ty0 + 0.8 + i * 0.5)
-            for xx in (sn(tx0 + t / 2), sn(tx1 - t / 2)):
-                self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
-        self.rect("m1", tx0 + 0.3, yc - .16, tx1 - 0.3, yc + .16)
-        xp = sn(tx1 - 0.6)
-        self.via1(xp, yc)
-        self.via2(xp, yc)
-        self.pins[row].append((net, xp, [yc]))
-
-    def row(self, groups, x, ybase, row):
-        for well, body, devs in groups:
-            if well == "dnw":
-                x += DNW_GAP / 2
-                x0 = x
-                x += DNW_IN - 1.1 + 0.6
-            elif well == "nw_ring":
-                x += 2.0
-                x0 = x
-                x += 2.5
-            else:
-                x0 = x
-            boxes, wells = [], []
-            for d in devs:
-                x, r, w = self.column(d, x, ybase, row)
-                boxes += r
-                wells += w
-                cb = r[0] + r[-1]
-                self.extent[row].append(cb.enlarged(0.0, 0.8))      # with its straps
-            gb = boxes[0]
-            for b in boxes[1:]:
-                gb = gb + b
-            if wells:
-                wb = wells[0]
-                for b in wells[1:]:
-                    wb = wb + b
-                self.rect("nwell", wb.left, wb.bottom, wb.right, wb.top)
-                self.extent[row].append(wb)
-            if well == "dnw":
-                dn = gb.enlarged(DNW_IN, DNW_IN)
-                self.rect("dnwell", dn.left, dn.bottom, dn.right, dn.top)
-                # n-well ring: 0.5 outside the deep n-well, 1.3 inside, tied to vdd
-                self.tap_ring(dn.enlarged(0.5, 0.5), 1.8, False, "vdd", row, nwell=True)
-                self.extent[row].append(dn.enlarged(0.5, 0.5))
-                x = max(x, dn.right + 0.5) + DNW_GAP / 2
-            elif well == "nw_ring":
-                # the forward-biased well alone, with its own substrate guard ring at vss
-                gr = wb.enlarged(1.5, 1.5)
-                self.tap_ring(gr.enlarged(0.6, 0.6), 0.6, True, "vss", row)
-                self.extent[row].append(gr.enlarged(0.6, 0.6))
-                x = max(x, gr.right + 0.6) + GROUP_GAP
-            else:
-                x += GROUP_GAP
-        return x
-
-    def caps(self, caps, x, yn, yp):
-        g = self.ly.cell("D_mim")
-        top4 = [b for b in self.shapes(g, "m4") if b.width() > 5]
-        bot4 = [b for b in self.shapes(g, "m4") if b.width() <= 5]
-        m3 = self.shapes(g, "m3")
-        bb = m3[0]
-        for b in m3[1:] + top4 + bot4:
-            bb = bb + b
-        for name, tnet, bnet in caps:
-            ox = sn(x + 1.0 - bb.left)
-            oy = sn((yn + yp) / 2 - bb.center().y)
-            self.place("D_mim", ox, oy)
-            v = db.DVector(ox, oy)
-            b = bb.moved(v)
-            ytop, ybot = sn(b.top + 1.0), sn(b.bottom - 1.0)
-            for t in top4:
-                t = t.moved(v)
-                self.rect("m4", t.left, t.top - 0.5, t.right, ytop + 0.4)
-            for t in bot4:
-                t = t.moved(v)
-                self.rect("m4", t.left, ybot - 0.4, t.right, t.bottom + 0.5)
-            self.rect("m4", b.left, ytop - 0.4, b.right, ytop + 0.4)
-            self.rect("m4", b.left, ybot - 0.4, b.right, ybot + 0.4)
-            xc = sn(b.center().x)
-            self.via3(xc, ytop)
-            self.via3(xc, ybot)
-            self.pins["P"].append((tnet, xc, [ytop]))
-            self.pins["N"].append((bnet, xc, [ybot]))
-            x = b.right + 3.0
-        return x
-
-    def risers(self, xleft, xright, caps):
-        """A metal3 riser for each net with pins in both channels, left of the rows or right of
-        them, whichever side is nearer its pins (the MIM arrays' pins count at the right).
-        Returns the risers' x and where the MIM arrays start."""
-        xs, chans = {}, {}
-        for ch in ("N", "P"):
-            for net, x, _ in self.pins[ch]:
-                xs.setdefault(net, []).append(x)
-                chans.setdefault(net, set()).add(ch)
-        for _, tnet, bnet in caps:
-            for net, ch in ((tnet, "P"), (bnet, "N")):
-                xs.setdefault(net, []).append(xright + 20.0)
-                chans.setdefault(net, set()).add(ch)
-        cross = sorted(n for n in chans if len(chans[n]) == 2)
-        left = [n for n in cross if min(xs[n]) - xleft <= xright - max(xs[n])]
-        right = [n for n in cross if n not in left]
-        riser = {n: sn(xleft - 1.0 - i * RISER_PITCH) for i, n in enumerate(left)}
-        riser.update({n: sn(xright + 1.0 + i * RISER_PITCH) for i, n in enumerate(right)})
-        return riser, xright + 1.0 + len(right) * RISER_PITCH + 1.0
-
-    def channels(self, yn, yp, riser):
-        """Tracks for each channel, stubs from pins to tracks, risers between channels."""
-        tracks = {}
-        for ch, y0, sgn in (("N", yn, -1), ("P", yp, 1)):
-            nets = sorted({p[0] for p in self.pins[ch]},
-                          key=lambda n: (n not in ("vdd", "vss"), n))
-            y = y0 + sgn * 1.0
-            tr = {}
-            for n in nets:
-                w = RAIL_W if n in ("vdd", "vss") else TRACK_W
-                y += sgn * w / 2
-                tr[n] = sn(y)
-                y += sgn * (w / 2 + TRACK_PITCH - TRACK_W)
-            tracks[ch] = tr
-        ext = {}
-        for ch in ("N", "P"):
-            for net, x, ys in self.pins[ch]:
-                ty = tracks[ch][net]
-                lo, hi = min(ys + [ty]), max(ys + [ty])
-                self.rect("m3", x - STUB_W / 2, lo, x + STUB_W / 2, hi)
-                self.via3(x, ty)
-                e = ext.setdefault((ch, net), [x, x])
-                e[0], e[1] = min(e[0], x), max(e[1], x)
-        for n, xr in riser.items():
-            self.rect("m3", xr - STUB_W / 2, tracks["N"][n], xr + STUB_W / 2, tracks["P"][n])
-            for ch in ("N", "P"):
-                self.via3(xr, tracks[ch][n])
-                e = ext[(ch, n)]
-                e[0], e[1] = min(e[0], xr), max(e[1], xr)
-        for (ch, n), (a, b) in ext.items():
-            b = max(b, a + 1.0)                    # a one-pin track keeps the metal4 area rule
-            ext[(ch, n)][1] = b
-            w = RAIL_W if n in ("vdd", "vss") else TRACK_W
-            y = tracks[ch][n]
-            self.rect("m4", a - 0.2, y - w / 2, b + 0.2, y + w / 2)
-        return tracks, ext
-
-    def outer_ring(self, tracks, ext):
-        """The core's substrate guard ring: a p tap ring around everything, tied to both vss
-        tracks on its left side."""
-        b = self.top.dbbox().enlarged(OUTER_RING, OUTER_RING)
-        x0, y0, x1, y1 = sn(b.left), sn(b.bottom), sn(b.right), sn(b.top)
-        t = 0.5
-        for r in ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0, x0 + t, y1),
-                  (x1 - t, y0, x1, y1)):
-            self.rect("tap", *r)
-            self.rect("li", *r)
-            self.rect("psdm", r[0] - .125, r[1] - .125, r[2] + .125, r[3] + .125)
-        xl = sn(x0 + t / 2)
-        for i in range(int((x1 - x0 - 1.6) / 0.5) + 1):
             xx = sn(x0 + 0.8 + i * 0.5)
-            for yy in (sn(y0 + t / 2), sn(y1 - t / 2)):
-                self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
-        for i in range(int((y1 - y0 - 1.6) / 0.5) + 1):
+            for yy in ys:
+                for k in ("licon", "mcon"):
+                    self.rect(k, xx - .085, yy - .085, xx + .085, yy + .085)
+        n = int((y1 - y0 - 1.6) / 0.5) + 1
+        for i in range(n):
             yy = sn(y0 + 0.8 + i * 0.5)
-            for xx in (xl, sn(x1 - t / 2)):
-                self.rect("licon", xx - .085, yy - .085, xx + .085, yy + .085)
-            self.rect("mcon", xl - .085, yy - .085, xl + .085, yy + .085)
-        self.rect("m1", xl - .16, y0 + 0.6, xl + .16, y1 - 0.6)
-        for ch in ("N", "P"):
-            y = tracks[ch]["vss"]
-            self.via1(xl, y)
-            self.via2(xl, y)
-            self.via3(xl, y)
-            self.rect("m3", xl - .3, y - .3, xl + .3, y + .3)     # metal3 area (m3.6)
-            self.rect("m4", xl - .2, y - RAIL_W / 2, ext[(ch, "vss")][0], y + RAIL_W / 2)
+            for xx in xs:
+                for k in ("licon", "mcon"):
+                    self.rect(k, xx - .085, yy - .085, xx + .085, yy + .085)
+        return xs, ys
 
-    def labels(self, tracks, ext, ports):
-        for n in ports:
-            ch = "N" if n in tracks["N"] else "P"
-            a, b = ext[(ch, n)]
-            self.top.shapes(self.lay["m4lbl"]).insert(
-                db.DText(n, db.DTrans(db.DVector(sn((a + b) / 2), tracks[ch][n]))))
+    def tie(self, x, y, net):
+        """A ring's metal1 up to a track: via1 and via2 stacked."""
+        self.via1(x, y, net)
+        self.via2(x, y, net)
+
+    # -- rows
+    def place_row(self, row, x0, ylo):
+        """Places a row's units from x0 with their gate side's edge at ylo (orient up) or their
+        band's top at ylo + height (down). Returns the pins: (side, net, x, y, via1, via2, m2w)."""
+        pins, boxes, fill = [], [], {}
+        x = x0
+        height = self.row_height(row)
+        for k, u in enumerate(row.units):
+            key = cell_key(u, row.orient)
+            g = self.analyse(key)
+            body = g["body"]
+            ox = x - body.left
+            oy = ylo - body.bottom if row.orient == "up" or u["kind"] == "res" \
+                else ylo + height - body.top
+            ox, oy = sn(ox), sn(oy)
+            self.place(key, ox, oy)
+            v = db.DVector(ox, oy)
+            boxes.append(g["bbox"].moved(v))
+            end = "left" if k == 0 else "right" if k == len(row.units) - 1 else None
+            if u["kind"] == "mos":
+                pins += self.mos_pins(u, g, v, row, end)
+            else:
+                pins += self.res_pins(u, g, v, row, end)
+            x = body.moved(v).right + (DIFF_GAP if u["kind"] == "mos" else RES_GAP)
+            for k in FILL[u["kind"]]:
+                for s in self.shapes(self.ly.cell(key), k):
+                    fill.setdefault(k, []).append(s.moved(v))
+        # implants, the resistors' marker and the lvt layer drawn over the whole row, so that
+        # the abutted units' layers merge
+        for k, bs in fill.items():
+            if len(bs) > 1:
+                u = bs[0]
+                for b in bs[1:]:
+                    u = u + b
+                self.rect(k, u.left, u.bottom, u.right, u.top)
+        return pins, boxes
+
+    def row_height(self, row):
+        return max(self.analyse(cell_key(u, row.orient))["body"].height() for u in row.units)
+
+    def row_width(self, row):
+        w = 0
+        for u in row.units:
+            w += self.analyse(cell_key(u, row.orient))["body"].width()
+            w += DIFF_GAP if u["kind"] == "mos" else RES_GAP
+        return w - (DIFF_GAP if row.units[-1]["kind"] == "mos" else RES_GAP)
+
+    def mos_pins(self, u, g, v, row, end):
+        d = g["diff"].moved(v)
+        strips = [s.moved(v) for s in g["strips"]]
+        nets = u["nets"]
+        pins = []
+        pads = {s: [p.moved(v) for p in g["pads"][s]] for s in ("lo", "hi")}
+        if u["dummy"]:
+            # gate, drain, source and body together: pads barred, each strip bridged to the
+            # bars, the bars drawn on to the ring beside the row's end
+            for s in ("lo", "hi"):
+                if not pads[s]:
+                    continue
+                y0, y1 = min(p.bottom for p in pads[s]), max(p.top for p in pads[s])
+                xa, xb = min(p.left for p in pads[s]), max(p.right for p in pads[s])
+                xa, xb = min(xa, strips[0].left), max(xb, strips[-1].right)
+                if end == "left":
+                    xa = self.ring_x[0]
+                else:
+                    xb = self.ring_x[1]
+                self.rect("m1", xa, y0, xb, y1)
+                for st in strips:
+                    if s == "hi":
+                        self.rect("m1", st.left, st.top - .1, st.right, y0 + .1)
+                    else:
+                        self.rect("m1", st.left, y1 - .1, st.right, st.bottom + .1)
+            return pins
+        n1, n2, m2w = row.vias.get("*", (1, 1, M2_W))
+        for i, st in enumerate(strips):
+            term = "s" if i % 2 == 0 else "d"
+            net = nets[term]
+            n1, n2, m2w = row.vias.get(net, row.vias.get("*", (1, 1, M2_W)))
+            side = side_of(row.orient, term)
+            x = sn(st.center().x)
+            ys = []
+            for j in range(n1):
+                y = st.top - .16 - j * .32 if side == "hi" else st.bottom + .16 + j * .32
+                self.via1(x, sn(y), net)
+                ys.append(sn(y))
+            pins.append((side, net, x, ys, n2, m2w))
+        for s in ("lo", "hi"):
+            if not pads[s]:
+                continue
+            # the gate bar on this side, a via at each strip whose riser goes the other way
+            y0, y1 = min(p.bottom for p in pads[s]), max(p.top for p in pads[s])
+            xs = [sn(st.center().x) for i, st in enumerate(strips)
+                  if side_of(row.orient, "s" if i % 2 == 0 else "d") != s]
+            xa = min([p.left for p in pads[s]] + [x - .16 for x in xs])
+            xb = max([p.right for p in pads[s]] + [x + .16 for x in xs])
+            self.rect("m1", xa, y0, xb, y1)
+            yc = sn((y0 + y1) / 2)
+            for x in xs:
+                self.via1(x, yc, nets["g"], horiz=True)
+                pins.append((s, nets["g"], x, [yc], 1, M2_W))
+        return pins
+
+    def res_pins(self, u, g, v, row, end):
+        nets = u["nets"]
+        pins = []
+        if "terms" in g:                            # the snake: both ends at its bottom
+            for t, term in zip(g["terms"], ("a", "z")):
+                t = t.moved(v)
+                tx = sn(t.center().x)
+                self.rect("m1", t.left, t.bottom, t.right, t.top)
+                for yy in (t.bottom + 0.3, t.center().y, t.top - 0.3):
+                    self.rect("mcon", tx - .085, yy - .085, tx + .085, yy + .085)
+                ty = sn(t.bottom + 0.3)
+                self.via1(tx, ty, nets[term])
+                pins.append(("lo", nets[term], tx, [ty], 1, M2_W))
+            return pins
+        heads = [h.moved(v) for h in g["heads"]]
+        ends = ("a", "z") if row.orient == "up" else ("z", "a")
+        for h, term in ((heads[0], ends[0]), (heads[-1], ends[1])):
+            if u["dummy"]:
+                xa = self.ring_x[0] if end == "left" else h.left
+                xb = self.ring_x[1] if end != "left" else h.right
+                self.rect("m1", xa, h.bottom, xb, h.top)
+                continue
+            side = "lo" if h is heads[0] else "hi"
+            n = max(1, int((h.width() - 0.2) / 0.6))
+            for j in range(n):
+                x = sn(h.center().x + (j - (n - 1) / 2) * 0.6)
+                y = sn(h.bottom + .2) if side == "lo" else sn(h.top - .2)
+                self.via1(x, y, nets[term])
+                pins.append((side, nets[term], x, [y], 1, M2_W))
+        return pins
+
+    # -- groups and stacks
+    def stack(self, groups, x0, y0):
+        """Draws groups bottom to top from (x0, y0), the outline's lower left corner, each
+        centred. A row's outermost upper track is shared with the next row's outermost lower
+        track where the row says so (the output stage's out strap): drawn once, between the
+        two rings if the rows are in different groups. Returns the outline and the rings."""
+        rw = {id(r): self.row_width(r) for g in groups for r in g.rows}
+        inner = {g.name: max(rw[id(r)] for r in g.rows) + 2 * RING_IN + 2 * RING_T
+                 for g in groups}
+        width = max(inner[g.name] + 2 * self.margin(g) for g in groups)
+        cx = x0 + width / 2
+        sides = {}
+        for g in groups:
+            for ri, r in enumerate(g.rows):
+                s = self.side_nets(r)
+                if ri == 0 and g.body not in s["lo"]:
+                    s["lo"].append(g.body)
+                if ri == len(g.rows) - 1 and g.body not in s["hi"]:
+                    s["hi"].append(g.body)
+                sides[id(r)] = s
+        tracks = {}             # (net, y) -> dict(w, xs, ring)
+        rings = {}
+        y = y0
+        shared = None           # (net, y) placed by the row below
+        prev = None
+        for g in groups:
+            m = self.margin(g)
+            if prev is None or shared is not None:
+                y += m
+            else:
+                y += self.group_gap(prev, g) + m
+            ring_y0 = y
+            self.ring_x = (sn(cx - inner[g.name] / 2 + RING_T / 2), sn(cx + inner[g.name] / 2 - RING_T / 2))
+            y += RING_T + RING_TRACK
+            for ri, r in enumerate(g.rows):
+                s = sides[id(r)]
+                ty, hty = {}, {}
+                lo = list(reversed(s["lo"]))
+                if shared is not None and lo and lo[0] == shared[0]:
+                    ty[shared[0]] = shared[1]
+                    lo = lo[1:]
+                for net in lo:
+                    w = r.wide.get(net, TRACK_W)
+                    ty[net] = sn(y + w / 2)
+                    y += w + TRACK_SP
+                y += ROW_CLEAR - TRACK_SP + self.ext(r, "lo")
+                ylo = sn(y)
+                pins, boxes = self.place_row(r, sn(cx - rw[id(r)] / 2), ylo)
+                y = ylo + self.row_height(r) + self.ext(r, "hi") + ROW_CLEAR
+                hi = list(s["hi"])
+                share = r.share
+                last = ri == len(g.rows) - 1
+                inner_hi = hi[:-1] if share else hi
+                for net in inner_hi:
+                    w = r.wide.get(net, TRACK_W)
+                    hty[net] = sn(y + w / 2)
+                    y += w + TRACK_SP
+                shared = None
+                if share:
+                    net = hi[-1]
+                    w = r.wide.get(net, TRACK_W)
+                    if last:            # between this ring and the next group's
+                        y += RING_TRACK - TRACK_SP
+                        rings[g.name] = db.DBox(sn(cx - inner[g.name] / 2), sn(ring_y0),
+                                                sn(cx + inner[g.name] / 2), sn(y + RING_T))
+                        y += RING_T + m + RING_TRACK
+                    hty[net] = sn(y + w / 2)
+                    y += w + TRACK_SP
+                    shared = (net, hty[net])
+                    if last:
+                        y += RING_TRACK - TRACK_SP
+                for side, net, x, ys, n2, m2w in pins:
+                    tyy = ty[net] if side == "lo" else hty[net]
+                    arr = (n2 - 1) * 0.2 + 0.03
+                    lo_y, hi_y = min(ys + [tyy - arr]), max(ys + [tyy + arr])
+                    self.rect("m2", x - m2w / 2, lo_y - .16, x + m2w / 2, hi_y + .16, net)
+                    for j in range(n2):
+                        self.via2(x, sn(tyy + (j - (n2 - 1) / 2) * 0.4), net)
+                    t = tracks.setdefault((net, tyy), dict(w=r.wide.get(net, TRACK_W), xs=[],
+                                                           group=g))
+                    t["xs"].append(x)
+                for tr in (ty, hty):
+                    for net, yy in tr.items():
+                        tracks.setdefault((net, yy), dict(w=r.wide.get(net, TRACK_W), xs=[],
+                                                          group=g))
+            if g.name not in rings:
+                y += RING_TRACK - TRACK_SP
+                rings[g.name] = db.DBox(sn(cx - inner[g.name] / 2), sn(ring_y0),
+                                        sn(cx + inner[g.name] / 2), sn(y + RING_T))
+                y = rings[g.name].top + m
+            prev = g
+        for g in groups:
+            self.draw_group(g, rings[g.name])
+        for (net, yy), t in tracks.items():
+            g = t["group"]
+            rb = rings[g.name]
+            if net == g.body and rb.bottom < yy < rb.top:
+                xs = [sn(rb.left + RING_T / 2), sn(rb.right - RING_T / 2)]
+                self.track(net, yy, xs[0] - .2, xs[1] + .2, t["w"])
+                for x in xs:
+                    self.tie(x, yy, net)
+            elif t["xs"]:
+                self.track(net, yy, min(t["xs"]) - .2, max(t["xs"]) + .2, t["w"])
+        return db.DBox(x0, y0, x0 + width, y), rings
+
+    def stack_width(self, groups):
+        return max(max(self.row_width(r) for r in g.rows) + 2 * RING_IN + 2 * RING_T +
+                   2 * self.margin(g) for g in groups)
+
+    def side_nets(self, r):
+        """Each side's track nets: the row's order first, then as met left to right."""
+        out = {"lo": list(r.order["lo"]), "hi": list(r.order["hi"])}
+        for u in r.units:
+            if u["dummy"]:
+                continue
+            if u["kind"] == "mos":
+                terms = ("s", "g", "d")
+            elif u["snake"]:
+                terms = ("a", "z")
+            else:
+                terms = ("a", "z")
+            for t in terms:
+                side = "lo" if (u["kind"] == "res" and u["snake"]) else side_of(r.orient, t)
+                if u["kind"] == "mos" and t == "g":
+                    g = self.analyse(cell_key(u, r.orient))
+                    sides = [s for s in ("lo", "hi") if g["pads"][s]]
+                else:
+                    sides = [side]
+                for s in sides:
+                    if u["nets"][t] not in out[s]:
+                        out[s].append(u["nets"][t])
+        return out
+
+    def ext(self, r, side):
+        """How far a row's shapes reach beyond its band on one side."""
+        e = 0.0
+        h = self.row_height(r)
+        for u in r.units:
+            g = self.analyse(cell_key(u, r.orient))
+            b, body = g["bbox"], g["body"]
+            if r.orient == "up" or u["kind"] == "res":
+                lo, hi = body.bottom - b.bottom, b.top - body.bottom - h
+            else:
+                lo, hi = body.top - h - b.bottom, b.top - body.top
+            e = max(e, lo if side == "lo" else hi)
+        return max(e, 0.0)
+
+    def margin(self, g):
+        """From a group's ring to its outline (wells, deep n-well ring)."""
+        if g.well == "nw":
+            return NW_ENC
+        if g.well == "nwsub":
+            return NW_ENC + SUB_RING + RING_T
+        if g.well == "dnw":
+            return DNW_ENC + NWR_OUT
+        return 0.0
+
+    def group_gap(self, a, b):
+        """Outline to outline between two groups."""
+        if a.well == "dnw" and b.well == "dnw":
+            return DNW_GAP - 2 * NWR_OUT
+        if "dnw" in (a.well, b.well):
+            other = b if a.well == "dnw" else a
+            return DNW_NW_GAP - NWR_OUT if other.well == "nw" else GROUP_GAP
+        if a.well == "nw" and b.well == "nw" and a.body != b.body:
+            return NW_GAP
+        return GROUP_GAP
+
+    def draw_group(self, g, rbox):
+        ptype = g.well in ("sub", "dnw")
+        self.ring(rbox, ptype, g.body, nwell=g.well in ("nw", "nwsub"))
+        if g.well == "nwsub":
+            sb = rbox.enlarged(NW_ENC + SUB_RING + RING_T, NW_ENC + SUB_RING + RING_T)
+            sxs, sys_ = self.ring(sb, True, "vss")
+            for y in sys_:
+                self.ring_bar(sxs, y, "vss")
+        if g.well == "dnw":
+            dn = rbox.enlarged(DNW_ENC, DNW_ENC)
+            self.rect("dnwell", dn.left, dn.bottom, dn.right, dn.top)
+            nb = dn.enlarged(NWR_OUT, NWR_OUT)
+            for b in ((nb.left, nb.bottom, nb.right, nb.bottom + NWR_W),
+                      (nb.left, nb.top - NWR_W, nb.right, nb.top),
+                      (nb.left, nb.bottom, nb.left + NWR_W, nb.top),
+                      (nb.right - NWR_W, nb.bottom, nb.right, nb.top)):
+                self.rect("nwell", *b)
+            m = (NWR_W - RING_T) / 2
+            nxs, nys = self.ring(nb.enlarged(-m, -m), False, "vdd")
+            for y in nys:
+                self.ring_bar(nxs, y, "vdd")
+
+    def ring_bar(self, xs, y, net):
+        """A metal3 bar over a ring's horizontal side, tied down every few um."""
+        self.track(net, y, xs[0] - .2, xs[1] + .2)
+        n = max(2, int((xs[1] - xs[0]) / 4.0) + 1)
+        for i in range(n):
+            self.tie(sn(xs[0] + 0.6 + i * (xs[1] - xs[0] - 1.2) / (n - 1)), y, net)
+
+    # -- the Miller arrays
+    def mim(self, x0, y0, top_net, bot_net):
+        """One MIM array with its lower left corner (straps included) at (x0, y0): metal4 bars
+        join the top plates above it and the bottom plates below it; each bar ends on a metal3
+        stub on the left, a track for the spines. Returns the outline."""
+        cell = self.ly.cell("D_mim")
+        m4 = self.shapes(cell, "m4")
+        top4 = [b for b in m4 if b.width() > 5]
+        bot4 = [b for b in m4 if b.width() <= 5]
+        bb = cell.dbbox()
+        ox, oy = sn(x0 + 1.5 - bb.left), sn(y0 + 1.2 - bb.bottom)
+        self.place("D_mim", ox, oy)
+        v = db.DVector(ox, oy)
+        b = bb.moved(v)
+        ytop, ybot = sn(b.top + 0.8), sn(b.bottom - 0.8)
+        for t in top4:
+            t = t.moved(v)
+            self.rect("m4", t.left, t.top - 0.5, t.right, ytop + 0.4, top_net)
+        for t in bot4:
+            t = t.moved(v)
+            self.rect("m4", t.left, ybot - 0.4, t.right, t.bottom + 0.5, bot_net)
+        for y, net in ((ytop, top_net), (ybot, bot_net)):
+            self.rect("m4", b.left - 1.3, y - 0.4, b.right, y + 0.4, net)
+            self.via3(sn(b.left - 1.0), y, net)
+            self.track(net, y, b.left - 1.5, b.left - 0.8)
+        return db.DBox(x0, y0, b.right + 0.5, ytop + 0.6)
+
+    # -- the net check: no two nets' metal2, metal3 or metal4 closer than their spacing
+    def check(self):
+        bad = []
+        for k, items in self.tagged.items():
+            per = {}
+            for net, b in items:
+                per.setdefault(net, db.Region()).insert(
+                    db.Box(b.to_itype(self.ly.dbu)))
+            nets = sorted(per)
+            grown = {n: per[n].merged().sized(int(SPACE[k] / 2 / self.ly.dbu - 1))
+                     for n in nets}
+            bbs = {n: grown[n].bbox() for n in nets}
+            for i, a in enumerate(nets):
+                for b in nets[i + 1:]:
+                    if not bbs[a].overlaps(bbs[b]):
+                        continue
+                    x = grown[a] & grown[b]
+                    if not x.is_empty():
+                        bb = x.bbox().to_dtype(self.ly.dbu)
+                        bad.append(f"{k}: {a} and {b} at {bb}")
+        return bad
+
+
+# ---------------------------------------------------------------------------- the floorplan
+def interdigitate(pattern, a, b):
+    """Units named by a pattern of A and B: a, b = (name prefix, model, size, d, g, s, b)."""
+    out, count = [], {"A": 0, "B": 0}
+    for c in pattern:
+        p = a if c == "A" else b
+        out.append(mos(p[0] + "ABCDEFGH"[count[c]], *p[1:]))
+        count[c] += 1
+    return out
+
+
+def groups():
+    """The groups, each a list of rows, by block."""
+    g = {}
+    # -- input block
+    g["npair"] = Group("npair", "dnw", "sn", [
+        Row([mos("XMRN", NLVT, N_RN, "xp", "vrn", "sn", "sn")], "up", lo=["sn", "vrn"]),
+        Row(with_dummies([mos("XMN1A", NLVT, N_PAIR, "dn1", "inp", "n1", "sn"),
+                          mos("XMN2A", NLVT, N_PAIR, "dn2", "inm", "n2", "sn")]), "up",
+            lo=["inp", "inm", "n1", "n2"], hi=["dn1", "dn2"]),
+        Row(with_dummies([mos("XMN2B", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
+                          mos("XMN1B", NLVT, N_PAIR, "dn1", "inp", "n1", "sn")]), "down",
+            lo=["dn2", "dn1"], hi=["inp", "inm", "n1", "n2"])])
+    g["rn"] = Group("rn", "sub", "vss", [
+        Row([res_dummy("1p41", R_N), res("XRN1", "1p41", R_N, "n1", "sn"),
+             res("XRN2", "1p41", R_N, "n2", "sn"), res_dummy("1p41", R_N)], "up")])
+    mir_n = [mos(f"XMM{u}{h}", NFET, N_MIR0 if u == "0" else N_MIR, "xn" if u == "0" else "sn",
+                 "xn", "vss", "vss") for u, h in zip("12300321", "AAAABBBB")]
+    g["nmir"] = Group("nmir", "sub", "vss", [
+        Row(with_dummies(mir_n), "up", lo=["xn", "vss"], hi=["xn", "sn"]),
+        Row([mos("XMW", NFET, N_W, "bp", "vbn", "vss", "vss"),
+             mos("XMTN", NFET, N_TN, "sn", "vbn", "vss", "vss")], "up",
+            lo=["vbn", "vss"], hi=["sn", "bp"])])
+    mir_p = [mos(f"XMQ{u}{h}", PFET, P_MIR0 if u == "0" else P_MIR, "xp" if u == "0" else "tp",
+                 "xp", "vdd", "vdd") for u, h in zip("12300321", "AAAABBBB")]
+    g["pmir"] = Group("pmir", "nw", "vdd", [
+        Row([mos("XMTP" + h, PFET, P_TP, "tp", "vbp", "vdd", "vdd", nf=n)
+             for h, n in zip("AB", P_TP_HALVES)], "down", lo=["tp"], hi=["vbp", "vdd"]),
+        Row(with_dummies(mir_p), "down", lo=["tp", "xp"], hi=["xp", "vdd"])])
+    g["ppair"] = Group("ppair", "nwsub", "bp", [
+        Row(with_dummies([mos("XMP1A", PFET, P_PAIR, "dp1", "inp", "s1", "bp"),
+                          mos("XMP2A", PFET, P_PAIR, "dp2", "inm", "s2", "bp")], P_PAIR_DUMMY_NF),
+            "up", lo=["inp", "inm", "s1", "s2"], hi=["inp", "inm", "dp1", "dp2"]),
+        Row(with_dummies([mos("XMP2B", PFET, P_PAIR, "dp2", "inm", "s2", "bp"),
+                          mos("XMP1B", PFET, P_PAIR, "dp1", "inp", "s1", "bp")], P_PAIR_DUMMY_NF),
+            "down", lo=["inp", "inm", "dp2", "dp1"], hi=["inp", "inm", "s1", "s2"]),
+        Row([mos("XMRP", PFET, P_RP, "xn", "vrp", "tp", "bp")], "down", lo=["xn"],
+            hi=["vrp", "tp"])])
+    g["rw"] = Group("rw", "sub", "vss", [
+        Row([res("XRW", "0p35", 180, "tp", "bp", snake=R_W)], "up")])
+    g["rd"] = Group("rd", "sub", "vss", [
+        Row([res_dummy("0p69", R_D), res("XRD1", "0p69", R_D, "tp", "s1"),
+             res("XRD2", "0p69", R_D, "tp", "s2"), res_dummy("0p69", R_D)], "up")])
+    # -- summing block
+    g["nsum"] = Group("nsum", "sub", "vss", [
+        Row(with_dummies(interdigitate("ABABBABA", ("XMN1", NLVT, N_SUM, "dp2", "bl", "vss", "vss"),
+                                       ("XMN2", NLVT, N_SUM, "dp1", "bl", "vss", "vss"))), "up",
+            lo=["bl", "vss"], hi=["dp2", "dp1"]),
+        Row(with_dummies(interdigitate("ABABBABA",
+                                       ("XMNC1", NLVT, N_SUMC, "bl", "vcn", "dp2", "vss"),
+                                       ("XMNC2", NLVT, N_SUMC, "irb2", "vcn", "dp1", "vss"))),
+            "up", lo=["vcn", "dp1", "dp2"], hi=["bl", "irb2"])])
+    # the follower sinks (gates at vcn, copies of the vcn diode), above the top mirror
+    g["sk"] = Group("sk", "sub", "vss", [
+        Row([mos(f"XMSR{i}", NLVT, N_SINK, "gp", "vcn", "vss", "vss") for i in range(1, 5)] +
+            [mos("XMSL1", NLVT, N_SINK, "xl", "vcn", "vss", "vss")], "down",
+            lo=["xl", "gp"], hi=["vcn", "vss"])])
+    g["psum"] = Group("psum", "nw", "vdd", [
+        Row(with_dummies(interdigitate("ABABBABA",
+                                       ("XMPC1", PFET, P_SUMC, "isl", "vcp", "dn2", "vdd"),
+                                       ("XMPC2", PFET, P_SUMC, "irt1", "vcp", "dn1", "vdd"))),
+            "down", lo=["isl", "irt1"], hi=["vcp", "dn1", "dn2"]),
+        Row(with_dummies(interdigitate("ABABBABA", ("XMP1", PFET, P_SUM, "dn2", "xl", "vdd", "vdd"),
+                                       ("XMP2", PFET, P_SUM, "dn1", "xl", "vdd", "vdd"))), "down",
+            lo=["dn2", "dn1"], hi=["xl", "vdd"])])
+    g["midn"] = Group("midn", "sub", "vss", [
+        Row([mos("XMKB", NLVT, N_K, "dp1", "dp1", "vss", "vss"),
+             mos("XMF2", NLVT, N_F2, "isr", "van", "bl", "vss"),
+             mos("XMA2", NLVT, N_A2, "irt2", "van", "irb1", "vss")], "up",
+            lo=["dp1", "van", "bl", "irb1", "vss"], hi=["dp1", "isr", "irt2"]),
+        Row([res("XRL", "5p73", R_S, "isl", "isr"), res("XRT", "5p73", R_S, "irt1", "irt2"),
+             res("XRB", "5p73", R_S, "irb1", "irb2"), res("XRG", "5p73", R_G, "irb1", "gn")],
+            "up")])
+    g["f1"] = Group("f1", "nw", "isr", [
+        Row([mos("XMF1", PLVT, P_F1, "bl", "vap", "isr", "isr")], "down", lo=["bl"],
+            hi=["vap", "isr"])])
+    g["a1"] = Group("a1", "nw", "irt2", [
+        Row([mos("XMA1", PLVT, P_A1, "irb1", "vap", "irt2", "irt2")], "down", lo=["irb1"],
+            hi=["vap", "irt2"])])
+    g["ll"] = Group("ll", "dnw", "xl", [
+        Row([mos("XMLL", NLVT, N_LL, "vdd", "isr", "xl", "xl")], "up", lo=["isr", "xl"],
+            hi=["vdd"])])
+    g["kt"] = Group("kt", "dnw", "dn1", [
+        Row([mos("XMKT", NLVT, N_K, "vdd", "vdd", "dn1", "dn1")], "up", lo=["vdd", "dn1"],
+            hi=["vdd"])])
+    g["lr"] = Group("lr", "dnw", "gp", [
+        Row([mos("XMLR" + h, NLVT, N_LR, "vdd", "irt2", "gp", "gp") for h in "AB"], "up",
+            lo=["irt2", "gp"], hi=["vdd"])])
+    # -- output block: the output devices face to face on the out strap
+    on_cur = I_SHORT / (N_ON[2] // 2)
+    op_cur = I_SHORT / (P_OP[2] // 2)
+    g["on"] = Group("on", "sub", "vss", [
+        Row([mos("XMSWN", NFET, N_SWN, "gn", "nd", "vss", "vss")], "up", lo=["nd", "vss"],
+            hi=["gn"], share=True),
+        Row([mos("XMON", NLVT, N_ON, "out", "gn", "son", "vss")], "up", lo=["son", "gn"],
+            hi=["out"], share=True, wide={"out": strap_w(I_SHORT, J_M34), "son": strap_w(I_SHORT, J_M34)},
+            vias={"out": finger_vias(on_cur), "son": finger_vias(I_SHORT / (N_ON[2] // 2 + 1))})])
+    g["op"] = Group("op", "nw", "vdd", [
+        Row([mos("XMOP", PFET, P_OP, "out", "gp", "vdd", "vdd")], "down", lo=["out"],
+            hi=["vdd", "gp"], share=True,
+            wide={"out": strap_w(I_SHORT, J_M34), "vdd": strap_w(I_SHORT, J_M34)},
+            vias={"out": finger_vias(op_cur), "vdd": finger_vias(I_SHORT / (P_OP[2] // 2 + 1))}),
+        Row([mos("XMSWP", PFET, P_SWP, "gp", "on", "vdd", "vdd")], "down", lo=["gp"],
+            hi=["on", "vdd"])])
+    g["rz"] = Group("rz", "sub", "vss", [
+        Row([res_dummy("1p41", R_Z), res("XRZ1", "1p41", R_Z, "out", "zp"),
+             res("XRZ2", "1p41", R_Z, "out", "zn"), res_dummy("1p41", R_Z)], "up")])
+    g["en_n"] = Group("en_n", "sub", "vss", [
+        Row([mos("XG7", NFET, N_HB, "hb", "hold", "vss", "vss"),
+             mos("XG1", NFET, N_ND, "nd", "en", "x1", "vss"),
+             mos("XG2", NFET, N_ND, "x1", "ok", "x2", "vss"),
+             mos("XG9", NFET, N_ND, "x2", "hb", "vss", "vss"),
+             mos("XG5", NFET, N_ND, "on", "nd", "vss", "vss")], "up")])
+    g["en_p"] = Group("en_p", "nw", "vdd", [
+        Row([mos("XG8", PFET, P_HB, "hb", "hold", "vdd", "vdd"),
+             mos("XG3", PFET, P_ND, "nd", "en", "vdd", "vdd"),
+             mos("XG4", PFET, P_ND, "nd", "ok", "vdd", "vdd"),
+             mos("XG10", PFET, P_ND, "nd", "hb", "vdd", "vdd"),
+             mos("XG6", PFET, P_ON, "on", "nd", "vdd", "vdd")], "down")])
+    return g
+
+
+def strap_w(i, j):
+    """A strap's width (um) for current i (mA) at density j (mA/um), on the 0.005 um grid."""
+    return max(TRACK_W, math.ceil(i / j / 0.05) * 0.05)
+
+
+def finger_vias(i):
+    """via1 and via2 for a finger's current i (mA), and its metal2 riser's width."""
+    return (math.ceil(i / I_VIA1), math.ceil(i / I_VIA23), max(M2_W, strap_w(i, J_M12)))
+
+
+def all_keys(g):
+    keys = {}
+    for grp in g.values():
+        for r in grp.rows:
+            for u in r.units:
+                keys.setdefault(cell_key(u, r.orient), u)
+    keys["D_mim"] = None
+    return keys
 
 
 PORTS = ("inp inm out en ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 irb1 irb2 "
          "son vdd vss").split()
 
 
+def labels(dr, box, ports, rys):
+    """Every port of salvo_core labelled on metal in the top cell: the bias lines at the top
+    edge, inp and inm at the left edge, the others on their tracks."""
+    def text(layer, net, x, y):
+        dr.top.shapes(dr.lay[layer]).insert(db.DText(net, db.DTrans(db.DVector(sn(x), sn(y)))))
+    top = max(b.top for b in box.values()) + 0.6
+    done = set()
+    for net, x in ports.items():
+        text("m4lbl", net, x, top - 0.2)
+        done.add(net)
+    for net in ("inp", "inm"):
+        b = min((b for b in dr.buses if b["net"] == net), key=lambda b: b["x0"])
+        text("m3lbl", net, b["x0"] + 0.3, b["y"])
+        done.add(net)
+    # the wide straps: out between the output devices, son and vdd beside them
+    for net, k in (("out", "out"), ("son", "out"), ("vdd", "out"), ("isl", "mn"), ("isr", "mn"),
+                   ("irt1", "mn"), ("irt2", "mn"), ("irb1", "mn"), ("irb2", "mn"),
+                   ("en", "en_n"), ("ok", "en_n"), ("hold", "en_n")):
+        bx = box[k]
+        bs = [b for b in dr.buses if b["net"] == net and bx.left <= (b["x0"] + b["x1"]) / 2
+              <= bx.right and bx.bottom <= b["y"] <= bx.top]
+        b = max(bs, key=lambda b: (b["w"], b["x1"] - b["x0"]))
+        text("m3lbl", net, (b["x0"] + b["x1"]) / 2, b["y"])
+        done.add(net)
+    text("m3lbl", "vss", (box["out"].left + box["out"].right) / 2, rys[0])
+    done.add("vss")
+    missing = set(PORTS) - done
+    if missing:
+        sys.exit(f"ports without a label: {sorted(missing)}")
+
+
+def route(dr, box):
+    """The straps between groups, net by net: each a metal4 spine (at the first free x of its
+    window) over the tracks it joins, metal3 straps in the gaps where a net leaves its band.
+    The sensitive nets first: the folds, the inputs, the output stage, the Miller nodes."""
+    def inside(b, bx):
+        return (bx.left - .5 <= b["x1"] and b["x0"] <= bx.right + .5 and
+                bx.bottom - .5 <= b["y"] <= bx.top + .5)
+
+    def sel(net, names, pick=None):
+        bs = [b for b in dr.buses if b["net"] == net and any(inside(b, box[n]) for n in names)]
+        return [b for b in bs if pick is None or pick(b)]
+
+    def join(net, names, xa, xb, extra=(), pick=None, y_to=None, w=SPINE_W, n3=1):
+        bs = sel(net, names, pick) + list(extra)
+        x = dr.find_x(net, bs, xa, xb, w, y_to)
+        dr.spine(net, x, bs, w, n3, y_to)
+        return x
+
+    def strap(net, y, x0, x1):
+        return dr.track(net, y, x0, x1)
+
+    top = max(b.top for b in box.values())
+    y_top_port = top + 0.6
+    B = box
+    ports = {}
+    # -- folds: the quads' drains to the summing rows, one spine each in the gap between them
+    for net in ("dn1", "dn2"):
+        join(net, ["np", "ps"], B["np"].right, B["ps"].left + 3.0)
+    for net in ("dp1", "dp2"):
+        join(net, ["pp", "ns"], B["pp"].right - 1.5, B["ns"].left + 3.0)
+    # -- inputs: from the left edge in the gap between the bands, one spine to both quads
+    y_gap = max(B[k].top for k in ("pmir", "pp", "rw", "rd", "ns", "mn", "f1", "a1"))
+    for i, net in enumerate(("inp", "inm")):
+        s = strap(net, y_gap + 0.95 + 0.7 * i, 0.3, 0.3 + 1.0)
+        join(net, ["pp", "np"], B["np"].left + 1.0, B["np"].right, extra=[s])
+    # -- output stage and Miller nodes
+    join("out", ["out", "rz"], B["rz"].left, B["rz"].right)
+    join("zp", ["rz", "cm1"], B["rz"].right, B["cm1"].left - 0.3)
+    join("zn", ["rz", "cm2"], B["rz"].right, B["cm2"].left - 0.3)
+    y_g = (B["out"].top + B["lr"].bottom) / 2
+    sg = strap("gn", y_g, B["out"].left, B["out"].left + 1.0)
+    join("gn", ["mn"], B["mn"].right, B["out"].left, extra=[sg])
+    join("gn", ["out"], B["out"].left + 20.0, B["out"].right - 20.0, extra=[sg],
+         pick=lambda b: b["y"] < B["out"].top - 5)
+    join("gn", ["cm2"], B["cm2"].left - 0.4, B["rz"].right, extra=[sg])
+    join("irt2", ["a1", "mn"], B["a1"].left, B["a1"].right)
+    join("irt2", ["mn", "lr"], B["mn"].right, B["lr"].left)
+    join("irt2", ["lr", "cm1"], B["cm1"].left - 0.4, B["lr"].right)
+    # gp: the sinks over the top mirror, XMLR, the output pfet and its off switch
+    sgp = strap("gp", top + 0.2, B["ps"].right, B["ps"].right + 1.0)
+    join("gp", ["sk"], B["ps"].right + 0.2, B["kt"].left, extra=[sgp])
+    join("gp", ["lr", "out"], B["lr"].left + 1.0, B["lr"].right, extra=[sgp],
+         pick=lambda b: b["y"] > B["out"].top - 12)
+    # -- input block
+    for net in ("n1", "n2"):
+        join(net, ["rn", "np"], B["rn"].left, B["np"].left + 4.0)
+    join("sn", ["nmir", "rn", "np"], B["nmir"].right - 4.0, B["np"].left + 4.0)
+    join("xp", ["np", "pmir"], B["rd"].right - 0.5, B["np"].left + 4.0,
+         pick=lambda b: not inside(b, B["rn"]))
+    sx = strap("xn", y_gap + 0.95 + 0.7 * 2 + 0.7, B["nmir"].left + 1.0, B["nmir"].left + 2.0)
+    join("xn", ["pp"], B["pp"].left + 1.0, B["pp"].right, extra=[sx])
+    join("xn", ["nmir"], B["nmir"].left + 3.0, B["nmir"].right - 3.0, extra=[sx])
+    join("tp", ["pmir", "rw", "rd", "pp"], B["rd"].left, B["pp"].left + 3.0)
+    for net in ("s1", "s2"):
+        join(net, ["rd", "pp"], B["rd"].right - 1.0, B["pp"].left + 4.0)
+    join("bp", ["rw", "pp"], B["rw"].left, B["pp"].left + 3.0)
+    join("bp", ["nmir", "pp"], B["nmir"].left + 1.0, B["rw"].left - 0.5,
+         pick=lambda b: inside(b, B["nmir"]) or b["y"] > B["pp"].top - 5)
+    # -- summing block
+    join("bl", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right)
+    join("bl", ["ns", "f1"], B["f1"].left, B["f1"].right, pick=lambda b: b["y"] > 15)
+    join("irb2", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right)
+    for net in ("isl", "irt1"):
+        join(net, ["ps", "mn"], B["mn"].left + 1.0, B["ps"].right)
+    join("isr", ["f1", "mn"], B["mn"].left + 1.0, B["mn"].right, pick=lambda b: 40 < b["y"] < 55)
+    join("isr", ["mn", "ll"], B["ps"].right, B["kt"].left, pick=lambda b: b["y"] > 50)
+    join("irb1", ["a1", "mn"], B["a1"].left, B["a1"].right,
+         pick=lambda b: inside(b, B["a1"]) or b["y"] > 40)
+    join("irb1", ["mn"], B["mn"].left + 1.0, B["mn"].right)
+    join("dp1", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right, pick=lambda b: b["y"] < 50)
+    join("dn1", ["ps", "kt"], B["ps"].right, B["kt"].left, pick=lambda b: b["x1"] > B["ps"].right - 8)
+    join("xl", ["ps", "sk"], B["sk"].left + 1.0, B["sk"].right)
+    join("xl", ["ps", "ll"], B["ps"].right, B["kt"].left, pick=lambda b: b["x1"] > B["ps"].right - 8)
+    # -- enable gates
+    for net in ("x1", "x2"):
+        join(net, ["en_n"], B["en_n"].left, B["en_n"].right)
+    y_en = max(B["en_n"].top, B["en_p"].top) + 0.9
+    snd = strap("nd", y_en, B["en_n"].left + 1.0, B["en_n"].left + 2.0)
+    join("nd", ["en_n", "en_p"], B["en_n"].left, B["en_p"].right, extra=[snd])
+    join("nd", ["out"], B["en_p"].right, B["rz"].left, extra=[snd],
+         pick=lambda b: b["y"] < B["out"].top - 20 and b["x0"] > B["en_p"].right)
+    for i, net in enumerate(("on", "hb", "en", "ok", "hold")):
+        s = strap(net, y_en + 0.7 * (i + 1), B["en_n"].left + 1.0, B["en_n"].left + 2.0)
+        for k in ("en_n", "en_p"):
+            join(net, [k], B[k].left, B[k].right, extra=[s])
+        if net == "on":
+            join("on", ["out"], B["en_p"].right, B["rz"].left, extra=[s],
+                 pick=lambda b: b["y"] > B["out"].top - 5)
+    # -- bias lines, all to the top edge
+    ports["vcp"] = join("vcp", ["ps"], B["ps"].right - 1.0, B["ps"].left, y_to=y_top_port)
+    ports["vcn"] = join("vcn", ["ns", "sk"], B["sk"].left + 1.0, B["sk"].right, y_to=y_top_port)
+    ports["van"] = join("van", ["mn"], B["mn"].right - 1.0, B["mn"].left, y_to=y_top_port)
+    ports["vap"] = join("vap", ["f1", "a1"], B["f1"].left, B["a1"].right, y_to=y_top_port)
+    ports["vbn"] = join("vbn", ["nmir"], B["nmir"].left + 1.0, B["nmir"].right, y_to=y_top_port)
+    ports["vbp"] = join("vbp", ["pmir"], B["pmir"].left + 1.0, B["pmir"].right, y_to=y_top_port)
+    ports["vrn"] = join("vrn", ["np"], B["np"].left + 1.0, B["np"].right, y_to=y_top_port)
+    ports["vrp"] = join("vrp", ["pp"], B["pp"].left + 1.0, B["pp"].right, y_to=y_top_port)
+    # -- supplies: a vdd rail and the outer substrate ring's vss bar along the bottom and the
+    # top edges; each stack's vdd and vss tracks on one spine to the nearer pair
+    x0, x1 = -OUTER - 1.7, max(b.right for b in box.values()) + OUTER + 1.7
+    ring = db.DBox(sn(x0), sn(-OUTER - 1.7), sn(x1), sn(top + OUTER + 1.7))
+    xs, ys = dr.ring(ring, True, "vss")
+    for y in ys:
+        dr.ring_bar(xs, y, "vss")
+    rails = {"lo": {"vss": [b for b in dr.buses if b["net"] == "vss" and b["y"] == ys[0]][0],
+                    "vdd": strap("vdd", -0.5 - OUTER / 2, xs[0], xs[1])},
+             "hi": {"vss": [b for b in dr.buses if b["net"] == "vss" and b["y"] == ys[1]][0],
+                    "vdd": strap("vdd", top + 0.5 + OUTER / 2, xs[0], xs[1])}}
+    for net in ("vdd", "vss"):
+        join(net, [], xs[0] + (1.0 if net == "vdd" else 0.0), xs[0] + 3.0,
+             extra=[rails["lo"][net], rails["hi"][net]])
+        join(net, [], xs[1] - (1.0 if net == "vdd" else 0.0), xs[1] - 3.0,
+             extra=[rails["lo"][net], rails["hi"][net]])
+    mid = top / 2
+
+    def owner(q):
+        inb = [k for k, b in box.items() if inside(q, b)]
+        return min(inb, key=lambda k: box[k].width() * box[k].height()) if inb else None
+    for k, b in sorted(box.items()):
+        if k.startswith("cm"):
+            continue
+        side = "lo" if b.center().y < mid else "hi"
+        for net in ("vdd", "vss"):
+            mine = [q for q in dr.buses if q["net"] == net and owner(q) == k and
+                    q not in rails["lo"].values() and q not in rails["hi"].values()]
+            if not mine:
+                continue
+            if k == "out":
+                for part in ([q for q in mine if q["y"] < b.top / 2],
+                             [q for q in mine if q["y"] >= b.top / 2]):
+                    if part:
+                        join(net, [], b.left + 0.5, b.right, extra=part + [rails[side][net]])
+                continue
+            join(net, [], b.left + 0.5, b.right, extra=mine + [rails[side][net]])
+    return ports, xs, ys
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
-    row_n, row_p, caps = groups()
-    devs = [d for rows in (row_n, row_p) for _, _, ds in rows for e in ds
-            for d in ((e,) if isinstance(e, dict) else e)]
-    magic_devices(devs)
+    g = groups()
+    magic_devices(all_keys(g))
     dr = Drawing()
-    yn = 0.0                                    # row N: rings' bottoms
-    xn = dr.row(row_n, 0.0, yn, "N")
-    # row P: drawn in its own cell with the rings' tops at 0, then lowered onto row N as far as
-    # ROW_GAP between their outlines (wells, deep n-well rings, straps) allows wherever they
-    # face each other, and no lower than the MIM arrays between the channels need
-    rowp = dr.ly.create_cell("salvo_core_row_p")
-    dr.cell = rowp
-    xp = dr.row(row_p, 0.0, 0.0, "P")
-    dr.cell = dr.top
-    yp = max(n.top + ROW_GAP - p.bottom for n in dr.extent["N"] for p in dr.extent["P"]
-             if n.left < p.right + 1.0 and p.left < n.right + 1.0)
-    yp = sn(max(yp, yn + CAP_SPAN - 7.0))
-    dr.top.insert(db.DCellInstArray(rowp.cell_index(), db.DTrans(db.DVector(0, yp))))
-    dr.pins["P"] = [(n, x, [y + yp for y in ys]) for n, x, ys in dr.pins["P"]]
-    riser, xcap = dr.risers(-1.0, max(xn, xp), caps)
-    dr.caps(caps, xcap, yn, yp)
-    tracks, ext = dr.channels(yn - 3.2, yp + 3.8, riser)
-    dr.outer_ring(tracks, ext)
-    dr.labels(tracks, ext, PORTS)
-    dr.ly.delete_cell(dr.ly.cell("devlib").cell_index())
+    # two bands, left to right: the input block, the summing block; the output block right
+    box = {}
+
+    def gap(a, b):
+        return max(dr.group_gap(g[p], g[q]) for p in a for q in b)
+
+    def band(specs, y):
+        x, prev = 0.0, None
+        for nm, ks in specs:
+            if prev:
+                x += gap(prev, ks)
+            box[nm], _ = dr.stack([g[k] for k in ks], x, y)
+            x, prev = box[nm].right, ks
+    band([("pmir", ["pmir"]), ("pp", ["ppair"]), ("ns", ["nsum"])], 0.0)
+    # the P pair's resistors above the P tail, beside the pair
+    y = box["pmir"].top + GROUP_GAP
+    x = box["pp"].left - gap(["ppair"], ["rd"]) - dr.stack_width([g["rd"]])
+    box["rd"], _ = dr.stack([g["rd"]], x, y)
+    box["rw"], _ = dr.stack([g["rw"]], x - GROUP_GAP - dr.stack_width([g["rw"]]), y)
+    # above the bottom summing rows: the FCS pfet, the class-AB pfet, the FCS and class-AB
+    # nfets with the sense resistors
+    y = box["ns"].top + gap(["nsum"], ["f1"])
+    box["f1"], _ = dr.stack([g["f1"]], box["ns"].left, y)
+    box["a1"], _ = dr.stack([g["a1"]], box["f1"].right + gap(["f1"], ["a1"]), y)
+    box["mn"], _ = dr.stack([g["midn"]], box["a1"].right + gap(["a1"], ["midn"]), y)
+    # the gap between the bands carries inp and inm from the left edge
+    y_top = max(b.top for b in box.values()) + max(DNW_NW_GAP - NWR_OUT, IN_GAP)
+    band([("nmir", ["nmir"]), ("rn", ["rn"]), ("np", ["npair"]), ("ps", ["psum"]),
+          ("kt", ["kt"])], y_top)
+    box["ll"], _ = dr.stack([g["ll"]], box["kt"].left, box["kt"].top + DNW_GAP - 2 * NWR_OUT)
+    box["sk"], _ = dr.stack([g["sk"]], box["ps"].left, box["ps"].top + gap(["psum"], ["sk"]))
+    # output block: the output devices, the enable gates and the nulling resistors beside the
+    # output nfet, XMLR above; the Miller arrays on the right
+    x_r = max(b.right for b in box.values()) + DNW_NW_GAP - NWR_OUT
+    box["out"], rings = dr.stack([g["on"], g["op"]], x_r, 0)
+    y_c = rings["op"].bottom - NW_ENC - GROUP_GAP
+    box["en_n"], _ = dr.stack([g["en_n"]], x_r, 0)
+    box["en_p"], _ = dr.stack([g["en_p"]], box["en_n"].right + GROUP_GAP, 0)
+    box["rz"], _ = dr.stack([g["rz"]], rings["on"].right + GROUP_GAP, 0)
+    for k in ("en_n", "en_p", "rz"):
+        if box[k].top > y_c:
+            sys.exit(f"{k} does not fit beside the output nfet ({box[k].top:.2f} > {y_c:.2f})")
+    if box["en_p"].right + GROUP_GAP > rings["on"].left:
+        sys.exit("the enable gates do not fit beside the output nfet")
+    box["lr"], _ = dr.stack([g["lr"]], x_r, box["out"].top + DNW_NW_GAP - NWR_OUT)
+    # the Miller arrays right of the output devices: CM2 by the nfet, CM1 above it by the pfet
+    x_c = box["out"].right + 1.0
+    box["cm2"] = dr.mim(x_c, 0.0, "gn", "zn")
+    box["cm1"] = dr.mim(x_c, box["cm2"].top + 0.6, "irt2", "zp")
+    for nm, b in box.items():
+        print(f"{nm:4s} {b.width():6.1f} x {b.height():6.1f} at {b.left:6.1f} {b.bottom:6.1f}")
+    if os.environ.get("SALVO_BUSES"):
+        for bb in sorted(dr.buses, key=lambda b: (b["net"], b["y"])):
+            print(f"BUS {bb['net']:6s} y {bb['y']:7.2f} x {bb['x0']:7.2f} .. {bb['x1']:7.2f}")
+    ports, rxs, rys = route(dr, box)
+    labels(dr, box, ports, rys)
+    bad = dr.check()
+    for b in bad[:40]:
+        print("NET CHECK:", b)
     box = dr.top.dbbox()
     opts = db.SaveLayoutOptions()
     opts.select_cell(dr.top.cell_index())
