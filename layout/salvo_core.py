@@ -120,8 +120,10 @@ DNW_GAP = 7.0           # between deep n-wells (dnwell.3: 6.3)
 DNW_NW_GAP = 4.6        # deep n-well to another n-well (4.5)
 SPINE_W = 0.4           # metal4 spines
 IN_GAP = 3.2            # between the bands: room for inp and inm
+WALL_GAP = 1.2          # the substrate wall to the groups beside it
 SUB_RING = 1.0          # a forward-biased well's substrate ring, beyond its n-well
-OUTER = 1.0             # the core's outer substrate ring beyond everything
+OUTER = 0.35            # the stacks to the vdd rails along the bottom and top edges
+TOP_GAP = 0.7           # above the stacks: the gp strap, under the top vdd rail
 
 NFET, NLVT, PFET, PLVT = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
@@ -250,7 +252,7 @@ class Drawing:
         self.tagged = {"m2": [], "m3": [], "m4": []}    # (net, box) for the net check
         self.buses = []          # metal3 tracks and straps: dict(net, y, x0, x1, w)
         self.length = {}         # net: metal3 and metal4 strap length (um), centre lines
-        self.straps = []         # rows of the straps table
+        self.straps_len = {}     # strap (tag): its metal3 and metal4 length (um)
 
     # -- primitives
     def rect(self, k, x0, y0, x1, y1, net=None):
@@ -369,8 +371,9 @@ class Drawing:
                 continue
             ok = True
             for b in bs:
-                e = db.DBox(min(x - .2, b["x0"]), b["y"] - b["w"] / 2,
-                            max(x + .2, b["x1"]), b["y"] + b["w"] / 2)
+                # the track's new part and the via's pad
+                e = db.DBox(min(x - .2, b["x1"]), b["y"] - b["w"] / 2,
+                            max(x + .2, b["x0"]), b["y"] + b["w"] / 2)
                 if not self.free(m3, e, SPACE["m3"]):
                     ok = False
                     break
@@ -505,16 +508,20 @@ class Drawing:
                     else:
                         self.rect("m1", st.left, y1 - .1, st.right, st.bottom + .1)
             return pins
-        n1, n2, m2w = row.vias.get("*", (1, 1, M2_W))
         for i, st in enumerate(strips):
             term = "s" if i % 2 == 0 else "d"
             net = nets[term]
-            n1, n2, m2w = row.vias.get(net, row.vias.get("*", (1, 1, M2_W)))
+            n1, n2, m2w = row.vias.get(net, (1, 1, M2_W))
             side = side_of(row.orient, term)
             x = sn(st.center().x)
+            # via1 from its track's end of the strip; more than one spread along the strip,
+            # so that the strip's metal1 carries only its share between two vias
+            pitch = max(0.32, (st.height() - 0.72) / max(n1 - 1, 1))
+            if n1 > 1 and (n1 - 1) * pitch > st.height() - 0.72 + 1e-6:
+                sys.exit(f"{u['name']}: {n1} via1 do not fit on a {st.height():.2f} um strip")
             ys = []
             for j in range(n1):
-                y = st.top - .16 - j * .32 if side == "hi" else st.bottom + .16 + j * .32
+                y = st.top - .16 - j * pitch if side == "hi" else st.bottom + .16 + j * pitch
                 self.via1(x, sn(y), net)
                 ys.append(sn(y))
             pins.append((side, net, x, ys, n2, m2w))
@@ -603,8 +610,10 @@ class Drawing:
                 s = sides[id(r)]
                 ty, hty = {}, {}
                 lo = list(reversed(s["lo"]))
+                half = {}           # a shared track: this row's vias on its own half
                 if shared is not None and lo and lo[0] == shared[0]:
                     ty[shared[0]] = shared[1]
+                    half[("lo", shared[0])] = 1
                     lo = lo[1:]
                 for net in lo:
                     w = r.wide.get(net, TRACK_W)
@@ -634,15 +643,31 @@ class Drawing:
                     hty[net] = sn(y + w / 2)
                     y += w + TRACK_SP
                     shared = (net, hty[net])
+                    half[("hi", net)] = -1
                     if last:
                         y += RING_TRACK - TRACK_SP
                 for side, net, x, ys, n2, m2w in pins:
                     tyy = ty[net] if side == "lo" else hty[net]
-                    arr = (n2 - 1) * 0.2 + 0.03
+                    # the via2 array within the track's width: rows across it, columns along
+                    tw = r.wide.get(net, TRACK_W)
+                    hs = half.get((side, net), 0) if tw >= 1.0 else 0
+                    room = tw if not hs else tw / 2 - 0.09
+                    rows_ = max(1, min(n2, int((room - 0.4) / 0.4 + 1e-6) + 1))
+                    cols = math.ceil(n2 / rows_)
+                    arr = (rows_ - 1) * 0.2 + 0.03
+                    if hs:              # the array's centre on this row's half of the track
+                        tyy = sn(tyy + hs * (0.09 + arr + 0.17))
+                        if hs * (tyy - (ty[net] if side == "lo" else hty[net])) + arr + 0.2 > tw / 2:
+                            sys.exit(f"{net}: the shared track is too narrow for its vias")
                     lo_y, hi_y = min(ys + [tyy - arr]), max(ys + [tyy + arr])
                     self.rect("m2", x - m2w / 2, lo_y - .16, x + m2w / 2, hi_y + .16, net)
-                    for j in range(n2):
-                        self.via2(x, sn(tyy + (j - (n2 - 1) / 2) * 0.4), net)
+                    if cols > 1 or rows_ > 1:   # one metal2 pad over the whole via2 array
+                        ax, ay = (cols - 1) * 0.2 + 0.14, (rows_ - 1) * 0.2 + 0.185
+                        self.rect("m2", x - ax, tyy - ay, x + ax, tyy + ay, net)
+                    for i in range(cols):
+                        for j in range(rows_):
+                            self.via2(sn(x + (i - (cols - 1) / 2) * 0.4),
+                                      sn(tyy + (j - (rows_ - 1) / 2) * 0.4), net)
                     t = tracks.setdefault((net, tyy), dict(w=r.wide.get(net, TRACK_W), xs=[],
                                                            group=g))
                     t["xs"].append(x)
@@ -755,9 +780,23 @@ class Drawing:
             for y in nys:
                 self.ring_bar(nxs, y, "vdd")
 
-    def ring_bar(self, xs, y, net):
+    def wall(self, x, y0, y1):
+        """A vertical substrate tap strip from y0 to y1 (the outer ring's sides), strapped in
+        metal1 along its length."""
+        t = RING_T
+        b = (x - t / 2, y0, x + t / 2, y1)
+        for k in ("tap", "li", "m1"):
+            self.rect(k, *b)
+        self.rect("psdm", b[0] - .125, b[1], b[2] + .125, b[3])
+        n = int((y1 - y0 - 2 * (t + 0.8)) / 0.5) + 1
+        for i in range(n):
+            yy = sn(y0 + t + 0.8 + i * 0.5)
+            for k in ("licon", "mcon"):
+                self.rect(k, x - .085, yy - .085, x + .085, yy + .085)
+
+    def ring_bar(self, xs, y, net, w=TRACK_W):
         """A metal3 bar over a ring's horizontal side, tied down every few um."""
-        self.track(net, y, xs[0] - .2, xs[1] + .2)
+        self.track(net, y, xs[0] - .2, xs[1] + .2, w)
         n = max(2, int((xs[1] - xs[0]) / 4.0) + 1)
         for i in range(n):
             self.tie(sn(xs[0] + 0.6 + i * (xs[1] - xs[0] - 1.2) / (n - 1)), y, net)
@@ -911,19 +950,22 @@ def groups():
         Row([mos("XMLR" + h, NLVT, N_LR, "vdd", "irt2", "gp", "gp") for h in "AB"], "up",
             lo=["irt2", "gp"], hi=["vdd"])])
     # -- output block: the output devices face to face on the out strap
-    on_cur = I_SHORT / (N_ON[2] // 2)
-    op_cur = I_SHORT / (P_OP[2] // 2)
+    # a strip between two fingers carries two fingers' share of the shorted pad's current
+    on_cur, op_cur = 2 * I_SHORT / N_ON[2], 2 * I_SHORT / P_OP[2]
+    wide = strap_w(I_SHORT, J_M34)
+    # the out strap holds both devices' via2 arrays, each on its own half
+    w_out = max(wide, 2 * (math.ceil(finger_vias(on_cur)[1] / 2) * 0.4 + 0.09) + 0.1)
     g["on"] = Group("on", "sub", "vss", [
         Row([mos("XMSWN", NFET, N_SWN, "gn", "nd", "vss", "vss")], "up", lo=["nd", "vss"],
             hi=["gn"], share=True),
         Row([mos("XMON", NLVT, N_ON, "out", "gn", "son", "vss")], "up", lo=["son", "gn"],
-            hi=["out"], share=True, wide={"out": strap_w(I_SHORT, J_M34), "son": strap_w(I_SHORT, J_M34)},
-            vias={"out": finger_vias(on_cur), "son": finger_vias(I_SHORT / (N_ON[2] // 2 + 1))})])
+            hi=["out"], share=True, wide={"out": w_out, "son": wide},
+            vias={"out": finger_vias(on_cur), "son": finger_vias(on_cur)})])
     g["op"] = Group("op", "nw", "vdd", [
         Row([mos("XMOP", PFET, P_OP, "out", "gp", "vdd", "vdd")], "down", lo=["out"],
             hi=["vdd", "gp"], share=True,
-            wide={"out": strap_w(I_SHORT, J_M34), "vdd": strap_w(I_SHORT, J_M34)},
-            vias={"out": finger_vias(op_cur), "vdd": finger_vias(I_SHORT / (P_OP[2] // 2 + 1))}),
+            wide={"out": w_out, "vdd": wide},
+            vias={"out": finger_vias(op_cur), "vdd": finger_vias(op_cur)}),
         Row([mos("XMSWP", PFET, P_SWP, "gp", "on", "vdd", "vdd")], "down", lo=["gp"],
             hi=["on", "vdd"])])
     g["rz"] = Group("rz", "sub", "vss", [
@@ -1004,6 +1046,8 @@ def route(dr, box):
     window) over the tracks it joins, metal3 straps in the gaps where a net leaves its band.
     The sensitive nets first: the folds, the inputs, the output stage, the Miller nodes."""
     def inside(b, bx):
+        if bx.width() == 0 or bx.height() == 0:
+            return False
         return (bx.left - .5 <= b["x1"] and b["x0"] <= bx.right + .5 and
                 bx.bottom - .5 <= b["y"] <= bx.top + .5)
 
@@ -1011,10 +1055,13 @@ def route(dr, box):
         bs = [b for b in dr.buses if b["net"] == net and any(inside(b, box[n]) for n in names)]
         return [b for b in bs if pick is None or pick(b)]
 
-    def join(net, names, xa, xb, extra=(), pick=None, y_to=None, w=SPINE_W, n3=1):
+    def join(net, names, xa, xb, extra=(), pick=None, y_to=None, w=SPINE_W, n3=1, tag=None):
         bs = sel(net, names, pick) + list(extra)
         x = dr.find_x(net, bs, xa, xb, w, y_to)
+        before = dr.length.get(net, 0.0)
         dr.spine(net, x, bs, w, n3, y_to)
+        if tag:
+            dr.straps_len[tag] = dr.straps_len.get(tag, 0.0) + dr.length[net] - before
         return x
 
     def strap(net, y, x0, x1):
@@ -1026,9 +1073,9 @@ def route(dr, box):
     ports = {}
     # -- folds: the quads' drains to the summing rows, one spine each in the gap between them
     for net in ("dn1", "dn2"):
-        join(net, ["np", "ps"], B["np"].right, B["ps"].left + 3.0)
+        join(net, ["np", "ps"], B["np"].right, B["ps"].left + 3.0, tag=net)
     for net in ("dp1", "dp2"):
-        join(net, ["pp", "ns"], B["pp"].right - 1.5, B["ns"].left + 3.0)
+        join(net, ["pp", "ns"], B["pp"].right - 1.5, B["ns"].left + 3.0, tag=net)
     # -- inputs: from the left edge in the gap between the bands, one spine to both quads
     y_gap = max(B[k].top for k in ("pmir", "pp", "rw", "rd", "ns", "mn", "f1", "a1"))
     for i, net in enumerate(("inp", "inm")):
@@ -1044,9 +1091,9 @@ def route(dr, box):
     join("gn", ["out"], B["out"].left + 20.0, B["out"].right - 20.0, extra=[sg],
          pick=lambda b: b["y"] < B["out"].top - 5)
     join("gn", ["cm2"], B["cm2"].left - 0.4, B["rz"].right, extra=[sg])
-    join("irt2", ["a1", "mn"], B["a1"].left, B["a1"].right)
-    join("irt2", ["mn", "lr"], B["mn"].right, B["lr"].left)
-    join("irt2", ["lr", "cm1"], B["cm1"].left - 0.4, B["lr"].right)
+    join("irt2", ["a1", "mn"], B["a1"].left, B["a1"].right, tag="irt2")
+    join("irt2", ["mn", "lr"], B["mn"].right, B["lr"].left, tag="irt2")
+    join("irt2", ["lr", "cm1"], B["cm1"].left - 0.4, B["lr"].right, tag="irt2")
     # gp: the sinks over the top mirror, XMLR, the output pfet and its off switch
     sgp = strap("gp", top + 0.2, B["ps"].right, B["ps"].right + 1.0)
     join("gp", ["sk"], B["ps"].right + 0.2, B["kt"].left, extra=[sgp])
@@ -1078,8 +1125,10 @@ def route(dr, box):
     join("irb1", ["a1", "mn"], B["a1"].left, B["a1"].right,
          pick=lambda b: inside(b, B["a1"]) or b["y"] > 40)
     join("irb1", ["mn"], B["mn"].left + 1.0, B["mn"].right)
-    join("dp1", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right, pick=lambda b: b["y"] < 50)
-    join("dn1", ["ps", "kt"], B["ps"].right, B["kt"].left, pick=lambda b: b["x1"] > B["ps"].right - 8)
+    join("dp1", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right, pick=lambda b: b["y"] < 50,
+         tag="dp1 to the clamp XMKB")
+    join("dn1", ["ps", "kt"], B["ps"].right, B["kt"].left, pick=lambda b: b["x1"] > B["ps"].right - 8,
+         tag="dn1 to the clamp XMKT")
     join("xl", ["ps", "sk"], B["sk"].left + 1.0, B["sk"].right)
     join("xl", ["ps", "ll"], B["ps"].right, B["kt"].left, pick=lambda b: b["x1"] > B["ps"].right - 8)
     # -- enable gates
@@ -1108,15 +1157,19 @@ def route(dr, box):
     ports["vrp"] = join("vrp", ["pp"], B["pp"].left + 1.0, B["pp"].right, y_to=y_top_port)
     # -- supplies: a vdd rail and the outer substrate ring's vss bar along the bottom and the
     # top edges; each stack's vdd and vss tracks on one spine to the nearer pair
-    x0, x1 = -OUTER - 1.7, max(b.right for b in box.values()) + OUTER + 1.7
-    ring = db.DBox(sn(x0), sn(-OUTER - 1.7), sn(x1), sn(top + OUTER + 1.7))
+    rw = strap_w(I_SHORT, J_M34)
+    e = OUTER + 1.5 * rw + TRACK_SP                # from the stacks to the ring's centre line
+    x0, x1 = -e - RING_T / 2, max(b.right for b in box.values()) + e + RING_T / 2
+    ring = db.DBox(sn(x0), sn(-e - RING_T / 2), sn(x1), sn(top + TOP_GAP + e + RING_T / 2))
     xs, ys = dr.ring(ring, True, "vss")
     for y in ys:
-        dr.ring_bar(xs, y, "vss")
+        dr.ring_bar(xs, y, "vss", rw)
     rails = {"lo": {"vss": [b for b in dr.buses if b["net"] == "vss" and b["y"] == ys[0]][0],
-                    "vdd": strap("vdd", -0.5 - OUTER / 2, xs[0], xs[1])},
+                    "vdd": dr.track("vdd", -OUTER - rw / 2, xs[0], xs[1], rw)},
              "hi": {"vss": [b for b in dr.buses if b["net"] == "vss" and b["y"] == ys[1]][0],
-                    "vdd": strap("vdd", top + 0.5 + OUTER / 2, xs[0], xs[1])}}
+                    "vdd": dr.track("vdd", top + TOP_GAP + OUTER + rw / 2, xs[0], xs[1], rw)}}
+    # a substrate wall between the summing block and the output block, part of the outer ring
+    dr.wall(box["wall"].center().x, ring.bottom, ring.top)
     for net in ("vdd", "vss"):
         join(net, [], xs[0] + (1.0 if net == "vdd" else 0.0), xs[0] + 3.0,
              extra=[rails["lo"][net], rails["hi"][net]])
@@ -1128,7 +1181,7 @@ def route(dr, box):
         inb = [k for k, b in box.items() if inside(q, b)]
         return min(inb, key=lambda k: box[k].width() * box[k].height()) if inb else None
     for k, b in sorted(box.items()):
-        if k.startswith("cm"):
+        if k.startswith("cm") or k == "wall":
             continue
         side = "lo" if b.center().y < mid else "hi"
         for net in ("vdd", "vss"):
@@ -1184,7 +1237,9 @@ def main():
     box["sk"], _ = dr.stack([g["sk"]], box["ps"].left, box["ps"].top + gap(["psum"], ["sk"]))
     # output block: the output devices, the enable gates and the nulling resistors beside the
     # output nfet, XMLR above; the Miller arrays on the right
-    x_r = max(b.right for b in box.values()) + DNW_NW_GAP - NWR_OUT
+    x_l = max(b.right for b in box.values())
+    x_r = x_l + max(DNW_NW_GAP - NWR_OUT, 2 * WALL_GAP + RING_T)
+    box["wall"] = db.DBox(x_l, 0, x_r, 0)
     box["out"], rings = dr.stack([g["on"], g["op"]], x_r, 0)
     y_c = rings["op"].bottom - NW_ENC - GROUP_GAP
     box["en_n"], _ = dr.stack([g["en_n"]], x_r, 0)
