@@ -908,11 +908,14 @@ def groups():
     g["nsum"] = Group("nsum", "sub", "vss", [
         Row(with_dummies(interdigitate("ABABBABA", ("XMN1", NLVT, N_SUM, "dp2", "bl", "vss", "vss"),
                                        ("XMN2", NLVT, N_SUM, "dp1", "bl", "vss", "vss"))), "up",
-            lo=["bl", "vss"], hi=["dp2", "dp1"]),
+            lo=["bl", "vss"], hi=["dp1", "dp2"]),
         Row(with_dummies(interdigitate("ABABBABA",
                                        ("XMNC1", NLVT, N_SUMC, "bl", "vcn", "dp2", "vss"),
                                        ("XMNC2", NLVT, N_SUMC, "irb2", "vcn", "dp1", "vss"))),
-            "up", lo=["vcn", "dp1", "dp2"], hi=["bl", "irb2"])])
+            "up", lo=["vcn", "dp2", "dp1"], hi=["bl", "irb2"])])
+    # the bottom clamp on dp1, beside the bottom summing rows
+    g["kb"] = Group("kb", "sub", "vss", [
+        Row([mos("XMKB", NLVT, N_K, "dp1", "dp1", "vss", "vss")], "up", hi=["dp1"])])
     # the follower sinks (gates at vcn, copies of the vcn diode), above the top mirror
     g["sk"] = Group("sk", "sub", "vss", [
         Row([mos(f"XMSR{i}", NLVT, N_SINK, "gp", "vcn", "vss", "vss") for i in range(1, 5)] +
@@ -927,10 +930,9 @@ def groups():
                                        ("XMP2", PFET, P_SUM, "dn1", "xl", "vdd", "vdd"))), "down",
             lo=["dn2", "dn1"], hi=["xl", "vdd"])])
     g["midn"] = Group("midn", "sub", "vss", [
-        Row([mos("XMKB", NLVT, N_K, "dp1", "dp1", "vss", "vss"),
-             mos("XMF2", NLVT, N_F2, "isr", "van", "bl", "vss"),
+        Row([mos("XMF2", NLVT, N_F2, "isr", "van", "bl", "vss"),
              mos("XMA2", NLVT, N_A2, "irt2", "van", "irb1", "vss")], "up",
-            lo=["dp1", "van", "bl", "irb1", "vss"], hi=["dp1", "isr", "irt2"]),
+            lo=["van", "bl", "irb1", "vss"], hi=["isr", "irt2"]),
         Row([res("XRL", "5p73", R_S, "isl", "isr"), res("XRT", "5p73", R_S, "irt1", "irt2"),
              res("XRB", "5p73", R_S, "irb1", "irb2"), res("XRG", "5p73", R_G, "irb1", "gn")],
             "up")])
@@ -1072,6 +1074,15 @@ def route(dr, box):
     B = box
     ports = {}
     # -- folds: the quads' drains to the summing rows, one spine each in the gap between them
+    # each pair's tracks drawn to the same extent in each group, so that the two folds of a
+    # pair carry the same metal
+    for pair, ks in ((("dn1", "dn2"), ("np", "ps")), (("dp1", "dp2"), ("pp", "ns"))):
+        for k in ks:
+            bs = sel(pair[0], [k]) + sel(pair[1], [k])
+            xa, xb = min(b["x0"] for b in bs), max(b["x1"] for b in bs)
+            for b in bs:
+                dr.extend(b, xa + .2)
+                dr.extend(b, xb - .2)
     for net in ("dn1", "dn2"):
         join(net, ["np", "ps"], B["np"].right, B["ps"].left + 3.0, tag=net)
     for net in ("dp1", "dp2"):
@@ -1120,12 +1131,13 @@ def route(dr, box):
     join("irb2", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right)
     for net in ("isl", "irt1"):
         join(net, ["ps", "mn"], B["mn"].left + 1.0, B["ps"].right)
-    join("isr", ["f1", "mn"], B["mn"].left + 1.0, B["mn"].right, pick=lambda b: 40 < b["y"] < 55)
+    join("isr", ["f1", "mn"], B["f1"].left, B["f1"].right, pick=lambda b: 40 < b["y"] < 55)
     join("isr", ["mn", "ll"], B["ps"].right, B["kt"].left, pick=lambda b: b["y"] > 50)
     join("irb1", ["a1", "mn"], B["a1"].left, B["a1"].right,
          pick=lambda b: inside(b, B["a1"]) or b["y"] > 40)
     join("irb1", ["mn"], B["mn"].left + 1.0, B["mn"].right)
-    join("dp1", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right, pick=lambda b: b["y"] < 50,
+    join("dp1", ["ns", "kb"], B["kb"].left, B["kb"].right,
+         pick=lambda b: inside(b, B["kb"]) or b["x1"] > B["ns"].right - 8,
          tag="dp1 to the clamp XMKB")
     join("dn1", ["ps", "kt"], B["ps"].right, B["kt"].left, pick=lambda b: b["x1"] > B["ps"].right - 8,
          tag="dn1 to the clamp XMKT")
@@ -1199,6 +1211,54 @@ def route(dr, box):
     return ports, xs, ys
 
 
+def straps_table(dr, g):
+    """doc/straps.md: each strap that carries the output current of a pad shorted to a rail,
+    sized here by the kit's densities."""
+    rows = []
+    for gname, dev, size, nets in (("op", "XMOP", P_OP, {"d": "out", "s": "vdd"}),
+                                   ("on", "XMON", N_ON, {"d": "out", "s": "son"})):
+        r = [r for r in g[gname].rows if r.units[0]["name"] == dev][0]
+        u = r.units[0]
+        cell = dr.ly.cell(cell_key(u, r.orient))
+        strip = dr.analyse(cell_key(u, r.orient))["strips"][1]
+        ncon = sum(1 for b in dr.shapes(cell, "mcon") if strip.contains(b.center()))
+        i = 2 * I_SHORT / size[2]
+        for t, net in nets.items():
+            n1, n2, m2w = r.vias[net]
+            what = "drain" if t == "d" else "source"
+            rows += [(net, f"{dev} {what} strip: mcon (generator)", i, f"{ncon} mcon",
+                      ncon * I_MCON),
+                     (net, f"{dev} {what} strip: via1", i, f"{n1} via1", n1 * I_VIA1),
+                     (net, f"{dev} {what} strip: metal2 riser", i, f"{m2w:.2f} um",
+                      m2w * J_M12),
+                     (net, f"{dev} {what} strip: via2", i, f"{n2} via2", n2 * I_VIA23)]
+    for net, what, w in (("out", "out strap between the output devices (metal3)",
+                          g["on"].rows[1].wide["out"]),
+                         ("son", "son strap under XMON (metal3)", g["on"].rows[1].wide["son"]),
+                         ("vdd", "vdd strap over XMOP (metal3)", g["op"].rows[0].wide["vdd"]),
+                         ("vdd, vss", "rails along the bottom and top edges (metal3)",
+                          strap_w(I_SHORT, J_M34))):
+        rows.append((net, what, I_SHORT, f"{w:.2f} um", w * J_M34))
+    bad = [r for r in rows if r[4] < r[2]]
+    if bad:
+        sys.exit(f"straps under their current: {bad}")
+    out = ["# Straps for the output current", "",
+           "Written by layout/salvo_core.py (`make layout`) from the drawn core's sizes; no "
+           "simulation.", "A pad shorted to a rail draws about 1.8 V / 0.2 kOhm = "
+           f"{I_SHORT:g} mA through R_iso; every strap on that path is sized for it by the "
+           "kit's average current densities (tech LEF of sky130_fd_sc_hd, Tj 90 C): "
+           f"{J_M12} mA/um on metal1 and metal2, {J_M34} mA/um on metal3 and metal4, "
+           f"{I_MCON} mA a mcon, {I_VIA1} mA a via1, {I_VIA23} mA a via2 or via3. A strip "
+           "between two fingers carries two fingers' share of the current; the via1 are "
+           "spread along the strip, so its metal1 carries one via's share at most. out, son "
+           "and vdd are ports on their straps (labelled there), so no via3 lies on the path.",
+           "", "| net | strap | current (mA) | width or vias | limit (mA) |",
+           "|---|---|---|---|---|"]
+    out += [f"| {n} | {w} | {i:.2f} | {s} | {lim:.2f} |" for n, w, i, s, lim in rows]
+    with open(os.path.join(ROOT, "doc", "straps.md"), "w") as f:
+        f.write("\n".join(out) + "\n")
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     g = groups()
@@ -1229,6 +1289,7 @@ def main():
     box["f1"], _ = dr.stack([g["f1"]], box["ns"].left, y)
     box["a1"], _ = dr.stack([g["a1"]], box["f1"].right + gap(["f1"], ["a1"]), y)
     box["mn"], _ = dr.stack([g["midn"]], box["a1"].right + gap(["a1"], ["midn"]), y)
+    box["kb"], _ = dr.stack([g["kb"]], box["mn"].right + GROUP_GAP, y)
     # the gap between the bands carries inp and inm from the left edge
     y_top = max(b.top for b in box.values()) + max(DNW_NW_GAP - NWR_OUT, IN_GAP)
     band([("nmir", ["nmir"]), ("rn", ["rn"]), ("np", ["npair"]), ("ps", ["psum"]),
@@ -1255,21 +1316,21 @@ def main():
     x_c = box["out"].right + 1.0
     box["cm2"] = dr.mim(x_c, 0.0, "gn", "zn")
     box["cm1"] = dr.mim(x_c, box["cm2"].top + 0.6, "irt2", "zp")
-    for nm, b in box.items():
-        print(f"{nm:4s} {b.width():6.1f} x {b.height():6.1f} at {b.left:6.1f} {b.bottom:6.1f}")
-    if os.environ.get("SALVO_BUSES"):
-        for bb in sorted(dr.buses, key=lambda b: (b["net"], b["y"])):
-            print(f"BUS {bb['net']:6s} y {bb['y']:7.2f} x {bb['x0']:7.2f} .. {bb['x1']:7.2f}")
     ports, rxs, rys = route(dr, box)
     labels(dr, box, ports, rys)
     bad = dr.check()
-    for b in bad[:40]:
-        print("NET CHECK:", b)
+    if bad:
+        sys.exit("nets too close:\n" + "\n".join(bad[:40]))
+    straps_table(dr, g)
     box = dr.top.dbbox()
     opts = db.SaveLayoutOptions()
     opts.select_cell(dr.top.cell_index())
     dr.ly.write(os.path.join(OUT, f"{TOP}.gds"), opts)
     print(f"{TOP}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+    print("straps between the blocks (metal3 and metal4, um): " + ", ".join(
+        f"{k} {v:.1f}" for k, v in sorted(dr.straps_len.items())))
+    print("whole nets (metal3 and metal4 tracks and straps, um): " + ", ".join(
+        f"{n} {dr.length[n]:.1f}" for n in ("dn1", "dn2", "dp1", "dp2", "irt2", "gn", "gp")))
 
 
 if __name__ == "__main__":
