@@ -2,25 +2,34 @@
 
 Run with $PYTHON_EXE (klayout.db); `make layout`. Magic's kit device generators draw each unit
 (transistors with their own ring turned off, poly resistors, the MIM arrays; a Tcl file written to
-build/gds and run in batch); this script places them at fixed coordinates and draws straight
-straps. Drawn by signal flow, left to right:
+build/gds and run in batch); this script places them and draws straight straps. Drawn by signal
+flow, in two bands (lower, upper) left to right, and the output block on the right:
 
-  input block    N quad with Mrn (isolated p-well) at the top, beside the top summing mirror; the
-                 1:3 mirror rows and the tails in the middle; P quad with Mrp (its own well) at the
-                 bottom, beside the bottom summing mirror; their resistors beside each quad
-  summing block  top mirror row over its cascode row (one n-well), the FCS, the class-AB control,
-                 the followers and the sense resistors in the middle, the bottom cascode row over
-                 the bottom mirror row (one ring)
-  output block   the output pfet over the output nfet, face to face on one wide out strap; the
-                 Miller arrays beside them (CM1 by the pfet, CM2 by the nfet); the enable gates
+  input block    lower: the P tail and the PMOS 1:3 mirror row, the P quad with Mrp in its own
+                 well (its resistors above the tail); upper: the N tail with the NMOS 1:3 mirror
+                 row, the N pair's resistors, the N quad with Mrn in its isolated p-well
+  summing block  lower: the bottom mirror row under its cascode row, above them the FCS pfet, the
+                 class-AB pfet, the FCS and class-AB nfets with the sense resistors, the clamp
+                 XMKB; upper: the top cascode row under the top mirror row (one n-well), the
+                 follower sinks, the clamp XMKT and the follower XMLL (isolated p-wells)
+  output block   the output nfet under the output pfet, face to face on one wide out strap; the
+                 enable gates and the nulling resistors beside the nfet, the follower XMLR over
+                 the pfet; the Miller arrays on the right (CM2 by the nfet, CM1 by the pfet)
+
+So each quad sits beside the summing rows its drains fold into. inp and inm come in at the left
+edge in the gap between the bands, the bias lines leave at the top edge; out, son and vdd are
+ports on the output devices' wide straps (doc/straps.md, written here). A substrate wall runs
+between the summing and the output blocks, part of the outer substrate ring.
 
 Each matched group is one ring (a p tap ring in the substrate, an n tap ring in an n-well, a p
-tap ring in an isolated p-well over deep n-well with its n-well ring), with its units abutted at
-the diffusion spacing in rows and dummy units at the rows' ends. Every ring is strapped all round
-in metal1 and tied to its net at both ends of two tracks. Each row's fingers rise on metal2 to
-metal3 tracks beside the row (drains on one side, sources and gates on the other); metal4 spines
-join a net's tracks. Every size is a named constant below, naming the schematic device it draws,
-and every coordinate follows from the generated devices' extents.
+tap ring in an isolated p-well over deep n-well inside its n-well ring at vdd), with its units
+abutted at the diffusion spacing in rows and dummy units at the rows' ends, tied to the ring.
+Every ring is strapped all round in metal1 and tied to its net at four points or more. Each row's
+fingers rise on metal2 to metal3 tracks beside the row (drains on one side, sources and gates on
+the other); a net's tracks are joined by metal4 spines, each at the first x of a window named
+below where it meets no other net's metal, and by metal3 straps in the gaps. Every size is a
+named constant below, naming the schematic device it draws, and every coordinate follows from
+the generated devices' extents, so a changed size re-flows the drawing.
 """
 import math
 import os
@@ -1299,7 +1308,8 @@ def main():
     # output block: the output devices, the enable gates and the nulling resistors beside the
     # output nfet, XMLR above; the Miller arrays on the right
     x_l = max(b.right for b in box.values())
-    x_r = x_l + max(DNW_NW_GAP - NWR_OUT, 2 * WALL_GAP + RING_T)
+    x_r = max(x_l + max(DNW_NW_GAP - NWR_OUT, 2 * WALL_GAP + RING_T),
+              max(box[k].right for k in ("kt", "ll")) + DNW_GAP - 2 * NWR_OUT)
     box["wall"] = db.DBox(x_l, 0, x_r, 0)
     box["out"], rings = dr.stack([g["on"], g["op"]], x_r, 0)
     y_c = rings["op"].bottom - NW_ENC - GROUP_GAP
