@@ -197,6 +197,7 @@ class Group:
 
     def __init__(self, name, well, body, rows):
         self.name, self.well, self.body, self.rows = name, well, body, rows
+        self.ring_net = body            # the net whose tracks are tied to the ring
 
 
 # ---------------------------------------------------------------------------- Magic devices
@@ -695,7 +696,7 @@ class Drawing:
         for (net, yy), t in tracks.items():
             g = t["group"]
             rb = rings[g.name]
-            if net == g.body and rb.bottom < yy < rb.top:
+            if net == g.ring_net and rb.bottom < yy < rb.top:
                 xs = [sn(rb.left + RING_T / 2), sn(rb.right - RING_T / 2)]
                 self.track(net, yy, xs[0] - .2, xs[1] + .2, t["w"])
                 for x in xs:
