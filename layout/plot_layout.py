@@ -19,7 +19,7 @@ STYLE = [(64, 18, 0xc8b400, "dnwell"), (64, 20, 0x8f8f8f, "nwell"), (65, 20, 0x0
          (71, 20, 0xa0a000, "met4"), (71, 5, 0x000000, "met4 label")]
 
 
-def main(width=1600):
+def main(width=1000):
     if not os.path.exists(GDS):
         sys.exit(f"{GDS} is missing: make layout first")
     view = lay.LayoutView()

@@ -142,6 +142,10 @@ LAYERS = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), nsdm
               m4=(71, 20), m3lbl=(70, 5), m4lbl=(71, 5), lvtn=(125, 44), hvtp=(78, 44),
               rpm=(86, 20), npc=(95, 20))
 SPACE = dict(m2=0.14, m3=0.3, m4=0.3)
+# the enable logic's nets keep BESIDE (um) of metal3 and metal4 from gp, gn and the Miller nodes
+DIGITAL = ("en", "ok", "hold", "hb", "nd", "on", "x1", "x2")
+QUIET = ("gp", "gn", "irt2", "zp", "zn")
+BESIDE = 2.0
 FILL = {"mos": ("nsdm", "psdm", "lvtn", "hvtp"), "res": ("psdm", "rpm", "npc")}
 
 
@@ -838,9 +842,19 @@ class Drawing:
             self.track(net, y, b.left - 1.5, b.left - 0.8)
         return db.DBox(x0, y0, b.right + 0.5, ytop + 0.6)
 
-    # -- the net check: no two nets' metal2, metal3 or metal4 closer than their spacing
+    # -- the net check: no two nets' metal2, metal3 or metal4 closer than their spacing, and
+    # no digital net's strap within BESIDE of gp, gn or the Miller nodes
     def check(self):
         bad = []
+        for k in ("m3", "m4"):
+            reg = {}
+            for n, b in self.tagged[k]:
+                reg.setdefault(n, db.Region()).insert(b.to_itype(self.ly.dbu))
+            for d in DIGITAL:
+                for s in QUIET:
+                    if d in reg and s in reg and reg[d].separation_check(
+                            reg[s], int(BESIDE / self.ly.dbu)).count():
+                        bad.append(f"{k}: {d} within {BESIDE} um of {s}")
         for k, items in self.tagged.items():
             per = {}
             for net, b in items:

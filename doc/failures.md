@@ -628,3 +628,53 @@ power-down. bias_ok rises ahead of the bias lines' settling; the logic's count o
     12.30 ns, no routing violation; the logic bench on the routed netlist 0 failures) and
     cells/salvo_ctrl.sp was generated again. The clean-clone CI run of commit 2800b0d then read
     0.026 uA at ss_cold (row pd_idd_corners).
+
+## The core redrawn by signal flow
+
+100. **The first signal-flow floorplan came to 32 000 um2 before the Miller arrays** (`make
+    layout`, area of the top cell). Input, summing and output blocks each as one column of
+    groups: the input block alone stood 157 um tall (P quad with Mrp 55 um, the two 1:3 mirror
+    groups 60 um, the N quad's isolated p-well 38 um). Fix: two bands, each quad in the band of
+    the summing rows its drains fold into (P quad and the bottom mirror below, N quad and the top
+    mirror above), the tails and 1:3 mirror rows beside the quads, the P pair's resistors and
+    the follower sinks in the holes above shorter groups, the clamps XMKT and XMLL stacked:
+    23 805 um2 with the rails and the outer ring (`signoff run signoff/salvo_core.toml`).
+101. **Abutted units broke the implant and resistor rules** (`signoff run
+    signoff/salvo_core.toml --only drc`, first cut: nsdm.1 45 and psdm.1 68 places, rpm.2 9).
+    Units at the diffusion spacing leave 0.02 um between their own nsdm or psdm (0.38 needed);
+    resistors at the generator's array pitch leave 0.08 um between their rpm (0.84). Fix: each
+    row's implants, lvt layer and, for resistors, rpm and npc drawn once over the whole row. npc
+    drawn over a transistor row covers the source and drain contacts (licon.4a, 8 343 places),
+    so it is drawn over resistor rows only.
+102. **One net's own shapes too close** (same run). Two tracks of one net at nearly one height
+    took two via3 that merged into one 0.4 um via (via3.1b) or sat 0.16 um apart (via3.2); a
+    via2 array wider than its metal2 riser left 0.03 um notches (met2.2); the output pfet's and
+    the output nfet's via2 arrays, landing on the out strap from both sides at different pitches,
+    came within 0.03 um of each other (m2.2, 52 places). Fix: one via3 where two tracks of a net
+    lie within 0.45 um; one metal2 pad over each via2 array; each output device's vias on its
+    own half of the out strap, widened to 1.88 um for them.
+103. **Gate contacts on both sides at short lengths** (`make layout` of the first cut, the kit's
+    generator). At L 0.15 to 0.18 um the generator puts every other finger's gate contact on the
+    far side of the diffusion even with one side asked for, so a gate bar on one side leaves half
+    the fingers open. Fix: a gate bar on each side that has contacts, and a via on it at every
+    strip whose metal2 riser leaves the other way; such gates take a track on both sides.
+104. **The son short fault first broke the build** (`signoff run signoff/salvo_core.toml`,
+    faults). Planted as the output group's body net changed to son, the group's extra body
+    track took the out strap's shared place and the spines found no room: a fault that does not
+    build catches nothing. Fix: a group names its ring net apart from its body; the patch sets
+    the output group's ring net to son only, the drawing is otherwise unchanged, and LVS reports
+    the short.
+105. **Fold straps of one pair unequal** (`make layout`, strap lengths it prints: dn1 50.8 um,
+    dn2 41.8 um, dp1 60.7 um, dp2 54.5 um). In the interdigitated rows A B A B B A B A the A
+    units take both ends, so one net's drain tracks ran longer than the other's and the spine
+    drew the shorter ones on further. Fix: both tracks of a pair drawn to one extent in each
+    group and the pair's tracks ordered so that their spines span equal heights: dn1 and dn2
+    38.9 um each, dp1 and dp2 28.3 um each. The clamps XMKT on dn1 and XMKB on dp1 add their
+    own straps (31.6 and 26.2 um) to one net of each pair, as the schematic puts them there.
+106. **The resized core broke the deep n-well spacing** (scratch copy: N pair 4 fingers of
+    4/2, top mirror units 10/1.4 nf 4, bottom mirror units 8/2, schematic changed to match;
+    `signoff run signoff/salvo_core.toml`: dnwell.2 in KLayout, dnwell.3 in Magic). With the
+    wider top mirror the upper band became the wider one and the output block was placed
+    from its edge, 5.1 um from XMKT's deep n-well to XMLR's. Fix: the output block starts
+    past the followers' deep n-wells by their spacing; the resized core then passes DRC in
+    both decks and LVS.
