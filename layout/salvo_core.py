@@ -267,6 +267,7 @@ class Drawing:
         self.buses = []          # metal3 tracks and straps: dict(net, y, x0, x1, w)
         self.length = {}         # net: metal3 and metal4 strap length (um), centre lines
         self.straps_len = {}     # strap (tag): its metal3 and metal4 length (um)
+        self.cur_stack = None    # the stack being drawn: its tracks carry its name
 
     # -- primitives
     def rect(self, k, x0, y0, x1, y1, net=None):
@@ -334,7 +335,7 @@ class Drawing:
         return g
 
     def track(self, net, y, x0, x1, w=TRACK_W):
-        b = dict(net=net, y=sn(y), x0=sn(x0), x1=sn(x1), w=w)
+        b = dict(net=net, y=sn(y), x0=sn(x0), x1=sn(x1), w=w, stack=self.cur_stack)
         self.rect("m3", x0, y - w / 2, x1, y + w / 2, net)
         self.buses.append(b)
         self.length[net] = self.length.get(net, 0) + (x1 - x0)
@@ -587,11 +588,12 @@ class Drawing:
         return pins
 
     # -- groups and stacks
-    def stack(self, groups, x0, y0):
+    def stack(self, groups, x0, y0, name=None):
         """Draws groups bottom to top from (x0, y0), the outline's lower left corner, each
         centred. A row's outermost upper track is shared with the next row's outermost lower
         track where the row says so (the output stage's out strap): drawn once, between the
         two rings if the rows are in different groups. Returns the outline and the rings."""
+        self.cur_stack = name
         rw = {id(r): self.row_width(r) for g in groups for r in g.rows}
         inner = {g.name: max(rw[id(r)] for r in g.rows) + 2 * RING_IN + 2 * RING_T
                  for g in groups}
@@ -618,7 +620,8 @@ class Drawing:
             else:
                 y += self.group_gap(prev, g) + m
             ring_y0 = y
-            self.ring_x = (sn(cx - inner[g.name] / 2 + RING_T / 2), sn(cx + inner[g.name] / 2 - RING_T / 2))
+            half_w = inner[g.name] / 2 - RING_T / 2
+            self.ring_x = (sn(cx - half_w), sn(cx + half_w))
             y += RING_T + RING_TRACK
             for ri, r in enumerate(g.rows):
                 s = sides[id(r)]
@@ -671,7 +674,8 @@ class Drawing:
                     arr = (rows_ - 1) * 0.2 + 0.03
                     if hs:              # the array's centre on this row's half of the track
                         tyy = sn(tyy + hs * (0.09 + arr + 0.17))
-                        if hs * (tyy - (ty[net] if side == "lo" else hty[net])) + arr + 0.2 > tw / 2:
+                        t0 = ty[net] if side == "lo" else hty[net]
+                        if hs * (tyy - t0) + arr + 0.2 > tw / 2:
                             sys.exit(f"{net}: the shared track is too narrow for its vias")
                     lo_y, hi_y = min(ys + [tyy - arr]), max(ys + [tyy + arr])
                     self.rect("m2", x - m2w / 2, lo_y - .16, x + m2w / 2, hi_y + .16, net)
@@ -707,6 +711,7 @@ class Drawing:
                     self.tie(x, yy, net)
             elif t["xs"]:
                 self.track(net, yy, min(t["xs"]) - .2, max(t["xs"]) + .2, t["w"])
+        self.cur_stack = None
         return db.DBox(x0, y0, x0 + width, y), rings
 
     def stack_width(self, groups):
@@ -1093,6 +1098,13 @@ def route(dr, box):
     def strap(net, y, x0, x1):
         return dr.track(net, y, x0, x1)
 
+    def own(k):
+        return lambda q: q["stack"] == k
+
+    def top_of(net, k):
+        """The uppermost track of net in group k."""
+        return max(sel(net, [k], own(k)), key=lambda q: q["y"])
+
     top = max(b.top for b in box.values())
     y_top_port = top + 0.6
     B = box
@@ -1123,8 +1135,7 @@ def route(dr, box):
     y_g = (B["out"].top + B["lr"].bottom) / 2
     sg = strap("gn", y_g, B["out"].left, B["out"].left + 1.0)
     join("gn", ["mn"], B["mn"].right, B["out"].left, extra=[sg])
-    join("gn", ["out"], B["out"].left + 20.0, B["out"].right - 20.0, extra=[sg],
-         pick=lambda b: b["y"] < B["out"].top - 5)
+    join("gn", ["out"], B["out"].left + 20.0, B["out"].right - 20.0, extra=[sg], pick=own("out"))
     join("gn", ["cm2"], B["cm2"].left - 0.4, B["rz"].right, extra=[sg])
     join("irt2", ["a1", "mn"], B["a1"].left, B["a1"].right, tag="irt2")
     join("irt2", ["mn", "lr"], B["mn"].right, B["lr"].left, tag="irt2")
@@ -1132,8 +1143,7 @@ def route(dr, box):
     # gp: the sinks over the top mirror, XMLR, the output pfet and its off switch
     sgp = strap("gp", top + 0.2, B["ps"].right, B["ps"].right + 1.0)
     join("gp", ["sk"], B["ps"].right + 0.2, B["kt"].left, extra=[sgp])
-    join("gp", ["lr", "out"], B["lr"].left + 1.0, B["lr"].right, extra=[sgp],
-         pick=lambda b: b["y"] > B["out"].top - 12)
+    join("gp", ["lr", "out"], B["lr"].left + 1.0, B["lr"].right, extra=[sgp])
     # -- input block
     for net in ("n1", "n2"):
         join(net, ["rn", "np"], B["rn"].left, B["np"].left + 4.0)
@@ -1147,41 +1157,34 @@ def route(dr, box):
     for net in ("s1", "s2"):
         join(net, ["rd", "pp"], B["rd"].right - 1.0, B["pp"].left + 4.0)
     join("bp", ["rw", "pp"], B["rw"].left, B["pp"].left + 3.0)
-    join("bp", ["nmir", "pp"], B["nmir"].left + 1.0, B["rw"].left - 0.5,
-         pick=lambda b: inside(b, B["nmir"]) or b["y"] > B["pp"].top - 5)
+    join("bp", ["nmir"], B["nmir"].left + 1.0, B["rw"].left - 0.5, extra=[top_of("bp", "pp")])
     # -- summing block
     join("bl", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right)
-    join("bl", ["ns", "f1"], B["f1"].left, B["f1"].right, pick=lambda b: b["y"] > 15)
+    join("bl", ["f1"], B["f1"].left, B["f1"].right, extra=[top_of("bl", "ns")])
     join("irb2", ["ns", "mn"], B["mn"].left + 1.0, B["mn"].right)
     for net in ("isl", "irt1"):
         join(net, ["ps", "mn"], B["mn"].left + 1.0, B["ps"].right)
-    join("isr", ["f1", "mn"], B["f1"].left, B["f1"].right, pick=lambda b: 40 < b["y"] < 55)
-    join("isr", ["mn", "ll"], B["ps"].right, B["kt"].left, pick=lambda b: b["y"] > 50)
-    join("irb1", ["a1", "mn"], B["a1"].left, B["a1"].right,
-         pick=lambda b: inside(b, B["a1"]) or b["y"] > 40)
+    join("isr", ["mn"], B["f1"].left, B["f1"].right, extra=[top_of("isr", "f1")])
+    join("isr", ["ll"], B["ps"].right, B["kt"].left, extra=[top_of("isr", "mn")])
+    join("irb1", ["a1"], B["a1"].left, B["a1"].right, extra=[top_of("irb1", "mn")])
     join("irb1", ["mn"], B["mn"].left + 1.0, B["mn"].right)
-    join("dp1", ["ns", "kb"], B["kb"].left, B["kb"].right,
-         pick=lambda b: inside(b, B["kb"]) or b["x1"] > B["ns"].right - 8,
-         tag="dp1 to the clamp XMKB")
-    join("dn1", ["ps", "kt"], B["ps"].right, B["kt"].left, pick=lambda b: b["x1"] > B["ps"].right - 8,
-         tag="dn1 to the clamp XMKT")
+    join("dp1", ["ns", "kb"], B["kb"].left, B["kb"].right, tag="dp1 to the clamp XMKB")
+    join("dn1", ["ps", "kt"], B["ps"].right, B["kt"].left, tag="dn1 to the clamp XMKT")
     join("xl", ["ps", "sk"], B["sk"].left + 1.0, B["sk"].right)
-    join("xl", ["ps", "ll"], B["ps"].right, B["kt"].left, pick=lambda b: b["x1"] > B["ps"].right - 8)
+    join("xl", ["ps", "ll"], B["ps"].right, B["kt"].left)
     # -- enable gates
     for net in ("x1", "x2"):
         join(net, ["en_n"], B["en_n"].left, B["en_n"].right)
     y_en = max(B["en_n"].top, B["en_p"].top) + 0.9
     snd = strap("nd", y_en, B["en_n"].left + 1.0, B["en_n"].left + 2.0)
     join("nd", ["en_n", "en_p"], B["en_n"].left, B["en_p"].right, extra=[snd])
-    join("nd", ["out"], B["en_p"].right, B["rz"].left, extra=[snd],
-         pick=lambda b: b["y"] < B["out"].top - 20 and b["x0"] > B["en_p"].right)
+    join("nd", ["out"], B["en_p"].right, B["rz"].left, extra=[snd], pick=own("out"))
     for i, net in enumerate(("on", "hb", "en", "ok", "hold")):
         s = strap(net, y_en + 0.7 * (i + 1), B["en_n"].left + 1.0, B["en_n"].left + 2.0)
         for k in ("en_n", "en_p"):
             join(net, [k], B[k].left, B[k].right, extra=[s])
         if net == "on":
-            join("on", ["out"], B["en_p"].right, B["rz"].left, extra=[s],
-                 pick=lambda b: b["y"] > B["out"].top - 5)
+            join("on", ["out"], B["en_p"].right, B["rz"].left, extra=[s], pick=own("out"))
     # -- bias lines, all to the top edge
     ports["vcp"] = join("vcp", ["ps"], B["ps"].right - 1.0, B["ps"].left, y_to=y_top_port)
     ports["vcn"] = join("vcn", ["ns", "sk"], B["sk"].left + 1.0, B["sk"].right, y_to=y_top_port)
@@ -1212,16 +1215,12 @@ def route(dr, box):
         join(net, [], xs[1] - (1.0 if net == "vdd" else 0.0), xs[1] - 3.0,
              extra=[rails["lo"][net], rails["hi"][net]])
     mid = top / 2
-
-    def owner(q):
-        inb = [k for k, b in box.items() if inside(q, b)]
-        return min(inb, key=lambda k: box[k].width() * box[k].height()) if inb else None
     for k, b in sorted(box.items()):
         if k.startswith("cm") or k == "wall":
             continue
         side = "lo" if b.center().y < mid else "hi"
         for net in ("vdd", "vss"):
-            mine = [q for q in dr.buses if q["net"] == net and owner(q) == k and
+            mine = [q for q in dr.buses if q["net"] == net and q["stack"] == k and
                     q not in rails["lo"].values() and q not in rails["hi"].values()]
             if not mine:
                 continue
@@ -1299,44 +1298,44 @@ def main():
         for nm, ks in specs:
             if prev:
                 x += gap(prev, ks)
-            box[nm], _ = dr.stack([g[k] for k in ks], x, y)
+            box[nm], _ = dr.stack([g[k] for k in ks], x, y, nm)
             x, prev = box[nm].right, ks
     band([("pmir", ["pmir"]), ("pp", ["ppair"]), ("ns", ["nsum"])], 0.0)
     # the P pair's resistors above the P tail, beside the pair
     y = box["pmir"].top + GROUP_GAP
     x = box["pp"].left - gap(["ppair"], ["rd"]) - dr.stack_width([g["rd"]])
-    box["rd"], _ = dr.stack([g["rd"]], x, y)
-    box["rw"], _ = dr.stack([g["rw"]], x - GROUP_GAP - dr.stack_width([g["rw"]]), y)
+    box["rd"], _ = dr.stack([g["rd"]], x, y, "rd")
+    box["rw"], _ = dr.stack([g["rw"]], x - GROUP_GAP - dr.stack_width([g["rw"]]), y, "rw")
     # above the bottom summing rows: the FCS pfet, the class-AB pfet, the FCS and class-AB
     # nfets with the sense resistors
     y = box["ns"].top + gap(["nsum"], ["f1"])
-    box["f1"], _ = dr.stack([g["f1"]], box["ns"].left, y)
-    box["a1"], _ = dr.stack([g["a1"]], box["f1"].right + gap(["f1"], ["a1"]), y)
-    box["mn"], _ = dr.stack([g["midn"]], box["a1"].right + gap(["a1"], ["midn"]), y)
-    box["kb"], _ = dr.stack([g["kb"]], box["mn"].right + GROUP_GAP, y)
+    box["f1"], _ = dr.stack([g["f1"]], box["ns"].left, y, "f1")
+    box["a1"], _ = dr.stack([g["a1"]], box["f1"].right + gap(["f1"], ["a1"]), y, "a1")
+    box["mn"], _ = dr.stack([g["midn"]], box["a1"].right + gap(["a1"], ["midn"]), y, "mn")
+    box["kb"], _ = dr.stack([g["kb"]], box["mn"].right + GROUP_GAP, y, "kb")
     # the gap between the bands carries inp and inm from the left edge
     y_top = max(b.top for b in box.values()) + max(DNW_NW_GAP - NWR_OUT, IN_GAP)
     band([("nmir", ["nmir"]), ("rn", ["rn"]), ("np", ["npair"]), ("ps", ["psum"]),
           ("kt", ["kt"])], y_top)
-    box["ll"], _ = dr.stack([g["ll"]], box["kt"].left, box["kt"].top + DNW_GAP - 2 * NWR_OUT)
-    box["sk"], _ = dr.stack([g["sk"]], box["ps"].left, box["ps"].top + gap(["psum"], ["sk"]))
+    box["ll"], _ = dr.stack([g["ll"]], box["kt"].left, box["kt"].top + DNW_GAP - 2 * NWR_OUT, "ll")
+    box["sk"], _ = dr.stack([g["sk"]], box["ps"].left, box["ps"].top + gap(["psum"], ["sk"]), "sk")
     # output block: the output devices, the enable gates and the nulling resistors beside the
     # output nfet, XMLR above; the Miller arrays on the right
     x_l = max(b.right for b in box.values())
     x_r = max(x_l + max(DNW_NW_GAP - NWR_OUT, 2 * WALL_GAP + RING_T),
               max(box[k].right for k in ("kt", "ll")) + DNW_GAP - 2 * NWR_OUT)
     box["wall"] = db.DBox(x_l, 0, x_r, 0)
-    box["out"], rings = dr.stack([g["on"], g["op"]], x_r, 0)
+    box["out"], rings = dr.stack([g["on"], g["op"]], x_r, 0, "out")
     y_c = rings["op"].bottom - NW_ENC - GROUP_GAP
-    box["en_n"], _ = dr.stack([g["en_n"]], x_r, 0)
-    box["en_p"], _ = dr.stack([g["en_p"]], box["en_n"].right + GROUP_GAP, 0)
-    box["rz"], _ = dr.stack([g["rz"]], rings["on"].right + GROUP_GAP, 0)
+    box["en_n"], _ = dr.stack([g["en_n"]], x_r, 0, "en_n")
+    box["en_p"], _ = dr.stack([g["en_p"]], box["en_n"].right + GROUP_GAP, 0, "en_p")
+    box["rz"], _ = dr.stack([g["rz"]], rings["on"].right + GROUP_GAP, 0, "rz")
     for k in ("en_n", "en_p", "rz"):
         if box[k].top > y_c:
             sys.exit(f"{k} does not fit beside the output nfet ({box[k].top:.2f} > {y_c:.2f})")
     if box["en_p"].right + GROUP_GAP > rings["on"].left:
         sys.exit("the enable gates do not fit beside the output nfet")
-    box["lr"], _ = dr.stack([g["lr"]], x_r, box["out"].top + DNW_NW_GAP - NWR_OUT)
+    box["lr"], _ = dr.stack([g["lr"]], x_r, box["out"].top + DNW_NW_GAP - NWR_OUT, "lr")
     # the Miller arrays right of the output devices: CM2 by the nfet, CM1 above it by the pfet
     x_c = box["out"].right + 1.0
     box["cm2"] = dr.mim(x_c, 0.0, "gn", "zn")

@@ -637,7 +637,8 @@ power-down. bias_ok rises ahead of the bias lines' settling; the logic's count o
     groups 60 um, the N quad's isolated p-well 38 um). Fix: two bands, each quad in the band of
     the summing rows its drains fold into (P quad and the bottom mirror below, N quad and the top
     mirror above), the tails and 1:3 mirror rows beside the quads, the P pair's resistors and
-    the follower sinks in the holes above shorter groups, the clamps XMKT and XMLL stacked:
+    the follower sinks in the holes above shorter groups, the clamp XMKT and the follower XMLL
+    stacked:
     23 805 um2 with the rails and the outer ring (`signoff run signoff/salvo_core.toml`).
 101. **Abutted units broke the implant and resistor rules** (`signoff run
     signoff/salvo_core.toml --only drc`, first cut: nsdm.1 45 and psdm.1 68 places, rpm.2 9).
