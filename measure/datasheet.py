@@ -52,7 +52,7 @@ THD_PERIODS = 4
 THD_HARMONICS = 9
 THD_FLOOR_DBC = -130            # the THD plot's lower edge
 PLOT_VCM = "0.9"                # common mode of the ac, noise and thd curves
-STEP_RISE_US = 96.0             # the slew bench's mid-rail steps (0.65 -> 1.15 V and back)
+STEP_RISE_US = 96.0             # the slew bench's mid-rail steps (VDD/2 -+ 0.25 V and back)
 STEP_FALL_US = 100.0
 STEP_BEFORE_US = 0.05           # the step plot's window about each step
 STEP_AFTER_US = 0.4
@@ -370,6 +370,17 @@ def step_curve(folder):
     if np.any(np.diff(d[:, 0]) <= 0):
         raise DatasheetError("%s: time does not rise" % folder)
     return 1e6 * d[:, 0], d[:, 1], d[:, 2]
+
+
+def idd_cm_curve(folder):
+    """slew bench: (source V, supply current uA) over the slow common-mode ramp, up then down,
+    from idd_cm.txt (time, v(s_in0), idd_ua: the vdd pin plus iref, as the iq row counts it)."""
+    d = read_columns(os.path.join(folder, "idd_cm.txt"), ["time", "v(s_in0)", "idd_ua"])
+    if np.any(np.diff(d[:, 0]) <= 0):
+        raise DatasheetError("%s: time does not rise" % folder)
+    if np.any(d[:, 2] <= 0):
+        raise DatasheetError("%s: a supply current at or below zero" % folder)
+    return d[:, 1], d[:, 2]
 
 
 def thd_spectrum(folder, f0=THD_F0, periods=THD_PERIODS, harmonics=THD_HARMONICS):
@@ -707,6 +718,24 @@ PD_WORDS = {
     "idd_on_ua": "supply current awake, uA",
 }
 
+# words for the open-loop slew bench's figures (benches/slew_ol.sp)
+SLEW_OL_WORDS = {
+    "steer_diff_pct": "largest difference of one edge's slope between the two step sizes, %",
+    "sr_ol_better_ratio": "rail over mid-rail slope, better edge, the less of the two rails",
+    "sr_ol_worse_ratio": "rail over mid-rail slope, worse edge, the less of the two rails",
+    "dc_err_mv": "largest output-to-inm difference ahead of the steps, mV",
+}
+for _cm, _v in (("0p2", "0.2"), ("0p9", "0.9"), ("1p6", "1.6")):
+    for _e in ("rise", "fall"):
+        for _d, _dv in (("da", "0.25"), ("db", "0.4")):
+            SLEW_OL_WORDS["sr_ol_%s_%s_%s" % (_cm, _e, _d)] = (
+                "slope at CM %s V, %s edge, differential step %s V, V/us"
+                % (_v, "rising" if _e == "rise" else "falling", _dv))
+for _r, _rw in (("bot", "bottom"), ("top", "top")):
+    for _e in ("rise", "fall"):
+        SLEW_OL_WORDS["sr_ol_%s_%s_ratio" % (_r, _e)] = (
+            "%s rail over mid-rail slope, %s edge" % (_rw, "rising" if _e == "rise" else "falling"))
+
 # the pins of the top cell and of the port without its logic
 PIN_WORDS = {
     "in0": ("analog in", "baseband I (code 00)"),
@@ -822,9 +851,24 @@ def write_plots(run, out_dir):
                            ylabel="voltage (V)", title="%s edge" % edge))
     name = "datasheet_step.png"
     plot_panels(os.path.join(out_dir, name), panels)
-    plots.append((name, "Step response: the source steps 0.65 V to 1.15 V at %g us and back at "
-                  "%g us (2 ns edges, through 1 kOhm and the mux), pad with 10 pF. "
+    plots.append((name, "Step response: the source steps VDD/2 - 0.25 V to VDD/2 + 0.25 V at %g us "
+                  "and back at %g us (2 ns edges, through 1 kOhm and the mux), pad with its pad "
+                  "cell and 10 pF. "
                   % (STEP_RISE_US, STEP_FALL_US) +
+                  _figure_ref(run, "slew", corners, [run_time(f) for f in fs.values()],
+                              ", ".join(sorted({bench_view("slew", f) for f in fs.values()})))))
+
+    fs = folders("slew")
+    series = []
+    for c, f in fs.items():
+        x, y = idd_cm_curve(f)
+        series.append((x, y, c, styles[c]))
+    name = "datasheet_idd.png"
+    plot(os.path.join(out_dir, name), series, "input (source) voltage (V)",
+         "supply current (uA)", "Supply current against the input common mode")
+    plots.append((name, "Supply current of the port (vdd pin and iref) against the input, on the "
+                  "slow ramp 0.1 V to 1.7 V and back (0.04 V/us, the port following in unity "
+                  "gain): the 1:3 mirrors add the diverted tails near either rail. " +
                   _figure_ref(run, "slew", corners, [run_time(f) for f in fs.values()],
                               ", ".join(sorted({bench_view("slew", f) for f in fs.values()})))))
 
@@ -848,6 +892,19 @@ def write_plots(run, out_dir):
                               " at CM %s V" % PLOT_VCM)))
     return plots
 
+
+# the pad cell that the benches load the pad with (benches/pad_load.sp), and what it means
+PAD_CELL = ("the kit's analog pad cell with its ESD diodes, sky130_ef_io__analog_esd_pad (a metal5 "
+            "strap and five diodes each to the I/O supply and to ground; benches/pad_load.sp, its "
+            "I/O supply tied to the port's vdd and vss)")
+PROTECTION = ("Protection: the pad cell's diodes are the primary ESD protection of the pad. The "
+              "pad network's clamps (salvo_pad's grounded-gate nfet XMCN and gate-at-vdd pfet "
+              "XMCP, thin-oxide devices of 20 um) are secondary protection behind R_iso, which "
+              "limits their current. The IP holds no rail clamp: the chip's pad ring provides it.")
+NOISE_NOTE = ("Noise: every noise figure is .noise with the kit's device models. The kit's poly "
+              "resistor model (res_high_po) has thermal noise only, so the flicker noise of the "
+              "poly resistors that carry DC (the input pairs' degeneration resistors and the P "
+              "pair's well-bias resistor) is in no figure.")
 
 INTRO = """\
 SALVO lets a test engineer watch one of four nodes of a SKY130 2.4 GHz transceiver (baseband I,
@@ -896,10 +953,11 @@ def build(args, work):
 
     # conditions
     L += ["## Conditions", "",
-          "Supply 1.71 to 1.89 V, -40 to 85 C; each input driven through 1 kOhm, the pad loaded "
-          "with 10 pF. Every row is simulated at the %d corners of the specification's locked "
+          "Supply 1.71 to 1.89 V, -40 to 85 C; each input driven through 1 kOhm; the pad bonded "
+          "through %s and loaded with 10 pF outside. Every row is simulated at the %d corners of the specification's locked "
           "limits (%s), unless the row names fewer; mismatch rows take fixed-seed samples, "
-          "nominal rows none." % (len(main.corners), ", ".join(main.includes) or main.config_path), "",
+          "nominal rows none." % (PAD_CELL, len(main.corners), ", ".join(main.includes) or main.config_path), "",
+          PROTECTION, "", NOISE_NOTE, "",
           "| Corner | Process | Supply (V) | Temperature (C) | Passives (poly resistors, MIM) |",
           "|---|---|---|---|---|"]
     for c in main.conf["corner"]:
@@ -941,6 +999,14 @@ def build(args, work):
              "transistor runs (gm and the pairs' current against common mode from the stages' "
              "schematics; loop gain, slew and swing of the extracted core) and compares its "
              "closed-loop bandwidth with the transistors' (row model_bandwidth)."),
+            ("slew_ol", "Slewing current, open loop", SLEW_OL_WORDS, "slew_ol",
+             "The open-loop slew bench: the drawn core with its bias, pad network and pad load, "
+             "closed at DC only by a bench inductor and capacitor, its input stepped about CM 0.2, "
+             "0.9 and 1.6 V by two step sizes; each edge's slope read at the core's output away "
+             "from the rails is the slewing current over the Miller capacitance. Two step sizes "
+             "giving one slope show the pair fully steered. The 1:3 technique's promise: 2 I_U at "
+             "mid-rail, 4 I_U on the better edge and I_b = 3 I_U on the worse edge at either rail "
+             "(ratios 2 and 1.5)."),
             ("pd", "Power-down", PD_WORDS, "power_down",
              "The power-down bench: the top cell with its logic as the kit's cells, from a "
              "supply ramp in power-down to the wake-up after pd falls.")):

@@ -148,7 +148,7 @@ def test_run_log_and_time(tmp_path):
 def test_read_pending():
     p = ds.read_pending(CASES / "pending")
     assert p["config:spec:nm"] == "not built: the model bench of the tiny configuration"
-    assert p["model"].startswith("not built") and len(p) == 4
+    assert p["model"].startswith("not built") and len(p) == 5
 
 
 def test_load_config_with_include():
@@ -264,6 +264,14 @@ def test_step_curve_in_us(tmp_path):
     assert pad[5] == 1.10 and src[5] == 0.65
 
 
+def test_idd_cm_curve_known(tmp_path):
+    copy_case("idd_cm.txt", tmp_path / "idd_cm.txt")
+    v, i = ds.idd_cm_curve(tmp_path)
+    # the source voltage and the current in uA, not the time column
+    assert list(v) == [0.1, 0.9, 1.7, 0.9]
+    assert list(i) == [560.0, 450.0, 520.0, 460.0]
+
+
 def test_edge_window_known():
     t = np.array([95.5, 95.9, 96.0, 96.1, 96.5, 100.0])
     y = np.arange(6.0)
@@ -286,6 +294,10 @@ def test_edge_window_known():
     ("slew_mid.txt", ds.step_curve, lambda s: "\n".join(s.splitlines()[:2]) + "\n", "rows"),
     ("slew_mid.txt", ds.step_curve, lambda s: s.replace("1.0000000000e-04", "9.0000000000e-05"), "rise"),
     ("ac_pad.txt", ds.ac_curve, lambda s: s.replace("1.0000000000e+03", "0.0000000000e+00"), "frequency"),
+    ("idd_cm.txt", ds.idd_cm_curve, lambda s: s.replace("idd_ua", "idd"), "columns"),
+    ("idd_cm.txt", ds.idd_cm_curve, lambda s: s.replace("v(s_in0)          idd_ua", "idd_ua            v(s_in0)"), "columns"),
+    ("idd_cm.txt", ds.idd_cm_curve, lambda s: s.replace("4.5000000000e+02", "-4.5000000000e+02"), "zero"),
+    ("idd_cm.txt", ds.idd_cm_curve, lambda s: s.replace("4.5000000000e-05", "2.0000000000e-05"), "rise"),
 ])
 def test_curves_garbled_fail(tmp_path, name, func, edit, match):
     (tmp_path / name).write_text(edit((CASES / name).read_text()))
@@ -293,7 +305,8 @@ def test_curves_garbled_fail(tmp_path, name, func, edit, match):
         func(tmp_path)
 
 
-@pytest.mark.parametrize("func", [ds.gm_curve, ds.ac_curve, ds.noise_curve, ds.step_curve])
+@pytest.mark.parametrize("func", [ds.gm_curve, ds.ac_curve, ds.noise_curve, ds.step_curve,
+                                  ds.idd_cm_curve])
 def test_curves_missing_fail(tmp_path, func):
     with pytest.raises(DatasheetError, match="no such file"):
         func(tmp_path)
@@ -388,7 +401,7 @@ def tiny_run(root):
             run_dir(spec / "ac" / ("%s_vcm_%s" % (c, v)), "cells_extracted.spice", ["ac_pad.txt"])
         run_dir(spec / "gm" / c, "cells_schematic.spice", ["gm_cm.txt"])
         run_dir(spec / "noise" / ("%s_vcm_0.9" % c), "cells_extracted.spice", ["noise_pad.txt"])
-        run_dir(spec / "slew" / c, "cells_extracted.spice", ["slew_mid.txt"])
+        run_dir(spec / "slew" / c, "cells_extracted.spice", ["slew_mid.txt", "idd_cm.txt"])
     for s in (1, 2, 3):
         run_dir(spec / "gm" / ("tt_sample_%d" % s), "cells_schematic.spice")
         run_dir(spec / "offset" / ("tt_sample_%d" % s), "cells_extracted.spice")
@@ -455,9 +468,11 @@ def test_whole_tiny_run(tmp_path):
     assert "| tt | tt | 1.8 | 27 | typical |" in text
     assert "Not in this run: not built: the model of the tiny configuration" in text
     assert "Not in this run: not built: the power-down of the tiny configuration" in text
+    assert "Not in this run: not built: the open-loop slew bench of the tiny configuration" in text
+    assert "sky130_ef_io__analog_esd_pad" in text and "secondary protection behind R_iso" in text
     assert "| s0 | digital in |" in text
     # every plot written, linked and named by its run and view
-    for name in ("gm", "ac", "noise", "step", "thd"):
+    for name in ("gm", "ac", "noise", "step", "idd", "thd"):
         png = out / ("datasheet_%s.png" % name)
         assert png_size(png) == (640, 360)
         assert "![datasheet_%s.png](datasheet_%s.png)" % (name, name) in text
@@ -477,7 +492,7 @@ def remove(path):
 @pytest.mark.parametrize("what", [
     "run/spec/values.csv", "run/spec/table.md", "run/spec/gm/ss_cold/gm_cm.txt",
     "run/spec/ac/ff_hot_vcm_0.9/ac_pad.txt", "run/spec/noise/tt_vcm_0.9/noise_pad.txt",
-    "run/spec/slew/tt/slew_mid.txt", "run/spec/thd/tt_vcm_0.9/thd_pad.txt",
+    "run/spec/slew/tt/slew_mid.txt", "run/spec/slew/ff_hot/idd_cm.txt", "run/spec/thd/tt_vcm_0.9/thd_pad.txt",
     "run/spec/gm/tt_sample_2/run.log", "run/spec/ac/ss_cold_vcm_0.2/cells.spice",
     "core/spec/values.csv", "core/spec/core_loop/ff_hot_vcm_0.9", "cells/salvo_port.sp", "layout.png",
 ])
