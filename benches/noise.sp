@@ -1,8 +1,13 @@
-SALVO noise bench: integrated output noise at the pad, 10 kHz to 10 MHz, through the mux
+SALVO noise bench: integrated output noise at the pad, 10 kHz to 10 MHz and to 100 MHz, through the mux
 * The port at its operating point with in0 selected and held at {vcm} through the source's
 * 1 kOhm; 10 pF at the pad. .noise from the bench source to the pad over 10 kHz to 10 MHz;
 * ngspice integrates the output spectrum over the analysed band (onoise_total, V rms).
-* Printed: vn_int_uvrms (10 kHz to 10 MHz), vn_1mhz_nvrthz (spot noise at 1 MHz).
+* The 10 MHz band stops inside the closed-loop bandwidth (ac bench, 9.0 to 18.1 MHz over the
+* corners and common modes, schematic core), so a second analysis integrates 10 kHz to 100 MHz,
+* past the loop's roll-off: the noise near and above the closed-loop corner that the in-band
+* figure leaves out (design review H4).
+* Printed: vn_int_uvrms (10 kHz to 10 MHz), vn_100mhz_uvrms (10 kHz to 100 MHz),
+* vn_1mhz_nvrthz (spot noise at 1 MHz).
 * Written: noise_pad.txt, the output spectrum of the 10 kHz to 10 MHz run (frequency, V/rtHz),
 * for the datasheet.
 * The 1 kOhm source resistors are the bench's (the transceiver nodes' impedance) and their
@@ -52,9 +57,15 @@ wrdata noise_pad.txt onoise_spectrum
 setplot noise2
 let vint = 1e6*onoise_total
 echo "vn_int_uvrms = $&vint"
-* spot noise: a second analysis at 1 MHz alone
+* the wide band, 10 kHz to 100 MHz at the same 40 points a decade: plots noise3 (spectrum)
+* and noise4 (integrated), as the first analysis made noise1 and noise2
+noise v(pad) V0 dec 40 10k 100MEG
+setplot noise4
+let vwide = 1e6*onoise_total
+echo "vn_100mhz_uvrms = $&vwide"
+* spot noise: a third analysis at 1 MHz alone (its spectrum is plot noise5)
 noise v(pad) V0 lin 1 1MEG 1MEG
-setplot noise3
+setplot noise5
 let spn = 1e9*onoise_spectrum
 echo "vn_1mhz_nvrthz = $&spn"
 .endc

@@ -3,7 +3,7 @@
 * left branch. N pair drains fold into the top, P pair drains into the bottom: dn1/dp1 (the +
 * input's devices) go to the RIGHT folds so that the output follows inp.
 * Left branch: floating current source (FCS, MF1 pfet + MF2 nfet, gates at vap/van) sets
-* I_b (77 uA at tt, 0.9 V: MF1 62, MF2 15; op of the whole port, schematic). Right branch: class-AB control (MA1 pfet + MA2 nfet, gates at vap/van) between
+* I_b (77 uA at tt, 0.9 V: MF1 70, MF2 8; op of the whole port, schematic). Right branch: class-AB control (MA1 pfet + MA2 nfet, gates at vap/van) between
 * u (irt2) and gn (irb1). R5 level shift: the output pfet gate gp is u minus V_GS of an
 * nfet_01v8_lvt follower (MLR, drain at vdd, own p-well with body at source) carrying a fixed
 * 40 uA, so the P side of the translinear loop reads
@@ -27,19 +27,23 @@
 * Bias (salvo_bias_ab): vcp, vcn wide-swing cascode gates; van, vap translinear replicas.
 * The follower sinks (MS*) are copies of the vcn bias diode (10 uA each).
 .subckt salvo_sum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss
-* --- top pfet mirror (input = left), W/L 140/0.7: vdsat 0.11 to 0.15 V at 60 to 120 uA, V_SD
-* 0.17 to 0.21 V over the five corners (op at 0.3 and 1.5 V input). At 70/0.7 its vdsat (0.19 V at
-* fs_hot) and the cascode's left the cascode in triode. Twice the width raises its noise current
-* (integrated noise 125 -> 131 uVrms worst) but doubles the gate area (offset 19.5 -> 18.6 mV).
+* --- top pfet mirror (input = left), W/L 240/0.85 (was 140/0.7): vdsat 0.09 (ss_cold) to 0.12 V
+* (ff_hot) at 88 to 105 uA, V_SD 0.17 to 0.19 V (op at 0.9 V input, schematic). At 70/0.7 its
+* vdsat (0.19 V at fs_hot) and the cascode's left the cascode in triode. Its current mismatch
+* (gm/I times the V_T mismatch) on I_b is most of the static offset, which the gm's variation
+* over the common mode turns into an offset that moves with the input (THD in mismatch samples):
+* 240/0.85 has 2.1 times the gate area of 140/0.7. Longer at the same W/L costs gm_ratio at
+* sf_cold, CM 0 V (a higher V_SG: 35/1 units gave 1.599, 49.5/0.99 with the bottom mirror 1.569);
+* wider lowers it (doc/failures.md 81).
 * (each drawn as four units of four fingers, interdigitated with its partner, dummies at the ends)
-XMP1A dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
-XMP1B dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
-XMP1C dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
-XMP1D dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
-XMP2A dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
-XMP2B dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
-XMP2C dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
-XMP2D dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.7 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24
+XMP1A dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.85 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMP1B dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.85 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMP1C dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.85 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMP1D dn2 xl vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.85 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMP2A dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.85 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMP2B dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.85 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMP2C dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.85 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMP2D dn1 xl vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.85 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 * top cascodes, gate vcp: W/L 120/0.7, vdsat 0.09 to 0.14 V; V_SD 0.17 V or more at every corner
 * (at 60/0.7 they sat at 0.06 V in triode at fs_hot)
 * (each drawn as four units of four fingers, interdigitated with its partner, dummies at the ends)
@@ -51,16 +55,21 @@ XMPC2A irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525
 XMPC2B irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 XMPC2C irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 XMPC2D irt1 vcp dn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.7 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-* --- bottom lvt nfet mirror (input = left), W/L 24/1: vdsat 0.15 to 0.17 V at 87 to 120 uA
+* --- bottom lvt nfet mirror (input = left), W/L 32/2 (was 24/1): the largest noise source
+* (55 % of the output noise power at tt with 24/1): W/L 4 against 6 lowers its gm/I at the hot
+* corners from 9.0 to 7.0 /V (vdsat 0.22 V against V_DS 0.27 V at fs_hot and ff_hot; 0.13 V
+* against 0.20 V at ss_cold; op at 0.9 V input, schematic), and 2.7 times the gate area lowers
+* its share of the offset. Longer still leaves no V_DS margin at the hot corners, where the
+* quiescent V_DS is set by vcn and the P pair's headroom at CM 0 V (doc/failures.md 34, 81).
 * (each drawn as four one-finger units, interdigitated with its partner, dummies at the ends)
-XMN1A dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN1B dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN1C dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN1D dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN2A dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN2B dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN2C dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN2D dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1A dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN1B dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN1C dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN1D dp2 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN2A dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN2B dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN2C dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN2D dp1 bl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * bottom cascodes, gate vcn. The right one's drain is gn - I_b R_B (0.45 V at ff_hot), the left one's
 * the mirror gate bl (0.6 V). W/L 120/1 (moderate inversion, vdsat 0.07 to 0.11 V): on the bottom
 * rail's rising edge the right one carries I_b + 4 I_U, and at 20/1 its V_GS rose 40 mV, pulled dp1
@@ -81,10 +90,12 @@ XMNC2D irb2 vcn dp1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.5
 * (the fold nodes are the ports themselves: dn1, dn2, dp1, dp2)
 * --- left branch: sense resistor, FCS, top-mirror follower
 XRL isl isr vss sky130_fd_pr__res_high_po_5p73 l=0.51
-* FCS: lvt pfet 104/0.35 and lvt nfet 115/0.5 (15 % over 90 and 100: the right bottom branch kept
-* 25 % of its mid-rail current in only nine of ten mismatch samples at sf_cold, doc/failures.md 33)
-XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8_lvt w=104 l=0.35 nf=8 ad=15.08 as=15.08 pd=104.6 ps=104.6
-XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=115 l=0.5 nf=10 ad=16.68 as=16.68 pd=115.6 ps=115.6
+* FCS: lvt pfet 109/0.35 and lvt nfet 120/0.5 (15 % over 90 and 100: the right bottom branch kept
+* 25 % of its mid-rail current in only nine of ten mismatch samples at sf_cold, doc/failures.md 33;
+* 5 % more again with the replicas MRN1, MRP1 widened for the output stage's current, which
+* lowered van and raised vap, doc/failures.md 82)
+XMF1 bl vap isr isr sky130_fd_pr__pfet_01v8_lvt w=109 l=0.35 nf=8 ad=15.805 as=19.7563 pd=111.32 ps=139.15
+XMF2 isr van bl vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
 * lvt follower into the top mirror gate (10 uA): ten times MLR's current density, whose higher
 * V_GS sets isl within 20 mV of irt1, so the top mirror's two drains agree (both top cascodes
 * run near triode at the hot corners and would pass a difference on)

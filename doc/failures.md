@@ -628,3 +628,90 @@ power-down. bias_ok rises ahead of the bias lines' settling; the logic's count o
     12.30 ns, no routing violation; the logic bench on the routed netlist 0 failures) and
     cells/salvo_ctrl.sp was generated again. The clean-clone CI run of commit 2800b0d then read
     0.026 uA at ss_cold (row pd_idd_corners).
+
+## Yield and noise (schematic)
+
+Runs of this part: `signoff sim` on a scratch configuration that holds the three core stages as
+schematics in place of the drawn salvo_core (the bench decks of signoff/salvo.toml, the same
+limits), tt unless named, with `--samples 10` (fixed seeds) where samples are named. A scratch
+DC sweep of the port in unity gain (pad minus source, 0.3 to 1.5 V, 10 samples) read the offset
+against common mode; a scratch copy of the noise bench printed each device's integrated noise.
+None of these figures is from the extracted core.
+
+80. **THD over its row in mismatch samples** (design review H1; thd bench, 10 samples:
+    -53.5 to -59.8 dBc, four samples over -55; nominal -67.4). The DC sweep put the cause in an
+    offset that moves with common mode: 0.9 to 8.2 mV from 0.4 to 1.4 V (rms over the samples
+    4.46 mV), with steps at the two trips. Two causes, found one change at a time on the sweep:
+    - The pairs' degeneration resistors. The kit's res_high_po mismatch has a contact term
+      (rend_mm) that does not shrink with length: 6.4 % of 390 Ohm for 0p69, 3.3 % of 255 Ohm for
+      1p41, 1 % of 68 Ohm for 5p73. XRD1/XRD2 (0p69, l 1.8, 1.27 kOhm) differed by about 50 Ohm
+      (one sigma), and the pair's current rises from 12.5 to 50 uA a device between mid-rail and
+      the rail: about 2 mV of offset that appears only below the lower trip. XRD and XRN as
+      res_high_po_5p73 at the same values (l 21.36 and 17.57): span rms 4.46 -> 2.5 mV with the
+      other changes of this entry.
+    - The static offset, about 9 mV rms, most of it the summing mirrors' current mismatch on
+      I_b; the input gm changes by up to 1.4 times over the common mode, and so does the offset
+      that this current makes. The N pair's gate area (8/1 a device, the P pair's 61 um2) is
+      its own share. N pair 16/2 a device (four times the area at the same W/L): span rms 4.46 ->
+      4.14 mV alone. The mirrors: entry 81.
+    With both and the mirrors of entry 81 (final sizes): thd -58.8 to -65.2 dBc in the ten
+    samples, nominal -66.2 (`signoff sim ... thd --corner tt --samples 10`); -62.7 dBc worst
+    over the five corners, nominal matching (ss_cold).
+81. **Mirror sizes against gm_ratio at sf_cold** (gm bench, sf_cold, with entry 80's input
+    stage: gm_ratio 1.496; thd bench, 10 samples). Both mirrors at twice the gate area and the
+    same W/L (bottom 8/1.5, top 49.5/0.99 units): thd -58.8 dBc worst sample, but gm_ratio
+    1.569. One at a time: top 35/1 units 1.599, bottom 6/1.5 units 1.501, bottom 8/2 1.518,
+    bottom 6/1.5 with top 45/0.7 1.438. The gm minimum is at CM 0 V (237 against 248 uS):
+    a longer top mirror at the same width raises its V_SG and costs the bottom rail's gm; a
+    wider one gives it back. Tried with bottom 8/2 units: top 52.5/0.7, gm_ratio 1.416, thd
+    -57.5 dBc worst sample, noise 114.5 uVrms (tt); top 70/0.7, 1.350, -57.7 dBc, 119.6 uVrms
+    (the wider mirror's gm/I rises as fast as its area: the offset did not fall); top 60/0.85,
+    1.454, -58.7 dBc, 111 uVrms. Kept: bottom mirror units 8/2 (W/L 32/2 a side, was 24/1),
+    top mirror units 60/0.85 (240/0.85, was 140/0.7). Final sizes: gm_ratio 1.239 (fs_hot) to
+    1.474 (sf_cold), in ten samples at tt 1.292 to 1.406.
+82. **iq over its row in mismatch samples** (design review H2; iq bench, 10 samples: 463 to 510
+    uA, output stage 111.6 to 133.3 uA, sigma 6.5 uA on 120; nominal 470.9 and 117.3). Tried
+    first: the translinear replicas at twice their area and current (MRN1 24/0.5 and MRN2 8/0.5
+    on 20 uA, MRP2 24/0.35 on 20 uA, MRP1 207/0.5): the output stage's sigma 6.8 uA on 109, no
+    better. Its spread follows I_b (MF1 + MF2, sigma 3.6 uA a branch, which the class-AB pair's
+    share and V_GS follow) and the small class-AB nfet MA2 more than the replicas; the whole
+    supply current's spread (sigma 14 uA) is the sum of many 10 uA branches, I_b twice and the
+    output stage. Not kept (20 uA more). Kept: margin in the mean. The two tail lines run at half
+    current (nfet 2/2 and pfet 4/2 mirror outputs, tail diodes 17.7/1 and 45.5/1 for the currents
+    that the narrower outputs give, about 5.5 and 4.6 uA; 10 uA less); the replicas MRN1 14.5/0.5
+    and MRP1 145/0.5 (a fifth wider than W/10 and W/5) set the output stage to 98.6 uA at tt (9
+    uA less); the FCS 5 % wider (MF1 109/0.35, MF2 120/0.5) keeps I_b at 77 uA. After: iq 442.4
+    uA at tt, 434.8 to 478.6 uA in the ten samples; output stage 94.0 to 112.3 uA in the
+    samples, 78.5 (ss_cold) to 117.1 uA (ff_hot) over the corners.
+83. **The trip lines at half current lost the gm bench's operating point** (gm bench, tt, 10
+    samples). With all four input-stage lines at half current (the trip replicas XMRNR 3.54/1,
+    XMRPR 124/0.15 and RRN, RRP doubled for the same drops), one sample read gm_ratio 2.97: at
+    CM 0.71 and 0.75 V the gm fell to 147 and 111 uS (about 310 either side), out still equal to
+    inm; with the input stage and the bias otherwise of entry 80 the same run gave 4.85 (sample
+    3) and 100.2 (sample 5). The same sample's port in unity gain (DC op at 0.73 V) was normal.
+    Not explained: a second DC state of the gm bench's open loop, or the Newton start of entry
+    25. Fix: the trip lines ibn2, ibp2 and their replicas as before (10 uA); only the tail lines
+    run at half current. gm_ratio_mismatch then 1.292 to 1.406.
+84. **Noise: the summing mirrors, and a band that stopped inside the loop's bandwidth** (design
+    review H4; noise bench, per-device integrated noise, tt, 0.9 V). Before: 115.1 uVrms in band
+    on the schematic (133.5 at ff_hot on the extracted core), bottom summing mirror 55 % of the
+    power, top mirror 32 %, the N pair 6 %, the P pair 2 %, the degeneration resistors 5 %; the
+    mirrors' share is their channel thermal noise (1/f under a tenth). The bottom mirror's gm/I
+    could fall only as far as its V_DS allows (0.20 V at ss_cold, 0.27 V at the hot corners,
+    set by vcn and the P pair's headroom at CM 0 V): 8/2 units (entry 81), 9.0 -> 7.0 /V at
+    the hot corners. The top mirror could not: longer costs gm_ratio (entry 81), and its V_SD is
+    0.17 V at the cold corners. After (final sizes): 110.7 uVrms at tt, 86.1 (sf_cold) to 127.7
+    (fs_hot); split in entry 85. The design target of 100 uVrms at every corner is not met: the
+    mirrors' current (I_b plus half a pair's) against the pairs' gm sets it, which sizes within
+    the fold's headroom do not change. benches/noise.sp now also integrates 10 kHz to 100 MHz
+    (noise.vn_100mhz_uvrms, row noise_wide, at most 200): 126.7 (ss_cold) to 186.2 uVrms
+    (ff_hot) on the schematic, a thin 7 % margin at ff_hot that the extracted core's wiring
+    will take part of.
+85. **The noise split after entries 80 to 84** (scratch copy of the noise bench with each
+    device's integrated noise, 10 kHz to 10 MHz, 0.9 V, schematic; share of the output noise
+    power, before -> after at tt): bottom summing mirror 54.7 -> 49.8 %, top mirror 32.4 ->
+    36.0 %, N pair 5.7 -> 6.2 %, P pair 1.6 -> 1.7 %, degeneration resistors 2.3 -> 2.5 % (their
+    flicker noise is not in the kit's model), bias block 1.2 %, bench source resistors 1.2 %,
+    cascodes, tails, 1:3 mirrors, FCS, class-AB, output stage, mux and pad network under 1 %
+    together with the rest; total 115.1 -> 110.7 uVrms. At ff_hot after: 127.2 uVrms, bottom
+    mirror 50.4 %, top mirror 35.5 %, N pair 6.3 %, P pair 2.0 %.
