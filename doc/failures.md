@@ -715,3 +715,11 @@ None of these figures is from the extracted core.
     cascodes, tails, 1:3 mirrors, FCS, class-AB, output stage, mux and pad network under 1 %
     together with the rest; total 115.1 -> 110.7 uVrms. At ff_hot after: 127.2 uVrms, bottom
     mirror 50.4 %, top mirror 35.5 %, N pair 6.3 %, P pair 2.0 %.
+86. **A trial on the extracted core** (not a failure; the record of what the sizes do once
+    drawn). The present layout/salvo_core.py with these sizes in its constants and the four
+    degeneration resistors as 5p73 (a local trial, not committed): `make layout`, then `signoff
+    run signoff/salvo_core.toml` SIGNOFF PASS (DRC, LVS, extraction, core_loop), 602.8 x 125.4
+    um, 75 595 um2 against 65 517 in the same floorplan. On that extraction (`signoff sim
+    signoff/salvo.toml BENCH`): thd -58.9 to -64.5 dBc in the ten samples at tt (nominal -65.5);
+    iq 442.5 uA at tt, 437.1 to 482.5 uA in the ten samples, output stage 97.3 to 117.3 uA;
+    noise 87.1 (sf_cold) to 128.7 uVrms (fs_hot); noise_wide 128.8 to 187.5 uVrms (ff_hot).
