@@ -44,7 +44,7 @@ TOP = "salvo_core"
 
 # ---- sizes: (finger width, length, fingers) of each drawn unit, and the schematic device it draws
 # salvo_input XMN1A XMN1B XMN2A XMN2B (lvt): the N pair's four quad units
-N_PAIR = (4.0, 1.0, 1)
+N_PAIR = (8.0, 2.0, 1)
 # salvo_input XMRN (lvt), in the pair's isolated p-well
 N_RN = (8.0, 1.0, 3)
 # salvo_input XMTN, the N tail
@@ -67,16 +67,16 @@ P_MIR = (10.0, 1.0, 3)
 # salvo_input XMQ0, the diode: two halves
 P_MIR0 = (9.5, 1.0, 3)
 # salvo_sum XMP1A..D, XMP2A..D: the top mirror's eight units, interdigitated A B A B B A B A
-P_SUM = (8.75, 0.7, 4)
+P_SUM = (15.0, 0.85, 4)
 # salvo_sum XMPC1A..D, XMPC2A..D: the top cascodes' eight units
 P_SUMC = (7.5, 0.7, 4)
 # salvo_sum XMN1A..D, XMN2A..D (lvt): the bottom mirror's eight units
-N_SUM = (6.0, 1.0, 1)
+N_SUM = (8.0, 2.0, 1)
 # salvo_sum XMNC1A..D, XMNC2A..D (lvt): the bottom cascodes' eight units
 N_SUMC = (7.5, 1.0, 4)
 # salvo_sum XMF1 (lvt pfet, own well at isr), XMF2 (lvt): the floating current source
-P_F1 = (13.0, 0.35, 8)
-N_F2 = (11.5, 0.5, 10)
+P_F1 = (13.625, 0.35, 8)
+N_F2 = (12.0, 0.5, 10)
 # salvo_sum XMLL (lvt, own isolated p-well), XMSL1 and XMSR1..4 (lvt sinks)
 N_LL = (6.0, 0.5, 1)
 N_SINK = (2.2, 4.0, 1)
@@ -96,10 +96,13 @@ P_ON = (2.0, 0.15, 1)                               # XG6
 N_SWN, P_SWP = (2.0, 0.15, 1), (4.0, 0.15, 1)       # XMSWN, XMSWP
 # dummy fingers at each row's ends (the P pair's wide enough to give its edge gates a neighbour)
 DUMMY_NF, P_PAIR_DUMMY_NF = 1, 2
-# poly resistors (kit PCell l): XRN1 XRN2 1p41; XRD1 XRD2 0p69; XRW 0p35 l=180 drawn as a snake
+# poly resistors (kit PCell l, and the body width's model where it is a choice): XRN1 XRN2 and
+# XRD1 XRD2 5p73 (the widest body: its contact resistance, which mismatches by a fixed share in
+# the kit's model, is the least part of the value); XRW 0p35 l=180 drawn as a snake
 # of R_W segments (Magic extracts the snake's l, bends included, within 0.1 % of 180); XRL XRT
 # XRB 5p73 l=0.51 (Magic's P+poly.1a refuses l 0.5); XRG 5p73; XRZ1 XRZ2 1p41
-R_N, R_D, R_S, R_G, R_Z = 3.5, 1.8, 0.51, 1.0, 1.0
+R_N, R_D, R_S, R_G, R_Z = 17.57, 21.36, 0.51, 1.0, 1.0
+R_N_MODEL, R_D_MODEL = "5p73", "5p73"
 R_W = (15.23, 12)
 # salvo_output XCM1A..D, XCM2A..D (cap_mim_m3_1): each array 2 x 2 units of C_UNIT x C_UNIT um
 C_UNIT = 16.0
@@ -904,8 +907,8 @@ def groups():
                           mos("XMN1B", NLVT, N_PAIR, "dn1", "inp", "n1", "sn")]), "down",
             lo=["dn2", "dn1"], hi=["inp", "inm", "n1", "n2"])])
     g["rn"] = Group("rn", "sub", "vss", [
-        Row([res_dummy("1p41", R_N), res("XRN1", "1p41", R_N, "n1", "sn"),
-             res("XRN2", "1p41", R_N, "n2", "sn"), res_dummy("1p41", R_N)], "up")])
+        Row([res_dummy(R_N_MODEL, R_N), res("XRN1", R_N_MODEL, R_N, "n1", "sn"),
+             res("XRN2", R_N_MODEL, R_N, "n2", "sn"), res_dummy(R_N_MODEL, R_N)], "up")])
     mir_n = [mos(f"XMM{u}{h}", NFET, N_MIR0 if u == "0" else N_MIR, "xn" if u == "0" else "sn",
                  "xn", "vss", "vss") for u, h in zip("12300321", "AAAABBBB")]
     g["nmir"] = Group("nmir", "sub", "vss", [
@@ -931,8 +934,8 @@ def groups():
     g["rw"] = Group("rw", "sub", "vss", [
         Row([res("XRW", "0p35", 180, "tp", "bp", snake=R_W)], "up")])
     g["rd"] = Group("rd", "sub", "vss", [
-        Row([res_dummy("0p69", R_D), res("XRD1", "0p69", R_D, "tp", "s1"),
-             res("XRD2", "0p69", R_D, "tp", "s2"), res_dummy("0p69", R_D)], "up")])
+        Row([res_dummy(R_D_MODEL, R_D), res("XRD1", R_D_MODEL, R_D, "tp", "s1"),
+             res("XRD2", R_D_MODEL, R_D, "tp", "s2"), res_dummy(R_D_MODEL, R_D)], "up")])
     # -- summing block
     g["nsum"] = Group("nsum", "sub", "vss", [
         Row(with_dummies(interdigitate("ABABBABA", ("XMN1", NLVT, N_SUM, "dp2", "bl", "vss", "vss"),
