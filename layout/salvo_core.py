@@ -7,19 +7,25 @@ flow, in two bands (lower, upper) left to right, and the output block on the rig
 
   input block    lower: the P tail and the PMOS 1:3 mirror row, the P quad with Mrp in its own
                  well (its resistors above the tail); upper: the N tail with the NMOS 1:3 mirror
-                 row, the N pair's resistors, the N quad with Mrn in its isolated p-well
+                 row, the N pair's resistors, the N pair's four units in one row A B B A with
+                 Mrn in its isolated p-well
   summing block  lower: the bottom mirror row under its cascode row, above them the FCS pfet, the
                  class-AB pfet, the FCS and class-AB nfets with the sense resistors, the clamp
-                 XMKB; upper: the top cascode row under the top mirror row (one n-well), the
-                 follower sinks, the clamp XMKT and the follower XMLL (isolated p-wells)
+                 XMKB; upper: the top cascode row under the top mirror row (one n-well, an n tap
+                 bar between the rows)
   output block   the output nfet under the output pfet, face to face on one wide out strap; the
                  enable gates and the nulling resistors beside the nfet, the follower XMLR over
-                 the pfet; the Miller arrays on the right (CM2 by the nfet, CM1 by the pfet)
+                 the pfet and over XMLR one row of the clamp XMKT, the follower sinks and the
+                 follower XMLL (XMKT and XMLL in isolated p-wells); the Miller arrays on the
+                 right (CM2 by the nfet, CM1 by the pfet)
 
-So each quad sits beside the summing rows its drains fold into. inp and inm come in at the left
-edge in the gap between the bands, the bias lines leave at the top edge; out, son and vdd are
-ports on the output devices' wide straps (doc/straps.md, written here). A substrate wall runs
-between the summing and the output blocks, part of the outer substrate ring.
+So each pair sits beside the summing rows its drains fold into. The N pair and the top mirror
+sit as low over the lower band as their spacing allows, and the top mirror reaches over the
+output block's left edge, where XMLR and its row start right of it. inp and inm come in at the
+left edge in the gap between the bands (under the N mirror and the N pair's resistors), the bias
+lines leave at the top edge; out, son and vdd are ports on the output devices' wide straps
+(doc/straps.md, written here). A substrate wall runs between the lower band's summing rows and
+the output block, up to the top mirror, part of the outer substrate ring.
 
 Each matched group is one ring (a p tap ring in the substrate, an n tap ring in an n-well, a p
 tap ring in an isolated p-well over deep n-well inside its n-well ring at vdd), with its units
@@ -43,7 +49,7 @@ OUT = os.path.join(ROOT, "build", "gds")
 TOP = "salvo_core"
 
 # ---- sizes: (finger width, length, fingers) of each drawn unit, and the schematic device it draws
-# salvo_input XMN1A XMN1B XMN2A XMN2B (lvt): the N pair's four quad units
+# salvo_input XMN1A XMN1B XMN2A XMN2B (lvt): the N pair's four units, one row A B B A
 N_PAIR = (8.0, 2.0, 1)
 # salvo_input XMRN (lvt), in the pair's isolated p-well
 N_RN = (8.0, 1.0, 3)
@@ -205,6 +211,7 @@ class Group:
     def __init__(self, name, well, body, rows):
         self.name, self.well, self.body, self.rows = name, well, body, rows
         self.ring_net = body            # the net whose tracks are tied to the ring
+        self.taps = False               # a tap bar between each two rows (latch-up: LU.3)
 
 
 # ---------------------------------------------------------------------------- Magic devices
@@ -271,6 +278,7 @@ class Drawing:
         self.length = {}         # net: metal3 and metal4 strap length (um), centre lines
         self.straps_len = {}     # strap (tag): its metal3 and metal4 length (um)
         self.cur_stack = None    # the stack being drawn: its tracks carry its name
+        self.bars = {}           # group: the lower y of each tap bar between its rows
 
     # -- primitives
     def rect(self, k, x0, y0, x1, y1, net=None):
@@ -348,11 +356,11 @@ class Drawing:
         """A track drawn on to reach x."""
         if x - .2 < b["x0"]:
             self.rect("m3", x - .2, b["y"] - b["w"] / 2, b["x0"], b["y"] + b["w"] / 2, b["net"])
-            self.length[b["net"]] += b["x0"] - x
+            self.length[b["net"]] += b["x0"] - (x - .2)
             b["x0"] = sn(x - .2)
         if x + .2 > b["x1"]:
             self.rect("m3", b["x1"], b["y"] - b["w"] / 2, x + .2, b["y"] + b["w"] / 2, b["net"])
-            self.length[b["net"]] += x - b["x1"]
+            self.length[b["net"]] += x + .2 - b["x1"]
             b["x1"] = sn(x + .2)
 
     def via3s(self, x, y, net, n, wx):
@@ -407,9 +415,15 @@ class Drawing:
         done = []
         for b in sorted(bs, key=lambda b: -b["w"]):
             self.extend(b, x)
-            if all(abs(b["y"] - y) > 0.45 for y in done):
+            near = [y for y in done if abs(b["y"] - y) <= 0.45]
+            if not near:
                 self.via3s(x, b["y"], net, n3, w)
                 done.append(b["y"])
+            else:
+                # one via3 serves both tracks: metal3 joins them at the spine, else the two
+                # sit closer than their spacing and this one is left open
+                y = near[0]
+                self.rect("m3", x - .2, min(y, b["y"]) - .2, x + .2, max(y, b["y"]) + .2, net)
         ys = [b["y"] for b in bs] + ([y_to] if y_to is not None else [])
         y0, y1 = min(ys) - .2, max(ys) + .2
         self.rect("m4", x - w / 2, y0, x + w / 2, y1, net)
@@ -627,6 +641,11 @@ class Drawing:
             self.ring_x = (sn(cx - half_w), sn(cx + half_w))
             y += RING_T + RING_TRACK
             for ri, r in enumerate(g.rows):
+                if ri > 0 and g.taps:
+                    # a tap bar across the ring between two rows, part of the ring
+                    y += RING_TRACK - TRACK_SP
+                    self.bars.setdefault(g.name, []).append(sn(y))
+                    y += RING_T + RING_TRACK
                 s = sides[id(r)]
                 ty, hty = {}, {}
                 lo = list(reversed(s["lo"]))
@@ -775,6 +794,8 @@ class Drawing:
             return DNW_GAP - 2 * NWR_OUT
         if "dnw" in (a.well, b.well):
             other = b if a.well == "dnw" else a
+            if other.well == "nwsub":       # its n-well inside its substrate ring
+                return DNW_NW_GAP - NWR_OUT - SUB_RING - RING_T
             return DNW_NW_GAP - NWR_OUT if other.well == "nw" else GROUP_GAP
         if a.well == "nw" and b.well == "nw" and a.body != b.body:
             return NW_GAP
@@ -783,6 +804,8 @@ class Drawing:
     def draw_group(self, g, rbox):
         ptype = g.well in ("sub", "dnw")
         self.ring(rbox, ptype, g.body, nwell=g.well in ("nw", "nwsub"))
+        for y in self.bars.get(g.name, []):
+            self.tap_bar(rbox.left, rbox.right, y, ptype)
         if g.well == "nwsub":
             sb = rbox.enlarged(NW_ENC + SUB_RING + RING_T, NW_ENC + SUB_RING + RING_T)
             sxs, sys_ = self.ring(sb, True, "vss")
@@ -802,6 +825,21 @@ class Drawing:
             for y in nys:
                 self.ring_bar(nxs, y, "vdd")
 
+    def tap_bar(self, x0, x1, y, ptype):
+        """A horizontal tap strip from one side of a ring to the other (lower edge at y),
+        strapped in metal1, contacts along it."""
+        t = RING_T
+        b = (x0, y, x1, y + t)
+        for k in ("tap", "li", "m1"):
+            self.rect(k, *b)
+        imp = "psdm" if ptype else "nsdm"
+        self.rect(imp, b[0] - .125, b[1] - .125, b[2] + .125, b[3] + .125)
+        n = int((x1 - x0 - 1.6) / 0.5) + 1
+        for i in range(n):
+            xx = sn(x0 + 0.8 + i * 0.5)
+            for k in ("licon", "mcon"):
+                self.rect(k, xx - .085, y + t / 2 - .085, xx + .085, y + t / 2 + .085)
+
     def wall(self, x, y0, y1):
         """A vertical substrate tap strip from y0 to y1 (the outer ring's sides), strapped in
         metal1 along its length."""
@@ -809,7 +847,7 @@ class Drawing:
         b = (x - t / 2, y0, x + t / 2, y1)
         for k in ("tap", "li", "m1"):
             self.rect(k, *b)
-        self.rect("psdm", b[0] - .125, b[1], b[2] + .125, b[3])
+        self.rect("psdm", b[0] - .125, b[1], b[2] + .125, b[3] + .125)
         n = int((y1 - y0 - 2 * (t + 0.8)) / 0.5) + 1
         for i in range(n):
             yy = sn(y0 + t + 0.8 + i * 0.5)
@@ -901,11 +939,10 @@ def groups():
     g["npair"] = Group("npair", "dnw", "sn", [
         Row([mos("XMRN", NLVT, N_RN, "xp", "vrn", "sn", "sn")], "up", lo=["sn", "vrn"]),
         Row(with_dummies([mos("XMN1A", NLVT, N_PAIR, "dn1", "inp", "n1", "sn"),
-                          mos("XMN2A", NLVT, N_PAIR, "dn2", "inm", "n2", "sn")]), "up",
-            lo=["inp", "inm", "n1", "n2"], hi=["dn1", "dn2"]),
-        Row(with_dummies([mos("XMN2B", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
-                          mos("XMN1B", NLVT, N_PAIR, "dn1", "inp", "n1", "sn")]), "down",
-            lo=["dn2", "dn1"], hi=["inp", "inm", "n1", "n2"])])
+                          mos("XMN2A", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
+                          mos("XMN2B", NLVT, N_PAIR, "dn2", "inm", "n2", "sn"),
+                          mos("XMN1B", NLVT, N_PAIR, "dn1", "inp", "n1", "sn")]), "up",
+            lo=["inp", "inm", "n1", "n2"], hi=["dn1", "dn2"])])
     g["rn"] = Group("rn", "sub", "vss", [
         Row([res_dummy(R_N_MODEL, R_N), res("XRN1", R_N_MODEL, R_N, "n1", "sn"),
              res("XRN2", R_N_MODEL, R_N, "n2", "sn"), res_dummy(R_N_MODEL, R_N)], "up")])
@@ -953,6 +990,8 @@ def groups():
         Row([mos(f"XMSR{i}", NLVT, N_SINK, "gp", "vcn", "vss", "vss") for i in range(1, 5)] +
             [mos("XMSL1", NLVT, N_SINK, "xl", "vcn", "vss", "vss")], "down",
             lo=["xl", "gp"], hi=["vcn", "vss"])])
+    # the top mirror's 15 um fingers: a tap bar between its rows keeps its diffusion within
+    # 15 um of an n tap (latch-up)
     g["psum"] = Group("psum", "nw", "vdd", [
         Row(with_dummies(interdigitate("ABABBABA",
                                        ("XMPC1", PFET, P_SUMC, "isl", "vcp", "dn2", "vdd"),
@@ -961,6 +1000,7 @@ def groups():
         Row(with_dummies(interdigitate("ABABBABA", ("XMP1", PFET, P_SUM, "dn2", "xl", "vdd", "vdd"),
                                        ("XMP2", PFET, P_SUM, "dn1", "xl", "vdd", "vdd"))), "down",
             lo=["dn2", "dn1"], hi=["xl", "vdd"])])
+    g["psum"].taps = True
     g["midn"] = Group("midn", "sub", "vss", [
         Row([mos("XMF2", NLVT, N_F2, "isr", "van", "bl", "vss"),
              mos("XMA2", NLVT, N_A2, "irt2", "van", "irb1", "vss")], "up",
@@ -1112,7 +1152,7 @@ def route(dr, box):
     y_top_port = top + 0.6
     B = box
     ports = {}
-    # -- folds: the quads' drains to the summing rows, one spine each in the gap between them
+    # -- folds: the pairs' drains to the summing rows, one spine each in the gap between them
     # each pair's tracks drawn to the same extent in each group, so that the two folds of a
     # pair carry the same metal
     for pair, ks in ((("dn1", "dn2"), ("np", "ps")), (("dp1", "dp2"), ("pp", "ns"))):
@@ -1122,15 +1162,23 @@ def route(dr, box):
             for b in bs:
                 dr.extend(b, xa + .2)
                 dr.extend(b, xb - .2)
-    for net in ("dn1", "dn2"):
-        join(net, ["np", "ps"], B["np"].right, B["ps"].left + 3.0, tag=net)
-    for net in ("dp1", "dp2"):
-        join(net, ["pp", "ns"], B["pp"].right - 1.5, B["ns"].left + 3.0, tag=net)
-    # -- inputs: from the left edge in the gap between the bands, one spine to both quads
+    # and then each drawn on past the other's spine, so that a group with more tracks of the
+    # pair than the other does not give the nearer spine's net the longer strap
+    for pair, ks, xa, xb in ((("dn1", "dn2"), ["np", "ps"], B["np"].right, B["ps"].left + 3.0),
+                             (("dp1", "dp2"), ["pp", "ns"], B["pp"].right - 1.5,
+                              B["ns"].left + 3.0)):
+        xs = [join(net, ks, xa, xb, tag=net) for net in pair]
+        for net in pair:
+            before = dr.length[net]
+            for b in sel(net, ks):
+                dr.extend(b, min(xs))
+                dr.extend(b, max(xs))
+            dr.straps_len[net] += dr.length[net] - before
+    # -- inputs: from the left edge in the gap between the bands, one spine to both pairs
     y_gap = max(B[k].top for k in ("pmir", "pp", "rw", "rd", "ns", "mn", "f1", "a1"))
     for i, net in enumerate(("inp", "inm")):
         s = strap(net, y_gap + 0.95 + 0.7 * i, 0.3, 0.3 + 1.0)
-        join(net, ["pp", "np"], B["np"].left + 1.0, B["np"].right, extra=[s])
+        join(net, ["pp", "np"], B["rn"].right + 0.35, B["np"].right, extra=[s])
     # -- output stage and Miller nodes
     join("out", ["out", "rz"], B["rz"].left, B["rz"].right)
     join("zp", ["rz", "cm1"], B["rz"].right, B["cm1"].left - 0.3)
@@ -1143,10 +1191,8 @@ def route(dr, box):
     join("irt2", ["a1", "mn"], B["a1"].left, B["a1"].right, tag="irt2")
     join("irt2", ["mn", "lr"], B["mn"].right, B["lr"].left, tag="irt2")
     join("irt2", ["lr", "cm1"], B["cm1"].left - 0.4, B["lr"].right, tag="irt2")
-    # gp: the sinks over the top mirror, XMLR, the output pfet and its off switch
-    sgp = strap("gp", top + 0.2, B["ps"].right, B["ps"].right + 1.0)
-    join("gp", ["sk"], B["ps"].right + 0.2, B["kt"].left, extra=[sgp])
-    join("gp", ["lr", "out"], B["lr"].left + 1.0, B["lr"].right, extra=[sgp])
+    # gp: the sinks, XMLR under them, the output pfet and its off switch on one spine
+    join("gp", ["sk", "lr", "out"], B["sk"].left + 1.0, min(B["sk"].right, B["lr"].right))
     # -- input block
     for net in ("n1", "n2"):
         join(net, ["rn", "np"], B["rn"].left, B["np"].left + 4.0)
@@ -1168,13 +1214,21 @@ def route(dr, box):
     for net in ("isl", "irt1"):
         join(net, ["ps", "mn"], B["mn"].left + 1.0, B["ps"].right)
     join("isr", ["mn"], B["f1"].left, B["f1"].right, extra=[top_of("isr", "f1")])
-    join("isr", ["ll"], B["ps"].right, B["kt"].left, extra=[top_of("isr", "mn")])
+    # isr and xl to the followers' row over XMLR on metal3 straps under it
+    y_f = (B["lr"].top + B["kt"].bottom) / 2
+    sisr = strap("isr", y_f - 0.35, B["ps"].right + 0.3, B["ps"].right + 1.3)
+    sxl = strap("xl", y_f + 0.35, B["ps"].right + 0.3, B["ps"].right + 1.3)
+    join("isr", [], B["ps"].right, B["kt"].left, extra=[sisr, top_of("isr", "mn")])
+    join("isr", ["ll"], B["sk"].right, B["ll"].right, extra=[sisr])
     join("irb1", ["a1"], B["a1"].left, B["a1"].right, extra=[top_of("irb1", "mn")])
     join("irb1", ["mn"], B["mn"].left + 1.0, B["mn"].right)
-    join("dp1", ["ns", "kb"], B["kb"].left, B["kb"].right, tag="dp1 to the clamp XMKB")
-    join("dn1", ["ps", "kt"], B["ps"].right, B["kt"].left, tag="dn1 to the clamp XMKT")
-    join("xl", ["ps", "sk"], B["sk"].left + 1.0, B["sk"].right)
-    join("xl", ["ps", "ll"], B["ps"].right, B["kt"].left)
+    join("dp1", ["kb"], B["kb"].left, B["kb"].right, extra=[top_of("dp1", "ns")],
+         tag="dp1 to the clamp XMKB")
+    join("dn1", ["kt"], B["ps"].right, B["kt"].left, extra=[top_of("dn1", "ps")],
+         tag="dn1 to the clamp XMKT")
+    join("xl", ["ps"], B["ps"].right, B["kt"].left, extra=[sxl])
+    join("xl", ["sk"], B["sk"].left + 1.0, B["sk"].right, extra=[sxl])
+    join("xl", ["ll"], B["sk"].right, B["ll"].right, extra=[sxl])
     # -- enable gates
     for net in ("x1", "x2"):
         join(net, ["en_n"], B["en_n"].left, B["en_n"].right)
@@ -1190,7 +1244,10 @@ def route(dr, box):
             join("on", ["out"], B["en_p"].right, B["rz"].left, extra=[s], pick=own("out"))
     # -- bias lines, all to the top edge
     ports["vcp"] = join("vcp", ["ps"], B["ps"].right - 1.0, B["ps"].left, y_to=y_top_port)
-    ports["vcn"] = join("vcn", ["ns", "sk"], B["sk"].left + 1.0, B["sk"].right, y_to=y_top_port)
+    svcn = strap("vcn", top + 0.2, B["sk"].left, B["sk"].left + 1.0)
+    ports["vcn"] = join("vcn", ["ns"], B["ns"].right - 1.0, B["ns"].left, y_to=y_top_port,
+                        extra=[svcn])
+    join("vcn", ["sk"], B["sk"].left + 1.0, B["sk"].right, extra=[svcn])
     ports["van"] = join("van", ["mn"], B["mn"].right - 1.0, B["mn"].left, y_to=y_top_port)
     ports["vap"] = join("vap", ["f1", "a1"], B["f1"].left, B["a1"].right, y_to=y_top_port)
     ports["vbn"] = join("vbn", ["nmir"], B["nmir"].left + 1.0, B["nmir"].right, y_to=y_top_port)
@@ -1211,7 +1268,7 @@ def route(dr, box):
              "hi": {"vss": [b for b in dr.buses if b["net"] == "vss" and b["y"] == ys[1]][0],
                     "vdd": dr.track("vdd", top + TOP_GAP + OUTER + rw / 2, xs[0], xs[1], rw)}}
     # a substrate wall between the summing block and the output block, part of the outer ring
-    dr.wall(box["wall"].center().x, ring.bottom, ring.top)
+    dr.wall(box["wall"].center().x, ring.bottom, min(ring.top, box["wall"].top))
     for net in ("vdd", "vss"):
         join(net, [], xs[0] + (1.0 if net == "vdd" else 0.0), xs[0] + 3.0,
              extra=[rails["lo"][net], rails["hi"][net]])
@@ -1316,18 +1373,33 @@ def main():
     box["a1"], _ = dr.stack([g["a1"]], box["f1"].right + gap(["f1"], ["a1"]), y, "a1")
     box["mn"], _ = dr.stack([g["midn"]], box["a1"].right + gap(["a1"], ["midn"]), y, "mn")
     box["kb"], _ = dr.stack([g["kb"]], box["mn"].right + GROUP_GAP, y, "kb")
-    # the gap between the bands carries inp and inm from the left edge
+    lower = {"pmir": "pmir", "pp": "ppair", "rd": "rd", "rw": "rw", "ns": "nsum", "f1": "f1",
+             "a1": "a1", "mn": "midn", "kb": "kb"}
+
+    def over(k, ks, x):
+        """Places groups ks at x as low over the lower band as their spacing allows."""
+        w, y = dr.stack_width([g[q] for q in ks]), 0.0
+        for nm, q in lower.items():
+            s = gap([q], ks)
+            if box[nm].left - s < x + w and x < box[nm].right + s:
+                y = max(y, box[nm].top + s)
+        box[k], _ = dr.stack([g[q] for q in ks], x, y, k)
+    # the gap between the bands carries inp and inm from the left edge under the N mirror and
+    # the N pair's resistors; the N pair and the top mirror right of them sit as low as the
+    # groups under them allow
     y_top = max(b.top for b in box.values()) + max(DNW_NW_GAP - NWR_OUT, IN_GAP)
-    band([("nmir", ["nmir"]), ("rn", ["rn"]), ("np", ["npair"]), ("ps", ["psum"]),
-          ("kt", ["kt"])], y_top)
-    box["ll"], _ = dr.stack([g["ll"]], box["kt"].left, box["kt"].top + DNW_GAP - 2 * NWR_OUT, "ll")
-    box["sk"], _ = dr.stack([g["sk"]], box["ps"].left, box["ps"].top + gap(["psum"], ["sk"]), "sk")
+    band([("nmir", ["nmir"]), ("rn", ["rn"])], y_top)
+    over("np", ["npair"], box["rn"].right + gap(["rn"], ["npair"]))
+    over("ps", ["psum"], box["np"].right + gap(["npair"], ["psum"]))
     # output block: the output devices, the enable gates and the nulling resistors beside the
-    # output nfet, XMLR above; the Miller arrays on the right
-    x_l = max(b.right for b in box.values())
-    x_r = max(x_l + max(DNW_NW_GAP - NWR_OUT, 2 * WALL_GAP + RING_T),
-              max(box[k].right for k in ("kt", "ll")) + DNW_GAP - 2 * NWR_OUT)
-    box["wall"] = db.DBox(x_l, 0, x_r, 0)
+    # output nfet, XMLR above, over the pfet and right of the top mirror; the Miller arrays on
+    # the right; the clamp XMKT, the follower sinks and the follower XMLL in a row over XMLR
+    x_l = max(box[k].right for k in lower)
+    x_r = x_l + 2 * WALL_GAP + RING_T
+    # the substrate wall runs up to the top mirror, which reaches over it
+    y_w = min([box[k].bottom - GROUP_GAP for k in ("np", "ps") if box[k].right > x_l] +
+              [math.inf])
+    box["wall"] = db.DBox(x_l, 0, x_r, y_w)
     box["out"], rings = dr.stack([g["on"], g["op"]], x_r, 0, "out")
     y_c = rings["op"].bottom - NW_ENC - GROUP_GAP
     box["en_n"], _ = dr.stack([g["en_n"]], x_r, 0, "en_n")
@@ -1338,9 +1410,14 @@ def main():
             sys.exit(f"{k} does not fit beside the output nfet ({box[k].top:.2f} > {y_c:.2f})")
     if box["en_p"].right + GROUP_GAP > rings["on"].left:
         sys.exit("the enable gates do not fit beside the output nfet")
-    box["lr"], _ = dr.stack([g["lr"]], x_r, box["out"].top + DNW_NW_GAP - NWR_OUT, "lr")
+    x = max(x_r, box["ps"].right + gap(["psum"], ["lr"]))
+    box["lr"], _ = dr.stack([g["lr"]], x, box["out"].top + DNW_NW_GAP - NWR_OUT, "lr")
+    y = box["lr"].top + gap(["lr"], ["kt"])
+    box["kt"], _ = dr.stack([g["kt"]], x, y, "kt")
+    box["sk"], _ = dr.stack([g["sk"]], box["kt"].right + gap(["kt"], ["sk"]), y, "sk")
+    box["ll"], _ = dr.stack([g["ll"]], box["sk"].right + gap(["sk"], ["ll"]), y, "ll")
     # the Miller arrays right of the output devices: CM2 by the nfet, CM1 above it by the pfet
-    x_c = box["out"].right + 1.0
+    x_c = max(box["out"].right, box["lr"].right) + 1.0
     box["cm2"] = dr.mim(x_c, 0.0, "gn", "zn")
     box["cm1"] = dr.mim(x_c, box["cm2"].top + 0.6, "irt2", "zp")
     ports, rxs, rys = route(dr, box)

@@ -774,3 +774,34 @@ None of these figures is from the extracted core.
     from its edge, 5.1 um from XMKT's deep n-well to XMLR's. Fix: the output block starts
     past the followers' deep n-wells by their spacing; the resized core then passes DRC in
     both decks and LVS.
+107. **The N pair's resistors left open at sn** (the resized core, res_high_po_5p73 l=17.57 and
+    21.36: `signoff run signoff/salvo_core.toml`, LVS res_high_po 10 against 11 and a well net
+    unmatched against xin/sn; KLayout m3.2 at (27.35, 93.015), Magic met3.2 12 markers). The
+    longer resistors put their sn track 0.42 um above the N mirror's: the spine gave both one
+    via3, as for tracks within 0.45 um (102), but the two 0.4 um tracks did not overlap, so the
+    resistors' track stayed open 0.02 um away. Fix: where one via3 serves two tracks of a net,
+    metal3 joins them at the spine; LVS then matches and m3.2 is gone.
+108. **The top mirror's 15 um fingers too far from an n tap** (same run: Magic LU.3, 16 markers
+    near (100-103, 85.2)). With units of 15/0.85 nf 4 the lower edge of the mirror row's
+    diffusion lay more than 15 um from the ring, which runs above the row and below the
+    cascode row. Fix: an n tap bar across the ring between the cascode and the mirror rows
+    (layout/salvo_core.py, Group.taps), so the schematic's nf 4 stays; DRC is clean in both
+    decks.
+109. **The resized core came to 30 153 um2** (`make layout`: 248.1 x 121.5 um). The N quad's
+    isolated p-well stood 46.9 um tall and the P pair's resistors 31.6 um, so the upper band
+    rose by 7 um; the longer N resistors and the wider top mirror pushed XMKT and XMLL, and
+    with them the output block, 25 um to the right, which left 45 x 97 um over the output
+    block empty. Fix: the N pair's four units in one row A B B A between dummies (common
+    centroid along the row; the group 33.2 um tall); the N pair and the top mirror placed as
+    low over the lower band as their spacing allows (deep n-well to the P pair's n-well inside
+    its substrate ring taken as 2.6 um between outlines, so 4.6 um well to well); XMKT, the
+    follower sinks and XMLL in one row over XMLR, which starts right of the top mirror; the
+    substrate wall up to the top mirror. 222.3 x 106.2 um, 23 617 um2 (`signoff run
+    signoff/salvo_core.toml`, salvo_core.area_um2), DRC and LVS clean.
+110. **Fold straps of one pair unequal again** (`make layout` after 109: dn1 37.7 um, dn2
+    37.0 um). The N pair's one row gives each of dn1 and dn2 one track there against two in
+    the top mirror's group, so the net whose spine lay nearer the N pair drew its two mirror
+    tracks further on; the printed length also counted 0.2 um less than drawn at each track
+    drawn on to a spine. Fix: the pair's tracks in each group drawn past both spines, and the
+    length counted as drawn: dn1 and dn2 39.0 um, dp1 and dp2 28.5 um each; the clamps' straps
+    take one track of their net (dn1 to XMKT 34.5 um, dp1 to XMKB 25.2 um).
