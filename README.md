@@ -88,11 +88,16 @@ ends of the three summing-branch sense resistors (for the benches), the output n
 
 ![salvo_core layout](doc/salvo_core_layout.png)
 
-The drawn core (doc/salvo_core_layout.png, made by `make layout-png`): row P (P pair and Mrp in
-their forward-biased well, PMOS 1:3 mirror, top summing mirrors and cascodes, FCS and class-AB
-pfets in their own wells, output pfet) over row N (NMOS 1:3 mirror, N pair and Mrn in an isolated
-p-well, bottom summing mirrors and cascodes, lvt followers in their own isolated p-wells, output
-nfet, enable gates); the two Miller capacitors as 2 x 2 MIM arrays on the right.
+The drawn core (doc/salvo_core_layout.png, made by `make layout-png`; 222.3 x 106.2 um,
+23 617 um2, salvo_core.area_um2 of `signoff run signoff/salvo_core.toml`), drawn by signal flow
+in two bands. Lower band, left to right: the P tail and PMOS 1:3 mirror with the P pair's
+resistors over them, the P pair and Mrp in their forward-biased well, the bottom summing mirrors
+under their cascodes with the FCS and class-AB devices and the clamp XMKB over them. Upper band:
+the NMOS 1:3 mirror and N tail, the N pair's resistors, the N pair (one row A B B A) and Mrn in
+an isolated p-well, the top summing cascodes under the top mirror. Right: the output nfet under
+the output pfet on one wide out strap, the enable gates and nulling resistors beside the nfet,
+the follower XMLR over the pfet with the clamp XMKT, the follower sinks and the follower XMLL
+over it; the two Miller capacitors as 2 x 2 MIM arrays at the right edge.
 
 ## Results
 
