@@ -29,7 +29,7 @@ CORNER ?= tt
 CONFIG ?= signoff/salvo.toml
 VENV := build/venv
 comma := ,
-BENCHES := function noise ac loop gm slew thd iq offset mux irefoff biasloop model pd
+BENCHES := function noise ac loop gm slew slew_ol thd iq offset mux irefoff biasloop model pd
 # the Python with the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 

@@ -6,6 +6,7 @@ SALVO ac bench: closed-loop -3 dB bandwidth from the selected input through the 
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 .param vcm=0.9
 
 Vdd vdd 0 {vdd}
@@ -32,7 +33,8 @@ Rs0 0 s0 1k
 Rs1 0 s1 1k
 
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 .control
 op

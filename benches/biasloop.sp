@@ -21,6 +21,7 @@ SALVO bias-loop bench: step response of salvo_bias_ab's local loop MRP1 -> p2 ->
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 * tight tolerances: the figures are a fraction of a few mV at nodes near 1 V
 .options reltol=1e-6 vntol=1e-8 abstol=1e-14
 .param vcm=0.9 dv=2 t1=20n t2=220n tend=420n te=0.2n
@@ -49,7 +50,8 @@ Rs0 0 s0 1k
 Rs1 0 s1 1k
 
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 * the step: Vinj0 is set to p1's operating-point voltage, Vinj adds dv from t1 to t2
 Vinj0 ninj0 0 dc 0

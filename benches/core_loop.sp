@@ -12,6 +12,7 @@ SALVO core_loop bench: phase margin of the drawn core alone in unity gain, pad n
 .include $ROOT/cells/salvo_bias.sp
 .include $ROOT/cells/salvo_pad.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 .param vcm=0.9
 
 Vdd vdd 0 {vdd}
@@ -44,7 +45,8 @@ Cwan van vss 40f
 Cwap vap vss 40f
 Cwrn vrn vss 40f
 Cwrp vrp vss 40f
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 * Tian probe: a = out, b = inm
 Vi inm out dc 0 ac 1

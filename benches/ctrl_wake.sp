@@ -14,6 +14,7 @@ SALVO wake-up against the control logic's count: bias start-up, bias_ok, and the
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 .param hold_clocks=64 te=5n
 
 Vdd vdd 0 {vdd}
@@ -45,7 +46,8 @@ Rs0 c_s0 s0 1k
 Rs1 c_s1 s1 1k
 
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 .csparam vddc={vdd}
 .csparam nhold={hold_clocks}

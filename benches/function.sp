@@ -2,13 +2,15 @@ SALVO function bench: the top cell salvo from a supply ramp, woken by pd, each s
 * The port and its logic (salvo: salvo_port and salvo_ctrl as transistors on one vdd) come up
 * from a 1 us supply ramp in power-down (pd high, rst_n low until 1.5 us). pd falls at tpd; the
 * logic raises en_amp, waits for bias_ok and its count, releases hold and closes the mux on code
-* 00 near tb (about 1.4 us after pd). Each code then holds for 10 us; the transceiver's logic
-* changes sel1 sel0 at tb + k x 10 us, between clock edges, and salvo_ctrl moves the mux by three
+* 00 near tb (about 1.4 us after pd). Each code then holds for 3 us; the transceiver's logic
+* changes sel1 sel0 at tb + k x tw (3 us), between clock edges, and salvo_ctrl moves the mux by three
 * edges (en_mux low, then s1 s0, then en_mux high; review R9). The codes run 00 01 10 11 and back
 * to 00, so the port sees three rising steps and one full falling step.
-* Clock: 50 MHz (0.5 ns edges, through 1 kOhm) in bursts, held low between them: 105 periods
-* from 0.1 us ahead of pd falling (the wake-up; pd falls 5 ns after a rising edge), and 10
-* periods around each select change (the change 50 ns after the burst's first rising edge). The
+* Clock: 50 MHz (0.5 ns edges, through 1 kOhm) in bursts, held low between them: 76 periods
+* from 25 ns ahead of pd falling to 1.5 us after it (the wake-up; pd falls 5 ns after a rising
+* edge; the logic raises en_mux 1.376 us after pd at all five corners, pd bench: six edges to
+* spare), and 5 periods around each select change (the change 10 ns after the burst's first
+* rising edge: the logic's three edges are the burst's 2nd to 4th, one to spare). The
 * logic's state is static and needs no edge to hold (G1); between bursts its outputs do not
 * move, and each clocked period costs about as much simulation time as a microsecond of the
 * unclocked port.
@@ -28,14 +30,18 @@ SALVO function bench: the top cell salvo from a supply ramp, woken by pd, each s
 *                       range between the old and the new source in the following 2 us, and the
 *                       worst
 * Integration: Gear, with the steps held short just ahead of each clock edge and through pd's
-* falling edge by the breakpoints of Vtk0 to Vtk4 and Vtkp (see there). Run time on one thread
-* (a shared machine): 5.5 to 7 minutes at tt, ss_cold, fs_hot and ff_hot, 12.5 at sf_cold.
+* falling edge by the breakpoints of Vtk0 to Vtk4 and Vtkp (see there). The run's length is
+* set by its clock periods (about 5.5 s of one core a period at sf_cold, on a shared machine):
+* 3 us a code, 76 and 5 clock periods and pacing ahead of the rising edges alone are those of
+* doc/failures.md, 94 (the run was 803 s at sf_cold with 10 us a code, 105 and 10 periods, and
+* pacing ahead of both edges).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/cells/salvo.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 
-.param tr=1u tpd=2.605u tb=4u tw=10u te=5n
+.param tr=1u tpd=2.605u tb=4u tw=3u te=5n
 * supply ramp 0 -> vdd in 1 us
 Vdd vdd 0 pwl(0 0 {tr} {vdd})
 * the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
@@ -72,24 +78,27 @@ Rs0 c_s0 sel0 1k
 Rs1 c_s1 sel1 1k
 
 * clock bursts, one source each, in series (each is 0 V outside its burst): rising edges from
-* 2.5 us, 105 ns ahead of pd falling (105 periods, to tpd + 2.0 us; pd falls 5 ns after an
-* edge), and from 50 ns ahead of each select change (10)
-Vck0 c_clk ck1 pulse(0 {vdd} {tpd-105n} 0.5n 0.5n 9.5n 20n 105)
-Vck1 ck1 ck2 pulse(0 {vdd} {tb+tw-50n} 0.5n 0.5n 9.5n 20n 10)
-Vck2 ck2 ck3 pulse(0 {vdd} {tb+2*tw-50n} 0.5n 0.5n 9.5n 20n 10)
-Vck3 ck3 ck4 pulse(0 {vdd} {tb+3*tw-50n} 0.5n 0.5n 9.5n 20n 10)
-Vck4 ck4 0 pulse(0 {vdd} {tb+4*tw-50n} 0.5n 0.5n 9.5n 20n 10)
+* 25 ns ahead of pd falling (76 periods, the last edge at tpd + 1.475 us; pd falls 5 ns after an
+* edge), and from 10 ns ahead of each select change (5)
+Vck0 c_clk ck1 pulse(0 {vdd} {tpd-25n} 0.5n 0.5n 9.5n 20n 76)
+Vck1 ck1 ck2 pulse(0 {vdd} {tb+tw-10n} 0.5n 0.5n 9.5n 20n 5)
+Vck2 ck2 ck3 pulse(0 {vdd} {tb+2*tw-10n} 0.5n 0.5n 9.5n 20n 5)
+Vck3 ck3 ck4 pulse(0 {vdd} {tb+3*tw-10n} 0.5n 0.5n 9.5n 20n 5)
+Vck4 ck4 0 pulse(0 {vdd} {tb+4*tw-10n} 0.5n 0.5n 9.5n 20n 5)
 Rclk c_clk clk 1k
 * Vtk*: pacing sources for the integrator, connected to nothing of the circuit (1 MOhm to
 * ground): each corner of their waveforms is a breakpoint, four in the 1.5 ns ahead of each
-* clock edge of the bursts, so that the steps just before an edge are short. With steps of 5 ns
-* or more ahead of the edges the kit's flip-flops in salvo_ctrl took wrong states on some edges
-* (the wake-up count ran 10 -> 12, 15 -> 1; doc/failures.md); so paced they counted right.
-Vtk0 tk tk1 pulse(0 1 {tpd-106.5n} 0.5n 0.5n 0.5n 10n 210)
-Vtk1 tk1 tk2 pulse(0 1 {tb+tw-51.5n} 0.5n 0.5n 0.5n 10n 20)
-Vtk2 tk2 tk3 pulse(0 1 {tb+2*tw-51.5n} 0.5n 0.5n 0.5n 10n 20)
-Vtk3 tk3 tk4 pulse(0 1 {tb+3*tw-51.5n} 0.5n 0.5n 0.5n 10n 20)
-Vtk4 tk4 0 pulse(0 1 {tb+4*tw-51.5n} 0.5n 0.5n 0.5n 10n 20)
+* rising clock edge of the bursts, so that the steps just before an edge are short. With steps
+* of 5 ns or more ahead of the edges the kit's flip-flops in salvo_ctrl took wrong states on some
+* edges (the wake-up count ran 10 -> 12, 15 -> 1; doc/failures.md); so paced they counted right.
+* The flops take their data on the rising edge; the falling edges were paced too until
+* doc/failures.md, 94, where the logic's timing came out the same without (hold and en_mux at
+* the same edges at tt and sf_cold).
+Vtk0 tk tk1 pulse(0 1 {tpd-26.5n} 0.5n 0.5n 0.5n 20n 76)
+Vtk1 tk1 tk2 pulse(0 1 {tb+tw-11.5n} 0.5n 0.5n 0.5n 20n 5)
+Vtk2 tk2 tk3 pulse(0 1 {tb+2*tw-11.5n} 0.5n 0.5n 0.5n 20n 5)
+Vtk3 tk3 tk4 pulse(0 1 {tb+3*tw-11.5n} 0.5n 0.5n 0.5n 20n 5)
+Vtk4 tk4 0 pulse(0 1 {tb+4*tw-11.5n} 0.5n 0.5n 0.5n 20n 5)
 * and a breakpoint every 0.125 ns for 10 ns from pd falling, while the logic's reset synchroniser
 * is released (at sf_cold, with pd falling on a clock edge and steps of 1 ns there, both of its
 * flops took the release on one edge; doc/failures.md)
@@ -97,7 +106,8 @@ Vtkp tkp tk pulse(0 1 {tpd} 0.125n 0.125n 0.125n 0.5n 20)
 Rtk tkp 0 1meg
 
 Xdut in0 in1 in2 in3 sel0 sel1 pd clk rst_n iref pad vdd vss salvo
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 * Gear integration: under the trapezoidal rule the kit's flip-flops in salvo_ctrl took wrong
 * states on some edges (doc/failures.md)
@@ -109,7 +119,7 @@ Cpad pad 0 10p
 .csparam tb={tb}
 .csparam tw={tw}
 .control
-tran 10n 54u 0 20n
+tran 10n 19u 0 20n
 let idd = -i(Vdd)
 * hold high, amplifier on, mux open: from tpd + 0.3 us to 20 ns before hold falls (hold's fall
 * is looked for from 5 ns ahead of pd falling)

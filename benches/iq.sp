@@ -10,6 +10,7 @@ SALVO iq bench: quiescent supply current of the whole port, from a transient
 * current out of son; at DC no current leaves by the pad, so it equals the output pfet's).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 .param vcm=0.9
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -54,7 +55,8 @@ Cwan van vss 40f
 Cwap vap vss 40f
 Cwrn vrn vss 40f
 Cwrp vrp vss 40f
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 .save i(Vdd) i(Viref) i(Vson)
 .control

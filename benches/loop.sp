@@ -7,6 +7,7 @@ SALVO loop bench: phase margin of the unity-gain loop with mux, bias, pad networ
 * Printed: pm_deg (180 deg plus the phase of T where |T| = 1), ugf_mhz.
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 .param vcm=0.9
 
 Vdd vdd 0 {vdd}
@@ -49,7 +50,8 @@ Cwan van vss 40f
 Cwap vap vss 40f
 Cwrn vrn vss 40f
 Cwrp vrp vss 40f
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 * Tian probe: a = out, b = inm
 Vi inm out dc 0 ac 1

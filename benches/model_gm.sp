@@ -14,6 +14,7 @@ SALVO model bench, gm run: the input stage's gm against common mode, written as 
 .include $ROOT/cells/salvo_input.sp
 .include $ROOT/cells/salvo_sum.sp
 .include $ROOT/cells/salvo_output.sp
+.include $ROOT/benches/pad_load.sp
 .param cm0=0.9
 
 Vdd vdd 0 {vdd}
@@ -38,7 +39,8 @@ Vpp2 dp2a dp2 0
 xsum dn1 dn2 dp1 dp2 gp gn isl isr irt1 irt2 irb1 irb2 vcn vcp van vap vdd vss salvo_sum
 xout gp gn out en bias_ok hold vdd vss irt2 vss salvo_output
 xpad out pad hold vdd vss salvo_pad
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 * the follower closed at DC only (bench elements)
 Lf out inm 1e9
 Cf inm 0 1

@@ -7,6 +7,7 @@ SALVO model record: the model's gain-bandwidth against common mode on a fine gri
 * |v(out)/v(inp)| 100 kHz is the gain-bandwidth gm / (2 pi cc). Run by
 * measure/model_records.py with the fitted card and osdi of a corner.
 * Written: gbw_cm.txt, a header line and two columns: common mode (V), gain-bandwidth (Hz).
+.include $ROOT/benches/pad_load.sp
 .param cm0=0.9
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -16,7 +17,8 @@ xbuf inp inm out en ok hold vbn vbp vcn vcp van vap vrn vrp isl isr irt1 irt2 ir
 + son vdd vss salvo_core_model
 Rhold hold 0 1k
 xpad out pad hold vdd vss salvo_pad
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 Lf out inm 1e9
 Cf inm 0 1
 

@@ -9,6 +9,7 @@ SALVO model bench, loop run: the unity-gain loop's gain of the drawn core, writt
 * The model bench's driver adds the corner's header and the configured netlist (salvo_mux,
 * salvo_bias, salvo_pad, the extracted salvo_core) ahead of this deck.
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 .param vcm=0.9
 
 Vdd vdd 0 {vdd}
@@ -51,7 +52,8 @@ Cwan van vss 40f
 Cwap vap vss 40f
 Cwrn vrn vss 40f
 Cwrp vrp vss 40f
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 * Tian probe: a = out, b = inm
 Vi inm out dc 0 ac 1

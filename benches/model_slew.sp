@@ -10,6 +10,7 @@ SALVO model bench, slew run: steps at mid-rail and at both rails on the extracte
 * The model bench's driver adds the corner's header and the configured netlist ahead of this deck.
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 
 Vdd vdd 0 {vdd}
 * the reference source runs from its own supply (the transceiver's)
@@ -39,7 +40,8 @@ Rs0 0 s0 1k
 Rs1 0 s1 1k
 
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 .save v(s_in0) v(pad)
 .control

@@ -7,6 +7,7 @@ SALVO model record: THD at the pad against amplitude and frequency, the model in
 * thd_pad.txt; measure/thd.py takes its coherent FFT.
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 .param vcm=0.9
 .param amp=0.5
 .param f0=100k
@@ -37,7 +38,8 @@ Rs0 0 s0 1k
 Rs1 0 s1 1k
 
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 * 5 us of power-up, then six periods; steps of a 2000th of a period
 .tran {1/(2000*f0)} {5u+6/f0} 0 {1/(2000*f0)}

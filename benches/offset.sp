@@ -5,6 +5,7 @@ SALVO offset bench: input offset, pad against the selected input, at 0.9 V
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 * the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
@@ -31,7 +32,8 @@ Rs0 0 s0 1k
 Rs1 0 s1 1k
 
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 .save v(pad) v(s_in0)
 .control

@@ -5,8 +5,8 @@ SALVO power-down bench: the top cell salvo, logic as transistors on the port's v
 * until tclk, then runs at 50 MHz (20 ns, 0.5 ns edges, through 1 kOhm); pd falls at tpd (5 ns
 * after a rising clock edge) and the logic wakes the port on its own: en_amp on its second edge,
 * bias_ok through its two-flop synchroniser, its count of 64 edges, hold low, then en_mux high on
-* code 00. The clock stops (held low) 2.0 us after pd falls, once the logic has released the pad
-* (about 1.4 us after pd), which the logic allows (its state is static; reset and pd need no
+* code 00. The clock stops (held low) 1.5 us after pd falls, once the logic has released the pad
+* and raised en_mux (1.356 and 1.376 us after pd at all five corners), which the logic allows (its state is static; reset and pd need no
 * edge); its outputs are static from the release on. If the logic has not released by then, the
 * pad never settles and the wake-up row fails.
 * Integration: Gear, with the integrator's steps held short just ahead of each clock edge and
@@ -14,7 +14,8 @@ SALVO power-down bench: the top cell salvo, logic as transistors on the port's v
 * Printed:
 *   idd_pd_ua      supply current of the vdd pin in power-down, clock stopped (4.5 to 5 us; the
 *                  leakage is still falling from the supply ramp then, so this is an upper bound)
-*   idd_pd_clk_ua  the same with the clock running, over the 25 whole periods ahead of tpd
+*   idd_pd_clk_ua  the same with the clock running, over the 10 whole periods ahead of tpd
+*                  (5 periods after the clock starts)
 *   pad_pd_v       the pad's highest voltage from the end of the supply ramp to tpd
 *   t_ena_us t_ok_us t_hold_us t_enm_us   from pd falling: en_amp rising, bias_ok rising, hold
 *                  falling, en_mux rising (the logic's count shows as t_hold_us - t_ok_us, about
@@ -24,14 +25,17 @@ SALVO power-down bench: the top cell salvo, logic as transistors on the port's v
 *                  (10.5 us after pd), 10.5 is printed, and the row (at most 10 us) fails
 *   idd_on_ua      supply current in the last 0.5 us, the port awake (clock stopped)
 * The vdd pin feeds the port and the logic alike; the reference source and the clock source are
-* the transceiver's, on their own supplies. Run time on one thread (a shared machine): 4.5 to 6
-* minutes at tt, ss_cold, fs_hot and ff_hot, 11 at sf_cold.
+* the transceiver's, on their own supplies. The run's length is set by its clock periods (about
+* 5.5 s of one core a period at sf_cold on a shared machine): 90 periods, paced ahead of the
+* rising edges alone (doc/failures.md, 94; 593 s at sf_cold with 130 periods paced at both
+* edges).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/cells/salvo.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 
-.param tr=1u tclk=5u tpd=5.605u te=5n
+.param tr=1u tclk=5.3u tpd=5.605u te=5n
 * supply ramp 0 -> vdd in 1 us; the reference source on its own (the transceiver's) supply
 Vdd vdd 0 pwl(0 0 {tr} {vdd})
 Vddr vddr 0 pwl(0 0 {tr} {vdd})
@@ -43,16 +47,18 @@ Rpd c_pd pd 1k
 * rst_n: low through the ramp, high at 1.5 us
 Vrst c_rst 0 pwl(0 0 1.5u 0 {1.5u+te} {vdd})
 Rrst c_rst rst_n 1k
-* clock: held low until tclk, then 130 periods of 50 MHz (to tpd + 2.0 us) with 0.5 ns edges
-Vclk c_clk 0 pulse(0 {vdd} {tclk} 0.5n 0.5n 9.5n 20n 130)
+* clock: held low until tclk, then 90 periods of 50 MHz (15 ahead of pd falling, the last
+* rising edge at tpd + 1.475 us) with 0.5 ns edges
+Vclk c_clk 0 pulse(0 {vdd} {tclk} 0.5n 0.5n 9.5n 20n 90)
 * Vtk: a pacing source for the integrator, connected to nothing of the circuit (1 MOhm to ground):
-* each corner of its waveform is a breakpoint, four in the 1.5 ns ahead of each clock edge, so
-* that the steps just before an edge are short. With steps of 5 ns or more ahead of the edges
+* each corner of its waveform is a breakpoint, four in the 1.5 ns ahead of each rising clock
+* edge, so that the steps just before an edge are short (the falling edges were paced too until
+* doc/failures.md, 94, where the logic's timing came out the same without). With steps of 5 ns or more ahead of the edges
 * the kit's flip-flops in salvo_ctrl took wrong states on some edges under either integration
 * rule (the wake-up count ran 10 -> 12, 15 -> 1; doc/failures.md); so paced, or with every step
 * under 1 ns, they counted right at every corner. A ceiling on every step would cost the whole
 * run what the edges cost.
-Vtk tk 0 pulse(0 1 {tclk-1.5n} 0.5n 0.5n 0.5n 10n 260)
+Vtk tk 0 pulse(0 1 {tclk-1.5n} 0.5n 0.5n 0.5n 20n 90)
 * and a breakpoint every 0.125 ns for 10 ns from pd falling, while the logic's reset synchroniser
 * is released (at sf_cold, with pd falling on a clock edge and steps of 1 ns there, both of its
 * flops took the release on one edge; doc/failures.md)
@@ -78,7 +84,8 @@ R2 s_in2 in2 1k
 R3 s_in3 in3 1k
 
 Xdut in0 in1 in2 in3 sel0 sel1 pd clk rst_n iref pad vdd vss salvo
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 * charge meter (bench only): the vdd pin's current into 1 uF, so that v(qdd) is the charge drawn
 * from vdd (1 V a microcoulomb), integrated by the same rule as the circuit; the currents below
@@ -98,19 +105,18 @@ Cqdd qdd 0 1u
 .control
 tran 10n 16.2u 0 10n
 let idd = -i(Vdd)
-* windows: clock stopped, the 0.5 us ahead of tclk; clocked, the 0.5 us ending 5 ns ahead of
+* windows: clock stopped, 4.5 to 5 us; clocked, the 0.2 us (10 periods) ending 5 ns ahead of
 * pd falling (t0); awake, 15.6 to 16.1 us
-let tq1 = tclk - 0.5u
 let t0 = tpd - 5n
-let tq3 = t0 - 0.5u
-meas tran q1 find v(qdd) at=$&tq1
-meas tran q2 find v(qdd) at=$&tclk
+let tq3 = t0 - 0.2u
+meas tran q1 find v(qdd) at=4.5u
+meas tran q2 find v(qdd) at=5u
 meas tran q3 find v(qdd) at=$&tq3
 meas tran q4 find v(qdd) at=$&t0
 meas tran q5 find v(qdd) at=15.6u
 meas tran q6 find v(qdd) at=16.1u
 let ipdstop = 1e-6*(q2 - q1)/0.5u
-let ipdclk = 1e-6*(q4 - q3)/0.5u
+let ipdclk = 1e-6*(q4 - q3)/0.2u
 let ion = 1e-6*(q6 - q5)/0.5u
 meas tran padpd max v(pad) from=1u to=$&t0
 let a = 1e6*ipdstop

@@ -1,13 +1,17 @@
 SALVO slew bench: summing-branch currents over the common mode, rail slew against mid-rail slew, recovery
-* The port with in0 selected, fed through 1 kOhm, 10 pF at the pad. The source runs:
+* The port with in0 selected, fed through 1 kOhm, the pad cell and 10 pF at the pad
+* (benches/pad_load.sp). The source runs:
 *   0-5 us     power-up at 0.1 V (hold released at 3 us)
-*   5-85 us    slow ramp 0.1 -> 1.7 -> 0.1 V (0.04 V/us): the reference of branch and supply current
-*              against the input
-*   85-92 us   fast ramps 0.1 -> 1.7 V and back in 200 ns each (8 V/us, about 0.9 of the mid-rail
+*   5-45 us    slow ramp 0.1 -> 1.7 -> 0.1 V (0.08 V/us): the reference of branch and supply current
+*              against the input (0.04 V/us over 5-85 us until doc/failures.md, 95)
+*   45-52 us   fast ramps 0.1 -> 1.7 V and back in 200 ns each (8 V/us, about 0.9 of the mid-rail
 *              slew rate at tt), so the summing branches carry the slewing current while the
 *              common mode crosses both rails, in both directions
-*   92-132 us  steps with 2 ns edges, 4 us apart: mid-rail 0.65 <-> 1.15 V; top rail
-*              1.25 <-> vdd-0.05 V; bottom rail 0.55 <-> 0.05 V; full range 0.05 <-> vdd-0.05 V
+*   52-92 us   steps with 2 ns edges, 4 us apart, of one size (0.5 V) at every supply: mid-rail
+*              vdd/2-0.25 <-> vdd/2+0.25 V; top rail vdd-0.55 <-> vdd-0.05 V; bottom rail
+*              0.55 <-> 0.05 V; then full range 0.05 <-> vdd-0.05 V. (The top step was
+*              1.25 <-> vdd-0.05 V, 0.41 V at 1.71 V against 0.5 V mid-rail: a 30-70 % rate scales
+*              with the step where the amplifier does not slew, doc/failures.md, 91.)
 * The three summing branches are read from their kit sense resistors: the left branch (floating
 * current source) from v(isl)-v(isr), the right branch's top end from v(irt1)-v(irt2) and its
 * bottom end from v(irb1)-v(irb2); each is compared with its own value on the slow ramp at
@@ -16,15 +20,23 @@ SALVO slew bench: summing-branch currents over the common mode, rail slew agains
 * common-mode ramps, both directions, % of its mid-rail value); ibranch_step_min_pct (the same
 * during the full steps, where the right branch starves by design for the worse edge: printed,
 * not held; recovery is held by idd_rec_err_pct);
-* sr_mid_rise / sr_mid_fall and the rail slews (V/us, 30-70 % of each step at the pad),
-* sr_rail_over_mid (worst rail and edge over mid-rail slew of the same edge), idd_rec_err_pct
+* sr_mid_rise / sr_mid_fall and the rail slews (V/us, 30-70 % of each step at the pad, closed
+* loop: at the rails these 0.5 V steps are not all slew, and the slewing current itself is read
+* open loop by benches/slew_ol.sp), sr_rail_over_mid (worst rail and edge over mid-rail rate of
+* the same edge), idd_rec_err_pct
 * (largest difference between the supply current 2 us after a step and the slow ramp's at that
-* input, R1 latch check).
-* Written: slew_mid.txt, v(pad) and the source v(s_in0) around the mid-rail steps (0.65 -> 1.15 V
-* at 96 us, back at 100 us) on an even 5 ns grid from 95.5 to 101.5 us, for the datasheet.
+* input, R1 latch check); idd_cm_max_ua and idd_cm_max_at_v: the largest supply current (vdd
+* pin plus iref, as the iq row counts it) over the slow ramp, both directions, and the source
+* voltage where it falls (design review H12; a figure, no row).
+* Written: idd_cm.txt, time, the source v(s_in0) and the supply current in uA (vdd pin plus
+* iref) over the slow ramp (5 to 45 us, up then down) on an even 0.1 us grid: the supply current
+* against the input common mode, for the datasheet. slew_mid.txt, v(pad) and the source v(s_in0)
+* around the mid-rail steps (vdd/2-0.25 -> vdd/2+0.25 V at 56 us, back at 60 us) on an even 5 ns
+* grid from 55.5 to 61.5 us, for the datasheet.
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 * the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
@@ -34,13 +46,14 @@ Xref nrefo pdn vddr salvo_tb_iref
 Vpd pdn 0 0
 Viref nrefo iref 0
 
-.param vt={vdd-0.05}
-V0 s_in0 0 pwl(0 0.1 5u 0.1 45u 1.7 85u 0.1
-+ 85.0u 0.1 85.2u 1.7 88.2u 1.7 88.4u 0.1
-+ 92u 0.1 92.002u 0.65 96u 0.65 96.002u 1.15 100u 1.15 100.002u 0.65
-+ 104u 0.65 104.002u 1.25 108u 1.25 108.002u {vt} 112u {vt} 112.002u 1.25
-+ 116u 1.25 116.002u 0.55 120u 0.55 120.002u 0.05 124u 0.05 124.002u 0.55
-+ 128u 0.55 128.002u 0.05 129u 0.05 129.002u {vt} 131u {vt} 131.002u 0.05)
+* the steps' levels: top rail vtl <-> vt, mid-rail ml <-> mh, each 0.5 V
+.param vt={vdd-0.05} vtl={vdd-0.55} ml={vdd/2-0.25} mh={vdd/2+0.25}
+V0 s_in0 0 pwl(0 0.1 5u 0.1 25u 1.7 45u 0.1
++ 45u 0.1 45.2u 1.7 48.2u 1.7 48.4u 0.1
++ 52u 0.1 52.002u {ml} 56u {ml} 56.002u {mh} 60u {mh} 60.002u {ml}
++ 64u {ml} 64.002u {vtl} 68u {vtl} 68.002u {vt} 72u {vt} 72.002u {vtl}
++ 76u {vtl} 76.002u 0.55 80u 0.55 80.002u 0.05 84u 0.05 84.002u 0.55
++ 88u 0.55 88.002u 0.05 89u 0.05 89.002u {vt} 91u {vt} 91.002u 0.05)
 V1 s_in1 0 0.7
 V2 s_in2 0 1.1
 V3 s_in3 0 1.5
@@ -57,11 +70,12 @@ Rs0 0 s0 1k
 Rs1 0 s1 1k
 
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
-.save v(pad) v(s_in0) v(vdd) i(Vdd) v(xdut.isl) v(xdut.isr) v(xdut.irt1) v(xdut.irt2) v(xdut.irb1) v(xdut.irb2)
+.save v(pad) v(s_in0) v(vdd) i(Vdd) i(Viref) v(xdut.isl) v(xdut.isr) v(xdut.irt1) v(xdut.irt2) v(xdut.irb1) v(xdut.irb2)
 .control
-tran 2n 133u 0 10n
+tran 2n 93u 0 10n
 let idd = -i(Vdd)
 let vddv = vecmax(v(vdd))
 let bl = v(xdut.isl) - v(xdut.isr)
@@ -69,18 +83,18 @@ let bt = v(xdut.irt1) - v(xdut.irt2)
 let bb = v(xdut.irb1) - v(xdut.irb2)
 * mid-rail reference on the slow up-ramp: input at vdd/2
 let vmid = vddv/2
-let tmid = 5u + (vmid - 0.1)/0.04e6
+let tmid = 5u + (vmid - 0.1)/0.08e6
 let tm1 = tmid - 0.2u
 let tm2 = tmid + 0.2u
 meas tran blmid avg bl from=$&tm1 to=$&tm2
 meas tran btmid avg bt from=$&tm1 to=$&tm2
 meas tran bbmid avg bb from=$&tm1 to=$&tm2
-meas tran blmin min bl from=5u to=92u
-meas tran btmin min bt from=5u to=92u
-meas tran bbmin min bb from=5u to=92u
-meas tran blsmin min bl from=92u to=133u
-meas tran btsmin min bt from=92u to=133u
-meas tran bbsmin min bb from=92u to=133u
+meas tran blmin min bl from=5u to=52u
+meas tran btmin min bt from=5u to=52u
+meas tran bbmin min bb from=5u to=52u
+meas tran blsmin min bl from=52u to=93u
+meas tran btsmin min bt from=52u to=93u
+meas tran bbsmin min bb from=52u to=93u
 let ps1 = 100*blsmin/blmid
 let ps2 = 100*btsmin/btmid
 let ps3 = 100*bbsmin/bbmid
@@ -106,20 +120,25 @@ if pb < pmin
   let pmin = pb
 end
 echo "ibranch_min_pct = $&pmin"
-* slew at the pad, 30-70 % of each step
+* slew at the pad, 30-70 % of each 0.5 V step
 let vtop = vddv - 0.05
-meas tran dmr trig v(pad) val=0.80 rise=1 td=96u targ v(pad) val=1.00 rise=1 td=96u
-meas tran dmf trig v(pad) val=1.00 fall=1 td=100u targ v(pad) val=0.80 fall=1 td=100u
-let a30 = 1.25 + 0.3*(vtop - 1.25)
-let a70 = 1.25 + 0.7*(vtop - 1.25)
-meas tran dtr trig v(pad) val=$&a30 rise=1 td=108u targ v(pad) val=$&a70 rise=1 td=108u
-meas tran dtf trig v(pad) val=$&a70 fall=1 td=112u targ v(pad) val=$&a30 fall=1 td=112u
-meas tran dbf trig v(pad) val=0.40 fall=1 td=120u targ v(pad) val=0.20 fall=1 td=120u
-meas tran dbr trig v(pad) val=0.20 rise=1 td=124u targ v(pad) val=0.40 rise=1 td=124u
+let vtlo = vddv - 0.55
+let mlo = vddv/2 - 0.25
+let mhi = vddv/2 + 0.25
+let m30 = mlo + 0.15
+let m70 = mlo + 0.35
+meas tran dmr trig v(pad) val=$&m30 rise=1 td=56u targ v(pad) val=$&m70 rise=1 td=56u
+meas tran dmf trig v(pad) val=$&m70 fall=1 td=60u targ v(pad) val=$&m30 fall=1 td=60u
+let a30 = vtlo + 0.15
+let a70 = vtlo + 0.35
+meas tran dtr trig v(pad) val=$&a30 rise=1 td=68u targ v(pad) val=$&a70 rise=1 td=68u
+meas tran dtf trig v(pad) val=$&a70 fall=1 td=72u targ v(pad) val=$&a30 fall=1 td=72u
+meas tran dbf trig v(pad) val=0.40 fall=1 td=80u targ v(pad) val=0.20 fall=1 td=80u
+meas tran dbr trig v(pad) val=0.20 rise=1 td=84u targ v(pad) val=0.40 rise=1 td=84u
 let srmr = 0.2/dmr/1e6
 let srmf = 0.2/dmf/1e6
-let srtr = 0.4*(vtop - 1.25)/dtr/1e6
-let srtf = 0.4*(vtop - 1.25)/dtf/1e6
+let srtr = 0.2/dtr/1e6
+let srtf = 0.2/dtf/1e6
 let srbf = 0.2/dbf/1e6
 let srbr = 0.2/dbr/1e6
 echo "sr_mid_rise = $&srmr"
@@ -146,31 +165,31 @@ echo "sr_rail_over_mid = $&q"
 * supply current 2 us after each step against the slow ramp's at the step's final input
 let ts = vector(10)
 let vf = vector(10)
-let ts[0] = 92u
-let vf[0] = 0.65
-let ts[1] = 96u
-let vf[1] = 1.15
-let ts[2] = 100u
-let vf[2] = 0.65
-let ts[3] = 108u
+let ts[0] = 52u
+let vf[0] = mlo
+let ts[1] = 56u
+let vf[1] = mhi
+let ts[2] = 60u
+let vf[2] = mlo
+let ts[3] = 68u
 let vf[3] = vtop
-let ts[4] = 112u
-let vf[4] = 1.25
-let ts[5] = 120u
+let ts[4] = 72u
+let vf[4] = vtlo
+let ts[5] = 80u
 let vf[5] = 0.05
-let ts[6] = 124u
+let ts[6] = 84u
 let vf[6] = 0.55
-let ts[7] = 128u
+let ts[7] = 88u
 let vf[7] = 0.05
-let ts[8] = 129u
+let ts[8] = 89u
 let vf[8] = vtop
-let ts[9] = 131u
+let ts[9] = 91u
 let vf[9] = 0.05
 let emax = 0
 let k = 0
 while k < 10
   let t1 = ts[k] + 1.8u
-  let t2 = ts[k] + 2.0u
+  let t2 = ts[k] + 2u
   meas tran istep avg idd from=$&t1 to=$&t2
   * the slow up-ramp passes vf at tr; inputs below 0.1 V or above 1.7 V take the ramp's ends
   let vr = vf[k]
@@ -180,12 +199,12 @@ while k < 10
   if vr > 1.7
     let vr = 1.7
   end
-  let tr = 5u + (vr - 0.1)/0.04e6
+  let tr = 5u + (vr - 0.1)/0.08e6
   let tr1 = tr - 0.2u
   let tr2 = tr + 0.2u
   if tr1 < 4.8u
     let tr1 = 4.8u
-    let tr2 = 5.0u
+    let tr2 = 5u
   end
   meas tran iramp avg idd from=$&tr1 to=$&tr2
   let e = 100*abs(istep - iramp)/iramp
@@ -201,8 +220,34 @@ while k < 10
   let k = k + 1
 end
 echo "idd_rec_err_pct = $&emax"
-let lin-tstart = 95.5u
-let lin-tstop = 101.5u
+* supply current against the input over the slow ramp (vdd pin plus iref; review H12)
+* (the figure is the largest point of the written curve, and the source voltage there)
+let iddt = idd + i(Viref)
+let idd_ua = 1e6*iddt
+set tranplot = $curplot
+let lin-tstart = 5u
+let lin-tstop = 45u
+let lin-tstep = 0.1u
+linearize v(s_in0) idd_ua
+set wr_singlescale
+set wr_vecnames
+wrdata idd_cm.txt v(s_in0) idd_ua
+let ncm = length(idd_ua)
+let icmu = idd_ua[0]
+let vcmu = v(s_in0)[0]
+let j = 1
+while j < ncm
+  if idd_ua[j] > icmu
+    let icmu = idd_ua[j]
+    let vcmu = v(s_in0)[j]
+  end
+  let j = j + 1
+end
+echo "idd_cm_max_ua = $&icmu"
+echo "idd_cm_max_at_v = $&vcmu"
+setplot $tranplot
+let lin-tstart = 55.5u
+let lin-tstop = 61.5u
 let lin-tstep = 5n
 linearize v(pad) v(s_in0)
 set wr_singlescale

@@ -1,11 +1,14 @@
 SALVO thd bench: 1.0 Vpp, 100 kHz sine at {vcm} through the mux to the pad, 10 pF, nominal matching
 * The port powers up, in0 is selected, and the source (1 kOhm) carries a 0.5 V-amplitude sine
-* around {vcm} from 5 us. The pad waveform of the last four whole periods (10 us each) is
-* written to thd_pad.txt on an even 5 ns grid; measure/thd.py takes the coherent FFT and
-* prints thd_dbc (harmonics 2 to 9 against the fundamental).
+* around {vcm} from 5 us. The pad waveform is written to thd_pad.txt on an even 5 ns grid;
+* measure/thd.py takes the coherent FFT of its last whole period (15 to 25 us, --periods 1) and
+* prints thd_dbc (harmonics 2 to 9 against the fundamental). One period, ten microseconds after
+* the sine starts: on the record of a 65 us run (extracted core, tt) the last period of 15-25 us
+* gave -66.7147 dBc against -66.7148 from the last four of 25-65 us (doc/failures.md, 90).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
+.include $ROOT/benches/pad_load.sp
 .param vcm=0.9
 .options reltol=1e-5 vntol=1e-7
 
@@ -34,11 +37,12 @@ Rs0 0 s0 1k
 Rs1 0 s1 1k
 
 Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_port
-Cpad pad 0 10p
+* the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
+Xpadload pad vdd vss salvo_tb_pad_load
 
 .save v(pad)
 .control
-tran 5n 65u 0 5n
+tran 5n 25u 0 5n
 linearize v(pad)
 set wr_singlescale
 set wr_vecnames

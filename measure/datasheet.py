@@ -48,7 +48,7 @@ DPI = 100
 PLOT_SIZE = (6.4, 3.6)          # inches: 640 x 360 pixels at DPI
 TYPICAL = "tt"
 THD_F0 = 100e3                  # the thd bench's sine and its post script's window
-THD_PERIODS = 4
+THD_PERIODS = 1
 THD_HARMONICS = 9
 THD_FLOOR_DBC = -130            # the THD plot's lower edge
 PLOT_VCM = "0.9"                # common mode of the ac, noise and thd curves
@@ -838,9 +838,9 @@ def write_plots(run, out_dir):
           ([h[0] / 1e3 for h in harm], [h[1] for h in harm], "harmonics 2 to %d" % THD_HARMONICS, "o")],
          "frequency (kHz)", "amplitude against the fundamental (dBc)",
          "Pad spectrum, 1.0 Vpp 100 kHz at CM %s V (tt)" % PLOT_VCM, ylim=(THD_FLOOR_DBC, 5))
-    plots.append((name, "Spectrum at the pad of a 1.0 Vpp, 100 kHz sine at CM %s V, the last four "
-                  "periods (rectangular window over whole periods, as measure/thd.py takes it; "
-                  "bins every 25 kHz, those below %d dBc off the plot); THD %s dBc, the largest "
+    plots.append((name, "Spectrum at the pad of a 1.0 Vpp, 100 kHz sine at CM %s V, the last "
+                  "period (rectangular window over whole periods, as measure/thd.py takes it; "
+                  "bins every 100 kHz, those below %d dBc off the plot); THD %s dBc, the largest "
                   "harmonic h%d at %s dBc. "
                   % (PLOT_VCM, THD_FLOOR_DBC, fmt(r.thd_dbc),
                      max(r.harmonics_dbc, key=r.harmonics_dbc.get), fmt(max(r.harmonics_dbc.values()))) +

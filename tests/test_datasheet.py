@@ -308,8 +308,8 @@ def test_thd_spectrum_known(tmp_path):
     assert at(200e3) == pytest.approx(-60.00, abs=0.05)
     assert at(300e3) == pytest.approx(-66.02, abs=0.05)
     assert at(400e3) < -90
-    # the bins fall on whole multiples of f0 / 4 (four periods)
-    assert f[0] == pytest.approx(25e3, rel=1e-6)
+    # the bins fall on whole multiples of f0 (one period, as the thd bench takes it)
+    assert f[0] == pytest.approx(100e3, rel=1e-6)
     assert r.thd_dbc == pytest.approx(10 * math.log10((0.5e-3 ** 2 + 0.25e-3 ** 2) / 0.25), abs=0.05)
 
 

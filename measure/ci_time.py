@@ -1,0 +1,117 @@
+"""CI time: the sum of the run folders' lengths of sign-off runs, and the longest run.
+
+    python3 measure/ci_time.py build/signoff/salvo build/signoff/salvo_core [--max-sum 5400]
+        [--max-run 600]
+
+Each run of a bench is a folder that holds its deck (run.sp) or, for a command bench, its
+command line (run.log.cmd), under a sign-off run's folder (spec/BENCH/RUN/ and the faults'
+reruns alike). A run's length is the time from its deck's writing (run.sp's modification time;
+run.log.cmd's where there is no deck) to the modification time of the last file written in its
+folder, subfolders included. The sum over all runs of all the given sign-off folders is the
+CI's work in seconds of one core (each run is one ngspice process on one thread).
+
+Printed:
+    ci_runs = N                    the number of runs found
+    ci_run_sum_s = S               the sum of their lengths
+    ci_run_longest_s = L           the longest, followed by its folder
+    and, for each bench, its runs' sum and longest ("bench BENCH: N runs, sum S s, longest L s").
+
+Exit 1 when a given folder is missing or holds no run, when a run folder has no log (run.log:
+a run that never ended), when the sum exceeds --max-sum or a run exceeds --max-run.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+DECK = "run.sp"
+COMMAND = "run.log.cmd"
+LOG = "run.log"
+
+
+class CiTimeError(Exception):
+    pass
+
+
+def run_length(folder):
+    """Length in seconds of the run in `folder`: last file's mtime less the deck's."""
+    folder = Path(folder)
+    start_file = folder / DECK
+    if not start_file.is_file():
+        start_file = folder / COMMAND
+    if not start_file.is_file():
+        raise CiTimeError("%s: neither %s nor %s" % (folder, DECK, COMMAND))
+    if not (folder / LOG).is_file():
+        raise CiTimeError("%s: no %s (the run never ended)" % (folder, LOG))
+    start = start_file.stat().st_mtime
+    end = max(p.stat().st_mtime for p in folder.rglob("*") if p.is_file())
+    if end < start:
+        raise CiTimeError("%s: last file older than the deck" % folder)
+    return end - start
+
+
+def find_runs(root):
+    """Every run folder under one sign-off run's folder: those that hold a deck or a command."""
+    root = Path(root)
+    if not root.is_dir():
+        raise CiTimeError("%s: no such sign-off run folder" % root)
+    runs = sorted({p.parent for name in (DECK, COMMAND) for p in root.rglob(name)})
+    if not runs:
+        raise CiTimeError("%s: no run folder (no %s or %s)" % (root, DECK, COMMAND))
+    return runs
+
+
+def bench_of(root, run):
+    """The bench's name: the folder above the run, under spec/ or a fault's folder."""
+    rel = Path(run).relative_to(root).parts
+    if len(rel) >= 3 and rel[0] == "spec":
+        return rel[1]
+    return "/".join(rel[:-1]) or rel[0]
+
+
+def ci_time(roots):
+    """Returns (records, total, longest) with records as (root, run, bench, seconds)."""
+    records = []
+    for root in roots:
+        for run in find_runs(root):
+            records.append((Path(root), run, bench_of(root, run), run_length(run)))
+    total = sum(r[3] for r in records)
+    longest = max(records, key=lambda r: r[3])
+    return records, total, longest
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("roots", nargs="+", help="sign-off run folders (build/signoff/NAME)")
+    ap.add_argument("--max-sum", type=float, default=None, help="largest allowed sum, s")
+    ap.add_argument("--max-run", type=float, default=None, help="largest allowed run, s")
+    args = ap.parse_args(argv)
+    try:
+        records, total, longest = ci_time(args.roots)
+    except CiTimeError as e:
+        print("error: ci_time: %s" % e, file=sys.stderr)
+        return 1
+    benches = {}
+    for root, run, bench, sec in records:
+        key = "%s %s" % (root.name, bench)
+        benches.setdefault(key, []).append(sec)
+    for key in sorted(benches):
+        secs = benches[key]
+        print("bench %s: %d runs, sum %.0f s, longest %.0f s" % (key, len(secs), sum(secs), max(secs)))
+    print("ci_runs = %d" % len(records))
+    print("ci_run_sum_s = %.0f" % total)
+    print("ci_run_longest_s = %.0f (%s)" % (longest[3], longest[1]))
+    rc = 0
+    if args.max_sum is not None and total > args.max_sum:
+        print("error: ci_time: the runs sum to %.0f s, over %.0f s" % (total, args.max_sum),
+              file=sys.stderr)
+        rc = 1
+    if args.max_run is not None and longest[3] > args.max_run:
+        print("error: ci_time: the longest run, %s, took %.0f s, over %.0f s"
+              % (longest[1], longest[3], args.max_run), file=sys.stderr)
+        rc = 1
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

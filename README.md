@@ -197,7 +197,7 @@ which needs `make layout` first). Its last line is the verdict: only
 
 `make logic` and `make flow` run the two command benches, which have no corners (Icarus; the flow
 times the kit's slow and fast Liberty itself). `make BENCH CORNER=C` runs any bench (function
-noise ac loop gm slew thd iq offset mux irefoff biasloop model pd)
+noise ac loop gm slew slew_ol thd iq offset mux irefoff biasloop model pd)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then the datasheet from that run's records into build/datasheet/,
 then it prints `signoff/pending`).

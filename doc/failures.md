@@ -628,3 +628,57 @@ power-down. bias_ok rises ahead of the bias lines' settling; the logic's count o
     12.30 ns, no routing violation; the logic bench on the routed netlist 0 failures) and
     cells/salvo_ctrl.sp was generated again. The clean-clone CI run of commit 2800b0d then read
     0.026 uA at ss_cold (row pd_idd_corners).
+
+## Benches: slew, pad cell, CI time
+
+Runs named here are `signoff sim signoff/salvo.toml BENCH --corner C --samples 0 -j 1` on the
+extracted core (salvo_mux, salvo_bias and salvo_pad from their schematics), on a machine shared
+with other runs; "before" is the committed benches of the clean-clone CI run of c0fcd0a, run
+again here.
+
+90. **THD read over four periods where one gives the same figure** (thd bench, tt; design review
+    H11). The bench ran 65 us and measure/thd.py took the last four periods (25 to 65 us). On that
+    record (before, tt: -66.7148 dBc) the last period of a record cut at 25 us gives -66.7147 dBc
+    and two periods of one cut at 35 us -66.7148. Fix (benches/thd.sp, signoff/salvo.toml): the
+    bench runs 25 us and the post step takes `--periods 1` (15 to 25 us); measure/datasheet.py's
+    spectrum takes the same period. After (with the pad cell of entry 92): tt -66.717 dBc
+    (before -66.715), ss_cold -61.176 (before -61.18, the CI run's datasheet); the run 58 -> 22 s
+    at tt.
+91. **rail_slew compared steps of different sizes** (slew bench; design review H3). The top-rail
+    step was 1.25 <-> vdd-0.05 V: 0.41 V at 1.71 V against the 0.5 V mid-rail step, and a 30-70 %
+    rate of a step that is not all slew scales with the step, which lowered the ratio at low
+    supply (1.007 at ss_cold). Fix (benches/slew.sp): every step is 0.5 V at every supply
+    (mid-rail vdd/2 -+ 0.25 V, top rail vdd-0.55 <-> vdd-0.05 V, bottom 0.05 <-> 0.55 V), the row
+    keeps its figure and limit; the slewing current is read by the new open-loop bench (entry 93).
+    After, tt: sr_rail_over_mid 1.169 (mid 11.03 / 10.43, top 20.00 / 15.07, bottom 12.90 /
+    15.37 V/us rise / fall).
+92. **The kit's pad cell is not physical in ngspice as written** (design review H5; stand-alone
+    op and AC decks of the cell at 1 MHz, P_CORE at 0.05, 0.9, 1.75 V, VDDIO 1.8 V). The kit's
+    sky130_ef_io__analog_esd_pad writes its ten diodes as D elements with area=5e+13 pj=1.02e+08,
+    numbers scaled by .option scale=1e-6 (squared for the area) that ngspice does not apply to a
+    diode: on the kit's ngspice cards the diodes read 0.31 F and 13 mA of reverse current each at
+    0.9 V (tt). The models that signoff loads (libs.tech/combined) hold these diodes as
+    subcircuits (area, perim) whose series resistance is 981e-12 ohm um2; at the scaled 50 um2
+    that is 2e-11 Ohm (5e10 S), and its rounding put about 10 uA of false current on the pad: iq
+    bench, tt, 487.8 uA against 470.9, iq_out 105.0 against 117.3 uA; function bench, tt, pad
+    errors to 19 mV. The cell's metal5 strap (about 10 uOhm, 1e5 S) did the same: pd bench,
+    sf_cold, the held pad at 1.97 V and wake_up 10.5 us. Fix (benches/pad_load.sp, one include in
+    every bench that holds the pad): the kit's netlist with D elements at area=50 pj=102 (um2,
+    um) on the kit's device-library cards (libs.ref/sky130_fd_pr/spice, rs 981 ohm um2: 19.6 Ohm),
+    their junction multipliers at 1, the strap left out (its ends one net), VDDIO and VSSIO tied
+    to the bench's vdd and vss; tests/test_pad_load.py checks it against the kit's file. The ten
+    diodes then add 0.40 to 0.43 pF (tt, 27 C) over 0.05 to 1.75 V, leak pA, and begin to clamp
+    (0.12 uA) at 0.6 V above VDDIO. After, with the cell: iq 470.899 uA and iq_out 117.267 uA at
+    tt (before the same to the last digit); function sf_cold err 0.2355 mV, hold_pad 2.8e-5 V
+    (before 0.2355, 2.9e-5); pd sf_cold idd_pd 0.0250, idd_pd_clk 14.22 uA, pad_pd 0.027 V,
+    t_wake 1.4925 us (before 0.0251, 14.21, 0.023, 1.4925).
+93. **An open-loop step driven on one input was not fully steered at the rails** (new bench
+    benches/slew_ol.sp, tt; design review H3). With inm held at the common mode and inp alone
+    stepped, 0.25 and 0.4 V gave slopes 15 to 25 % apart at both rails (0.2 V: fall 13.3 / 16.9,
+    rise 12.7 / 14.8 V/us), and 0.6 V turned the other pair on (at CM 0.2 V inp reached 0.8 V: the
+    rising slope fell from 14.8 to 10.4 V/us). Fix: inp and inm stepped apart symmetrically
+    (each gate 0.2 or 0.3 V from the common mode, differential 0.4 and 0.6 V): the two sizes
+    agree within 3.4 % at every common mode and edge at tt (steer_diff_pct). tt: mid-rail 10.0 /
+    10.1 V/us (fall / rise), 0.2 V 17.3 / 17.0, 1.6 V 17.3 / 18.3; better edge 1.71, worse 1.67
+    (stretch row slew_ol_ratio, at least 1.5). The better edge reads 1.7, not the technique's 2:
+    mid-rail slews at 10 V/us, not 12.5 (2 I_U / 4 pF), and the rails at 3.4 to 3.6 I_U of it.
