@@ -1,6 +1,7 @@
 SALVO iq bench: quiescent supply current of the whole port, from a transient
 * The port powers up from a 1 us supply ramp with in0 selected at {vcm}; the supply current
-* (vdd pin) plus the reference current into iref is averaged over 18-20 us. A transient, not
+* (vdd pin) plus the reference current into iref is averaged over 8-10 us (18-20 us until
+* doc/failures.md, 94). A transient, not
 * an operating point, so that a start-up that went wrong shows.
 * The port's blocks are instantiated one by one, as in salvo_port, so that a 0 V ammeter (Vson,
 * bench equipment) carries the wire from the core's port son (the output nfet's source) to vss:
@@ -60,17 +61,17 @@ Xpadload pad vdd vss salvo_tb_pad_load
 
 .save i(Vdd) i(Viref) i(Vson)
 .control
-tran 10n 20u 0 20n
+tran 10n 10u 0 20n
 let idd = -i(Vdd)
 let iin = i(Viref)
-meas tran iddq avg idd from=18u to=20u
-meas tran irq avg iin from=18u to=20u
+meas tran iddq avg idd from=8u to=10u
+meas tran irq avg iin from=8u to=10u
 let tot = 1e6*(iddq + irq)
 let ir = 1e6*irq
 echo "idd_ua = $&tot"
 echo "iref_ua = $&ir"
 let iop = i(Vson)
-meas tran iqo avg iop from=18u to=20u
+meas tran iqo avg iop from=8u to=10u
 let iqu = 1e6*iqo
 echo "iq_out_ua = $&iqu"
 .endc

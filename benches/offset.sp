@@ -1,6 +1,7 @@
 SALVO offset bench: input offset, pad against the selected input, at 0.9 V
 * The port powers up with in0 selected at 0.9 V through 1 kOhm; the pad's difference from the
-* source, averaged over 18-20 us of a transient, is the offset (systematic plus this sample's
+* source, averaged over 8-10 us of a transient (18-20 us until doc/failures.md, 94), is the
+* offset (systematic plus this sample's
 * mismatch). Printed: vos_mv.
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
@@ -37,9 +38,9 @@ Xpadload pad vdd vss salvo_tb_pad_load
 
 .save v(pad) v(s_in0)
 .control
-tran 10n 20u 0 20n
+tran 10n 10u 0 20n
 let d = v(pad) - v(s_in0)
-meas tran vos avg d from=18u to=20u
+meas tran vos avg d from=8u to=10u
 let vm = 1000*vos
 echo "vos_mv = $&vm"
 .endc

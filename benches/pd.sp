@@ -14,8 +14,8 @@ SALVO power-down bench: the top cell salvo, logic as transistors on the port's v
 * Printed:
 *   idd_pd_ua      supply current of the vdd pin in power-down, clock stopped (4.5 to 5 us; the
 *                  leakage is still falling from the supply ramp then, so this is an upper bound)
-*   idd_pd_clk_ua  the same with the clock running, over the 10 whole periods ahead of tpd
-*                  (5 periods after the clock starts)
+*   idd_pd_clk_ua  the same with the clock running, over the 5 whole periods ahead of tpd
+*                  (5 periods after the clock starts; 25 periods until doc/failures.md, 94)
 *   pad_pd_v       the pad's highest voltage from the end of the supply ramp to tpd
 *   t_ena_us t_ok_us t_hold_us t_enm_us   from pd falling: en_amp rising, bias_ok rising, hold
 *                  falling, en_mux rising (the logic's count shows as t_hold_us - t_ok_us, about
@@ -26,16 +26,16 @@ SALVO power-down bench: the top cell salvo, logic as transistors on the port's v
 *   idd_on_ua      supply current in the last 0.5 us, the port awake (clock stopped)
 * The vdd pin feeds the port and the logic alike; the reference source and the clock source are
 * the transceiver's, on their own supplies. The run's length is set by its clock periods (about
-* 5.5 s of one core a period at sf_cold on a shared machine): 90 periods, paced ahead of the
-* rising edges alone (doc/failures.md, 94; 593 s at sf_cold with 130 periods paced at both
-* edges).
+* 5.5 s of one core a period at sf_cold on a shared machine): 85 periods, paced ahead of the
+* rising edges alone, steps of at most 20 ns elsewhere (doc/failures.md, 94; 593 s at sf_cold
+* with 130 periods paced at both edges and steps of at most 10 ns).
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/cells/salvo.sp
 .include $ROOT/benches/iref_source.sp
 .include $ROOT/benches/pad_load.sp
 
-.param tr=1u tclk=5.3u tpd=5.605u te=5n
+.param tr=1u tclk=5.4u tpd=5.605u te=5n
 * supply ramp 0 -> vdd in 1 us; the reference source on its own (the transceiver's) supply
 Vdd vdd 0 pwl(0 0 {tr} {vdd})
 Vddr vddr 0 pwl(0 0 {tr} {vdd})
@@ -47,9 +47,9 @@ Rpd c_pd pd 1k
 * rst_n: low through the ramp, high at 1.5 us
 Vrst c_rst 0 pwl(0 0 1.5u 0 {1.5u+te} {vdd})
 Rrst c_rst rst_n 1k
-* clock: held low until tclk, then 90 periods of 50 MHz (15 ahead of pd falling, the last
+* clock: held low until tclk, then 85 periods of 50 MHz (10 ahead of pd falling, the last
 * rising edge at tpd + 1.475 us) with 0.5 ns edges
-Vclk c_clk 0 pulse(0 {vdd} {tclk} 0.5n 0.5n 9.5n 20n 90)
+Vclk c_clk 0 pulse(0 {vdd} {tclk} 0.5n 0.5n 9.5n 20n 85)
 * Vtk: a pacing source for the integrator, connected to nothing of the circuit (1 MOhm to ground):
 * each corner of its waveform is a breakpoint, four in the 1.5 ns ahead of each rising clock
 * edge, so that the steps just before an edge are short (the falling edges were paced too until
@@ -58,7 +58,7 @@ Vclk c_clk 0 pulse(0 {vdd} {tclk} 0.5n 0.5n 9.5n 20n 90)
 * rule (the wake-up count ran 10 -> 12, 15 -> 1; doc/failures.md); so paced, or with every step
 * under 1 ns, they counted right at every corner. A ceiling on every step would cost the whole
 * run what the edges cost.
-Vtk tk 0 pulse(0 1 {tclk-1.5n} 0.5n 0.5n 0.5n 20n 90)
+Vtk tk 0 pulse(0 1 {tclk-1.5n} 0.5n 0.5n 0.5n 20n 85)
 * and a breakpoint every 0.125 ns for 10 ns from pd falling, while the logic's reset synchroniser
 * is released (at sf_cold, with pd falling on a clock edge and steps of 1 ns there, both of its
 * flops took the release on one edge; doc/failures.md)
@@ -103,12 +103,12 @@ Cqdd qdd 0 1u
 .csparam tclk={tclk}
 .csparam tpd={tpd}
 .control
-tran 10n 16.2u 0 10n
+tran 10n 16.2u 0 20n
 let idd = -i(Vdd)
-* windows: clock stopped, 4.5 to 5 us; clocked, the 0.2 us (10 periods) ending 5 ns ahead of
+* windows: clock stopped, 4.5 to 5 us; clocked, the 0.1 us (5 periods) ending 5 ns ahead of
 * pd falling (t0); awake, 15.6 to 16.1 us
 let t0 = tpd - 5n
-let tq3 = t0 - 0.2u
+let tq3 = t0 - 0.1u
 meas tran q1 find v(qdd) at=4.5u
 meas tran q2 find v(qdd) at=5u
 meas tran q3 find v(qdd) at=$&tq3
@@ -116,7 +116,7 @@ meas tran q4 find v(qdd) at=$&t0
 meas tran q5 find v(qdd) at=15.6u
 meas tran q6 find v(qdd) at=16.1u
 let ipdstop = 1e-6*(q2 - q1)/0.5u
-let ipdclk = 1e-6*(q4 - q3)/0.2u
+let ipdclk = 1e-6*(q4 - q3)/0.1u
 let ion = 1e-6*(q6 - q5)/0.5u
 meas tran padpd max v(pad) from=1u to=$&t0
 let a = 1e6*ipdstop

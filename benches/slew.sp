@@ -2,12 +2,12 @@ SALVO slew bench: summing-branch currents over the common mode, rail slew agains
 * The port with in0 selected, fed through 1 kOhm, the pad cell and 10 pF at the pad
 * (benches/pad_load.sp). The source runs:
 *   0-5 us     power-up at 0.1 V (hold released at 3 us)
-*   5-45 us    slow ramp 0.1 -> 1.7 -> 0.1 V (0.08 V/us): the reference of branch and supply current
+*   5-25 us    slow ramp 0.1 -> 1.7 -> 0.1 V (0.16 V/us): the reference of branch and supply current
 *              against the input (0.04 V/us over 5-85 us until doc/failures.md, 95)
-*   45-52 us   fast ramps 0.1 -> 1.7 V and back in 200 ns each (8 V/us, about 0.9 of the mid-rail
+*   25-32 us   fast ramps 0.1 -> 1.7 V and back in 200 ns each (8 V/us, about 0.9 of the mid-rail
 *              slew rate at tt), so the summing branches carry the slewing current while the
 *              common mode crosses both rails, in both directions
-*   52-92 us   steps with 2 ns edges, 4 us apart, of one size (0.5 V) at every supply: mid-rail
+*   32-62 us   steps with 2 ns edges, 2.5 us apart, of one size (0.5 V) at every supply: mid-rail
 *              vdd/2-0.25 <-> vdd/2+0.25 V; top rail vdd-0.55 <-> vdd-0.05 V; bottom rail
 *              0.55 <-> 0.05 V; then full range 0.05 <-> vdd-0.05 V. (The top step was
 *              1.25 <-> vdd-0.05 V, 0.41 V at 1.71 V against 0.5 V mid-rail: a 30-70 % rate scales
@@ -29,10 +29,10 @@ SALVO slew bench: summing-branch currents over the common mode, rail slew agains
 * pin plus iref, as the iq row counts it) over the slow ramp, both directions, and the source
 * voltage where it falls (design review H12; a figure, no row).
 * Written: idd_cm.txt, time, the source v(s_in0) and the supply current in uA (vdd pin plus
-* iref) over the slow ramp (5 to 45 us, up then down) on an even 0.1 us grid: the supply current
+* iref) over the slow ramp (5 to 25 us, up then down) on an even 0.05 us grid: the supply current
 * against the input common mode, for the datasheet. slew_mid.txt, v(pad) and the source v(s_in0)
-* around the mid-rail steps (vdd/2-0.25 -> vdd/2+0.25 V at 56 us, back at 60 us) on an even 5 ns
-* grid from 55.5 to 61.5 us, for the datasheet.
+* around the mid-rail steps (vdd/2-0.25 -> vdd/2+0.25 V at 34.5 us, back at 37 us) on an even
+* 5 ns grid from 34 to 38.5 us, for the datasheet.
 .include $ROOT/cells/salvo_core.sp
 .include $ROOT/cells/salvo_port.sp
 .include $ROOT/benches/iref_source.sp
@@ -48,12 +48,12 @@ Viref nrefo iref 0
 
 * the steps' levels: top rail vtl <-> vt, mid-rail ml <-> mh, each 0.5 V
 .param vt={vdd-0.05} vtl={vdd-0.55} ml={vdd/2-0.25} mh={vdd/2+0.25}
-V0 s_in0 0 pwl(0 0.1 5u 0.1 25u 1.7 45u 0.1
-+ 45u 0.1 45.2u 1.7 48.2u 1.7 48.4u 0.1
-+ 52u 0.1 52.002u {ml} 56u {ml} 56.002u {mh} 60u {mh} 60.002u {ml}
-+ 64u {ml} 64.002u {vtl} 68u {vtl} 68.002u {vt} 72u {vt} 72.002u {vtl}
-+ 76u {vtl} 76.002u 0.55 80u 0.55 80.002u 0.05 84u 0.05 84.002u 0.55
-+ 88u 0.55 88.002u 0.05 89u 0.05 89.002u {vt} 91u {vt} 91.002u 0.05)
+V0 s_in0 0 pwl(0 0.1 5u 0.1 15u 1.7 25u 0.1
++ 25u 0.1 25.2u 1.7 28.2u 1.7 28.4u 0.1
++ 32u 0.1 32.002u {ml} 34.5u {ml} 34.502u {mh} 37u {mh} 37.002u {ml}
++ 39.5u {ml} 39.502u {vtl} 42u {vtl} 42.002u {vt} 44.5u {vt} 44.502u {vtl}
++ 47u {vtl} 47.002u 0.55 49.5u 0.55 49.502u 0.05 52u 0.05 52.002u 0.55
++ 54.5u 0.55 54.502u 0.05 57u 0.05 57.002u {vt} 59.5u {vt} 59.502u 0.05)
 V1 s_in1 0 0.7
 V2 s_in2 0 1.1
 V3 s_in3 0 1.5
@@ -75,7 +75,7 @@ Xpadload pad vdd vss salvo_tb_pad_load
 
 .save v(pad) v(s_in0) v(vdd) i(Vdd) i(Viref) v(xdut.isl) v(xdut.isr) v(xdut.irt1) v(xdut.irt2) v(xdut.irb1) v(xdut.irb2)
 .control
-tran 2n 93u 0 10n
+tran 2n 62u 0 10n
 let idd = -i(Vdd)
 let vddv = vecmax(v(vdd))
 let bl = v(xdut.isl) - v(xdut.isr)
@@ -83,18 +83,18 @@ let bt = v(xdut.irt1) - v(xdut.irt2)
 let bb = v(xdut.irb1) - v(xdut.irb2)
 * mid-rail reference on the slow up-ramp: input at vdd/2
 let vmid = vddv/2
-let tmid = 5u + (vmid - 0.1)/0.08e6
-let tm1 = tmid - 0.2u
-let tm2 = tmid + 0.2u
+let tmid = 5u + (vmid - 0.1)/0.16e6
+let tm1 = tmid - 0.1u
+let tm2 = tmid + 0.1u
 meas tran blmid avg bl from=$&tm1 to=$&tm2
 meas tran btmid avg bt from=$&tm1 to=$&tm2
 meas tran bbmid avg bb from=$&tm1 to=$&tm2
-meas tran blmin min bl from=5u to=52u
-meas tran btmin min bt from=5u to=52u
-meas tran bbmin min bb from=5u to=52u
-meas tran blsmin min bl from=52u to=93u
-meas tran btsmin min bt from=52u to=93u
-meas tran bbsmin min bb from=52u to=93u
+meas tran blmin min bl from=5u to=32u
+meas tran btmin min bt from=5u to=32u
+meas tran bbmin min bb from=5u to=32u
+meas tran blsmin min bl from=32u to=62u
+meas tran btsmin min bt from=32u to=62u
+meas tran bbsmin min bb from=32u to=62u
 let ps1 = 100*blsmin/blmid
 let ps2 = 100*btsmin/btmid
 let ps3 = 100*bbsmin/bbmid
@@ -127,14 +127,14 @@ let mlo = vddv/2 - 0.25
 let mhi = vddv/2 + 0.25
 let m30 = mlo + 0.15
 let m70 = mlo + 0.35
-meas tran dmr trig v(pad) val=$&m30 rise=1 td=56u targ v(pad) val=$&m70 rise=1 td=56u
-meas tran dmf trig v(pad) val=$&m70 fall=1 td=60u targ v(pad) val=$&m30 fall=1 td=60u
+meas tran dmr trig v(pad) val=$&m30 rise=1 td=34.5u targ v(pad) val=$&m70 rise=1 td=34.5u
+meas tran dmf trig v(pad) val=$&m70 fall=1 td=37u targ v(pad) val=$&m30 fall=1 td=37u
 let a30 = vtlo + 0.15
 let a70 = vtlo + 0.35
-meas tran dtr trig v(pad) val=$&a30 rise=1 td=68u targ v(pad) val=$&a70 rise=1 td=68u
-meas tran dtf trig v(pad) val=$&a70 fall=1 td=72u targ v(pad) val=$&a30 fall=1 td=72u
-meas tran dbf trig v(pad) val=0.40 fall=1 td=80u targ v(pad) val=0.20 fall=1 td=80u
-meas tran dbr trig v(pad) val=0.20 rise=1 td=84u targ v(pad) val=0.40 rise=1 td=84u
+meas tran dtr trig v(pad) val=$&a30 rise=1 td=42u targ v(pad) val=$&a70 rise=1 td=42u
+meas tran dtf trig v(pad) val=$&a70 fall=1 td=44.5u targ v(pad) val=$&a30 fall=1 td=44.5u
+meas tran dbf trig v(pad) val=0.40 fall=1 td=49.5u targ v(pad) val=0.20 fall=1 td=49.5u
+meas tran dbr trig v(pad) val=0.20 rise=1 td=52u targ v(pad) val=0.40 rise=1 td=52u
 let srmr = 0.2/dmr/1e6
 let srmf = 0.2/dmf/1e6
 let srtr = 0.2/dtr/1e6
@@ -165,25 +165,25 @@ echo "sr_rail_over_mid = $&q"
 * supply current 2 us after each step against the slow ramp's at the step's final input
 let ts = vector(10)
 let vf = vector(10)
-let ts[0] = 52u
+let ts[0] = 32u
 let vf[0] = mlo
-let ts[1] = 56u
+let ts[1] = 34.5u
 let vf[1] = mhi
-let ts[2] = 60u
+let ts[2] = 37u
 let vf[2] = mlo
-let ts[3] = 68u
+let ts[3] = 42u
 let vf[3] = vtop
-let ts[4] = 72u
+let ts[4] = 44.5u
 let vf[4] = vtlo
-let ts[5] = 80u
+let ts[5] = 49.5u
 let vf[5] = 0.05
-let ts[6] = 84u
+let ts[6] = 52u
 let vf[6] = 0.55
-let ts[7] = 88u
+let ts[7] = 54.5u
 let vf[7] = 0.05
-let ts[8] = 89u
+let ts[8] = 57u
 let vf[8] = vtop
-let ts[9] = 91u
+let ts[9] = 59.5u
 let vf[9] = 0.05
 let emax = 0
 let k = 0
@@ -199,9 +199,9 @@ while k < 10
   if vr > 1.7
     let vr = 1.7
   end
-  let tr = 5u + (vr - 0.1)/0.08e6
-  let tr1 = tr - 0.2u
-  let tr2 = tr + 0.2u
+  let tr = 5u + (vr - 0.1)/0.16e6
+  let tr1 = tr - 0.1u
+  let tr2 = tr + 0.1u
   if tr1 < 4.8u
     let tr1 = 4.8u
     let tr2 = 5u
@@ -226,8 +226,8 @@ let iddt = idd + i(Viref)
 let idd_ua = 1e6*iddt
 set tranplot = $curplot
 let lin-tstart = 5u
-let lin-tstop = 45u
-let lin-tstep = 0.1u
+let lin-tstop = 25u
+let lin-tstep = 0.05u
 linearize v(s_in0) idd_ua
 set wr_singlescale
 set wr_vecnames
@@ -246,8 +246,8 @@ end
 echo "idd_cm_max_ua = $&icmu"
 echo "idd_cm_max_at_v = $&vcmu"
 setplot $tranplot
-let lin-tstart = 55.5u
-let lin-tstop = 61.5u
+let lin-tstart = 34u
+let lin-tstop = 38.5u
 let lin-tstep = 5n
 linearize v(pad) v(s_in0)
 set wr_singlescale

@@ -4,7 +4,9 @@ SALVO open-loop slew bench: the drawn core's slewing current at common mode 0.2,
 * stages, the wire loads of salvo_port, and the follower closed at DC only as in the gm bench: a
 * bench inductor ties out to inm and a bench capacitor holds the far end of inm's source, so the
 * operating point is the follower's at the common mode and the transient is open loop (over the
-* run, the capacitor moves by nanovolts).
+* run, the capacitor moves by nanovolts). Gear integration: under the trapezoidal rule the
+* transient stalled with the output held at the top rail (CM 0.9 V, sf_cold and ss_cold; tt once
+* the inductor was a resistor; doc/failures.md, 93).
 * For each common mode (cm: 0.2, 0.9, 1.6 V, one operating point and one transient each), two
 * sources (1 kOhm each, 2 ns edges) step inp and inm apart symmetrically about cm, to a
 * differential input of +da, -da, +da, -db, +db (da = 0.4 V, db = 0.6 V: each gate 0.2 or 0.3 V
@@ -82,6 +84,7 @@ Xpadload pad vdd vss salvo_tb_pad_load
 * Cf holds nf
 Lf out inm 1e9
 Cf nf 0 1
+.option method=gear
 
 .save v(out) v(inm) v(vdd)
 .csparam th={th}

@@ -648,10 +648,11 @@ again here.
     step was 1.25 <-> vdd-0.05 V: 0.41 V at 1.71 V against the 0.5 V mid-rail step, and a 30-70 %
     rate of a step that is not all slew scales with the step, which lowered the ratio at low
     supply (1.007 at ss_cold). Fix (benches/slew.sp): every step is 0.5 V at every supply
-    (mid-rail vdd/2 -+ 0.25 V, top rail vdd-0.55 <-> vdd-0.05 V, bottom 0.05 <-> 0.55 V), the row
+    (mid-rail vdd/2 -+ 0.25 V, top rail vdd-0.55 <-> vdd-0.05 V, bottom 0.05 <-> 0.55 V); the row
     keeps its figure and limit; the slewing current is read by the new open-loop bench (entry 93).
-    After, tt: sr_rail_over_mid 1.169 (mid 11.03 / 10.43, top 20.00 / 15.07, bottom 12.90 /
-    15.37 V/us rise / fall).
+    rail_slew before -> after: tt 1.2355 -> 1.2325 (the steps are the same at 1.8 V), sf_cold
+    1.0949 -> 1.0924, ss_cold 1.0072 -> 1.0289 (top step 11.75 / 10.36 -> 13.24 / 11.43 V/us,
+    rise / fall).
 92. **The kit's pad cell is not physical in ngspice as written** (design review H5; stand-alone
     op and AC decks of the cell at 1 MHz, P_CORE at 0.05, 0.9, 1.75 V, VDDIO 1.8 V). The kit's
     sky130_ef_io__analog_esd_pad writes its ten diodes as D elements with area=5e+13 pj=1.02e+08,
@@ -672,13 +673,62 @@ again here.
     tt (before the same to the last digit); function sf_cold err 0.2355 mV, hold_pad 2.8e-5 V
     (before 0.2355, 2.9e-5); pd sf_cold idd_pd 0.0250, idd_pd_clk 14.22 uA, pad_pd 0.027 V,
     t_wake 1.4925 us (before 0.0251, 14.21, 0.023, 1.4925).
-93. **An open-loop step driven on one input was not fully steered at the rails** (new bench
-    benches/slew_ol.sp, tt; design review H3). With inm held at the common mode and inp alone
-    stepped, 0.25 and 0.4 V gave slopes 15 to 25 % apart at both rails (0.2 V: fall 13.3 / 16.9,
-    rise 12.7 / 14.8 V/us), and 0.6 V turned the other pair on (at CM 0.2 V inp reached 0.8 V: the
-    rising slope fell from 14.8 to 10.4 V/us). Fix: inp and inm stepped apart symmetrically
-    (each gate 0.2 or 0.3 V from the common mode, differential 0.4 and 0.6 V): the two sizes
-    agree within 3.4 % at every common mode and edge at tt (steer_diff_pct). tt: mid-rail 10.0 /
-    10.1 V/us (fall / rise), 0.2 V 17.3 / 17.0, 1.6 V 17.3 / 18.3; better edge 1.71, worse 1.67
-    (stretch row slew_ol_ratio, at least 1.5). The better edge reads 1.7, not the technique's 2:
-    mid-rail slews at 10 V/us, not 12.5 (2 I_U / 4 pF), and the rails at 3.4 to 3.6 I_U of it.
+93. **An open-loop step driven on one input was not fully steered at the rails; the transient
+    stalled at the rail** (new bench benches/slew_ol.sp; design review H3). With inm held at the
+    common mode and inp alone stepped, 0.25 and 0.4 V gave slopes 15 to 25 % apart at both rails
+    (tt, 0.2 V: fall 13.3 / 16.9, rise 12.7 / 14.8 V/us), and 0.6 V turned the other pair on (at
+    CM 0.2 V inp reached 0.8 V: the rising slope fell from 14.8 to 10.4 V/us). Fix: inp and inm
+    stepped apart symmetrically (each gate 0.2 or 0.3 V from the common mode, differential 0.4 and
+    0.6 V): the two sizes agree within 3.4 % (tt) to 4.7 % (sf_cold) at every common mode and
+    edge (steer_diff_pct). Then, at sf_cold and ss_cold, the transient of CM 0.9 V stalled with
+    the output held at the top rail (a run 15 minutes in at 2.2 us); with the DC closure's
+    inductor replaced by a resistor it stalled at tt instead. Stand-alone runs of that deck: under
+    Gear integration it ran in 7 s (sf_cold) and 11 s (tt) with the inductor. Fix: Gear in the
+    deck, the gm bench's inductor kept (runs of 18 to 22 s). Figures (`signoff sim
+    signoff/salvo.toml slew_ol --corner C --samples 0`, extracted core), worse / better edge's
+    ratio, steer_diff_pct, mid-rail slope fall / rise: tt 1.673 / 1.711, 3.4 %, 10.13 / 10.14
+    V/us (0.2 V 17.33 / 16.96, 1.6 V 17.29 / 18.28); sf_cold 1.539 / 1.638, 4.7 %, 9.69 / 9.71;
+    ss_cold 1.672 / 1.686, 4.0 %, 8.52 / 8.55; fs_hot 1.480 / 1.582, 7.7 %, 9.00 / 9.06; ff_hot
+    1.200 / 1.219, 15.5 %, 11.91 / 11.93. Open (stretch row slew_ol_ratio, at least 1.5, in
+    signoff/pending): at ff_hot (1.89 V, hot) CM 1.6 V is 0.29 V from vdd and the 0.6 V step
+    brings the P pair in (16.2 V/us at 0.4 V, 14.3 at 0.6 V); at fs_hot the slow P pair is not
+    fully steered at 0.4 V. The better edge reads 1.6 to 1.7, not the technique's 2: mid-rail
+    slews at 10 V/us at tt, not 12.5 (2 I_U / 4 pF), and the rails at 1.7 to 1.8 times that on
+    either edge.
+94. **CI over its time** (design review H11: the runs of one CI summed about 7 200 s of one core,
+    function 2 512 s and pd 2 026 s, function at sf_cold 876 s). A run of the function or pd bench
+    costs about 5.5 s of one core for each clock period at sf_cold (a stand-alone run of the
+    function deck to 2.9 us: 2 021 time points, 16 427 iterations, 86 points a period, 8
+    iterations a point, model evaluation 70 % of the time; KLU in place of Sparse 1.3 gave the
+    same time); the unclocked microseconds cost about a quarter of a period each. Fixes:
+    - function bench: the wake-up burst 105 -> 76 periods (to 1.5 us after pd; the logic raises
+      en_mux 1.376 us after pd at all five corners, pd bench), each select burst 10 -> 5 periods
+      (from 10 ns ahead of the change: the logic's three edges and one to spare), 3 us a code in
+      place of 10 (the error read over the last microsecond, the step over 2 us), 54 -> 19 us;
+    - pd bench: 130 -> 85 periods (10 ahead of pd, the clocked current over the last 5 whole
+      periods, not 25; the clock stops 1.5 us after pd, not 2.0), steps of at most 20 ns away
+      from the edges (10 before);
+    - both: the pacing breakpoints ahead of the rising edges alone (the falling edges only open
+      the flops' master latches; a stand-alone run to 2.9 us: 16 % fewer points). The logic's
+      timing came out the same: hold 1.3561 us and en_mux 1.3761 us after pd at sf_cold (before
+      1.3562, 1.3761), hold at 3.961 us in the function bench at tt and sf_cold;
+    - thd (entry 90) and slew (entry 95) benches shorter.
+    Run lengths, before -> after (deck written to last file, machine shared by other runs):
+    function sf_cold 803 -> 454 s (err 0.2355 -> 0.2355 mV, hold_pad 2.9e-5 -> 2.8e-5 V),
+    function tt 237 s (err 0.3384 mV; 0.3383 in the CI run of c0fcd0a, 330 to 420 s then);
+    pd sf_cold 593 -> 438 s with 90 periods (figures in entry 92); thd tt 58 -> 22 s, ss_cold
+    90 -> 19 s; slew tt 46 -> 30 s, sf_cold 40 -> 31 s, ss_cold 51 -> 23 s. .ci/run now prints
+    the sum of all run folders' lengths and the longest run (measure/ci_time.py) and fails over
+    5 400 s or 600 s.
+95. **The slew bench's recovery check compared one step with the wrong input** (slew bench,
+    every corner). The full-range steps were 1 and 2 us apart (0.05 V at 128 us, vdd-0.05 V at
+    129 us), and the supply current read 1.8 to 2.0 us after the step at 128 us fell after the
+    next one: the current at vdd-0.05 V was compared with the slow ramp's at 0.05 V. That one
+    entry set latch_recovery at sf_cold: 6.83 % (455.0 against 425.9 uA); read right it is
+    2.0 %. Fix (benches/slew.sp): all steps 2.5 us apart, each read 1.8 to 2.0 us after it; the
+    slow ramp at 0.16 V/us (0.04 before; the pad's 10.4 pF then draws 1.7 uA, 0.4 % of the supply
+    current), the bench 133 -> 62 us. latch_recovery before -> after: tt 3.44 -> 2.48 %, sf_cold
+    6.83 -> 2.01 %, ss_cold 6.48 -> 1.82 %; branch_min tt 47.85 -> 47.68 %, sf_cold 32.97 ->
+    32.90 %, ss_cold 33.33 -> 33.26 %. The largest supply current over the slow ramp
+    (idd_cm_max_ua, design review H12): tt 539.6 uA at 1.644 V, sf_cold 467.6 at 1.604 V,
+    ss_cold 476.7 at 1.596 V (iq at 0.9 V, tt: 470.9); the curve is idd_cm.txt in the run folder.
