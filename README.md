@@ -200,7 +200,10 @@ times the kit's slow and fast Liberty itself). `make BENCH CORNER=C` runs any be
 noise ac loop gm slew slew_ol thd iq offset mux irefoff biasloop model pd)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then the datasheet from that run's records into build/datasheet/,
-then it prints `signoff/pending`).
+then the CI's work from the run folders: the sum of every run's length, deck written to last
+file, and the longest run, by measure/ci_time.py, failing over 5 400 s summed or 600 s for one
+run; then it prints `signoff/pending`). Every bench that holds the pad loads it with the kit's
+analog pad cell sky130_ef_io__analog_esd_pad and the 10 pF (benches/pad_load.sp).
 
 .ci/run on a clean clone with an empty HOME took 1661 s (27 min 41 s) on 8 cores on
 2026-12-25, 08:56 to 09:24 UTC (commit c0fcd0a), and 1256 s for commit a5803ec at 08:21 to

@@ -643,7 +643,9 @@ again here.
     bench runs 25 us and the post step takes `--periods 1` (15 to 25 us); measure/datasheet.py's
     spectrum takes the same period. After (with the pad cell of entry 92): tt -66.717 dBc
     (before -66.715), ss_cold -61.176 (before -61.18, the CI run's datasheet); the run 58 -> 22 s
-    at tt.
+    at tt, 90 -> 19 s at ss_cold. In 10 mismatch samples at tt (row thd_mismatch, `--samples
+    10`) the one period gives -61.92 to -51.54 dBc, -53.76 and -51.54 over -55: the two samples
+    and figures that design review H1 names from the four-period window (-53.8, -51.5).
 91. **rail_slew compared steps of different sizes** (slew bench; design review H3). The top-rail
     step was 1.25 <-> vdd-0.05 V: 0.41 V at 1.71 V against the 0.5 V mid-rail step, and a 30-70 %
     rate of a step that is not all slew scales with the step, which lowered the ratio at low
@@ -712,11 +714,16 @@ again here.
       the flops' master latches; a stand-alone run to 2.9 us: 16 % fewer points). The logic's
       timing came out the same: hold 1.3561 us and en_mux 1.3761 us after pd at sf_cold (before
       1.3562, 1.3761), hold at 3.961 us in the function bench at tt and sf_cold;
-    - thd (entry 90) and slew (entry 95) benches shorter.
+    - thd (entry 90) and slew (entry 95) benches shorter; iq and offset read at 8 to 10 us, not
+      18 to 20 (tt: iq 470.897 against 470.899 uA, iq_out 117.267 both, vos -0.17004 mV both;
+      sf_cold: iq 428.80 against 429.06 uA, iq_out 97.10 against 97.15 uA).
     Run lengths, before -> after (deck written to last file, machine shared by other runs):
     function sf_cold 803 -> 454 s (err 0.2355 -> 0.2355 mV, hold_pad 2.9e-5 -> 2.8e-5 V),
     function tt 237 s (err 0.3384 mV; 0.3383 in the CI run of c0fcd0a, 330 to 420 s then);
-    pd sf_cold 593 -> 438 s with 90 periods (figures in entry 92); thd tt 58 -> 22 s, ss_cold
+    pd sf_cold 593 -> 425 s (idd_pd 0.0251 -> 0.0250 uA, idd_pd_clk 14.21 -> 14.47 uA over 5
+    periods, pad_pd 0.023 -> 0.027 V, t_wake 1.4925 us both), pd tt 175 s (idd_pd 0.0444 uA,
+    idd_pd_clk 16.42, pad_pd 0.036 V, t_wake 1.502 us; CI run of c0fcd0a 0.0444, 16.13, 0.030,
+    1.502, 4.5 to 6 minutes then); thd tt 58 -> 22 s, ss_cold
     90 -> 19 s; slew tt 46 -> 30 s, sf_cold 40 -> 31 s, ss_cold 51 -> 23 s. .ci/run now prints
     the sum of all run folders' lengths and the longest run (measure/ci_time.py) and fails over
     5 400 s or 600 s.
