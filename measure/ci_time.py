@@ -3,11 +3,12 @@
     python3 measure/ci_time.py build/signoff/salvo build/signoff/salvo_core [--max-sum 5400]
         [--max-run 600]
 
-Each run of a bench is a folder that holds its deck (run.sp) or, for a command bench, its
-command line (run.log.cmd), under a sign-off run's folder (spec/BENCH/RUN/ and the faults'
-reruns alike). A run's length is the time from its deck's writing (run.sp's modification time;
-run.log.cmd's where there is no deck) to the modification time of the last file written in its
-folder, subfolders included. The sum over all runs of all the given sign-off folders is the
+Each run of a bench is a folder under a sign-off run's folder (spec/BENCH/RUN/ and the faults'
+reruns alike) that holds its deck (run.sp, with its log run.log) or, for a command bench, its
+command line (command.log.cmd, with its log command.log). A run's length is the time from its
+deck's or command line's writing (modification time) to the modification time of the last file
+written in its folder, subfolders included; the decks that a command bench writes and runs in
+its own folder's subfolders (the model bench) are part of its run, not runs of their own. The sum over all runs of all the given sign-off folders is the
 CI's work in seconds of one core (each run is one ngspice process on one thread).
 
 Printed:
@@ -16,17 +17,16 @@ Printed:
     ci_run_longest_s = L           the longest, followed by its folder
     and, for each bench, its runs' sum and longest ("bench BENCH: N runs, sum S s, longest L s").
 
-Exit 1 when a given folder is missing or holds no run, when a run folder has no log (run.log:
-a run that never ended), when the sum exceeds --max-sum or a run exceeds --max-run.
+Exit 1 when a given folder is missing or holds no run, when a run folder has no log (run.log or
+command.log: a run that never ended), when the sum exceeds --max-sum or a run exceeds --max-run.
 """
 
 import argparse
 import sys
 from pathlib import Path
 
-DECK = "run.sp"
-COMMAND = "run.log.cmd"
-LOG = "run.log"
+DECK, DECK_LOG = "run.sp", "run.log"
+COMMAND, COMMAND_LOG = "command.log.cmd", "command.log"
 
 
 class CiTimeError(Exception):
@@ -36,13 +36,14 @@ class CiTimeError(Exception):
 def run_length(folder):
     """Length in seconds of the run in `folder`: last file's mtime less the deck's."""
     folder = Path(folder)
-    start_file = folder / DECK
-    if not start_file.is_file():
-        start_file = folder / COMMAND
-    if not start_file.is_file():
+    if (folder / COMMAND).is_file():
+        start_file, log = folder / COMMAND, COMMAND_LOG
+    elif (folder / DECK).is_file():
+        start_file, log = folder / DECK, DECK_LOG
+    else:
         raise CiTimeError("%s: neither %s nor %s" % (folder, DECK, COMMAND))
-    if not (folder / LOG).is_file():
-        raise CiTimeError("%s: no %s (the run never ended)" % (folder, LOG))
+    if not (folder / log).is_file():
+        raise CiTimeError("%s: no %s (the run never ended)" % (folder, log))
     start = start_file.stat().st_mtime
     end = max(p.stat().st_mtime for p in folder.rglob("*") if p.is_file())
     if end < start:
@@ -55,7 +56,10 @@ def find_runs(root):
     root = Path(root)
     if not root.is_dir():
         raise CiTimeError("%s: no such sign-off run folder" % root)
-    runs = sorted({p.parent for name in (DECK, COMMAND) for p in root.rglob(name)})
+    found = {p.parent for name in (DECK, COMMAND) for p in root.rglob(name)}
+    commands = {r for r in found if (r / COMMAND).is_file()}
+    # a deck inside a command run's folder is that command's work
+    runs = sorted(r for r in found if not any(c in r.parents for c in commands))
     if not runs:
         raise CiTimeError("%s: no run folder (no %s or %s)" % (root, DECK, COMMAND))
     return runs

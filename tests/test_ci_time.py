@@ -36,8 +36,8 @@ def build(tmp_path, lines=None):
 def test_known_answer(tmp_path, capsys):
     roots = build(tmp_path)
     records, total, longest = ci_time.ci_time(roots)
-    assert len(records) == 5
-    assert total == pytest.approx(495, abs=1e-3)
+    assert len(records) == 6
+    assert total == pytest.approx(615, abs=1e-3)
     assert longest[3] == pytest.approx(250, abs=1e-3)
     assert longest[1] == tmp_path / "salvo" / "spec" / "function" / "sf_cold"
     lengths = {str(r[1].relative_to(tmp_path)): r[3] for r in records}
@@ -45,12 +45,15 @@ def test_known_answer(tmp_path, capsys):
     # output file (thd_pad.txt after run.log) is the end; a file in a subfolder counts
     assert lengths["salvo/spec/thd/tt_vcm_0.9"] == pytest.approx(100, abs=1e-3)
     assert lengths["salvo/spec/logic/none"] == pytest.approx(40, abs=1e-3)
+    # a command bench: from its command line to its last file, its own decks not counted apart
+    assert lengths["salvo/spec/model/tt"] == pytest.approx(120, abs=1e-3)
+    assert "salvo/spec/model/tt/gm" not in lengths
     assert lengths["salvo/faults/select_same_edge/spec/logic_bench/tt"] == pytest.approx(75, abs=1e-3)
     rc = ci_time.main([str(r) for r in roots])
     out = capsys.readouterr().out
     assert rc == 0
-    assert "ci_runs = 5" in out
-    assert "ci_run_sum_s = 495" in out
+    assert "ci_runs = 6" in out
+    assert "ci_run_sum_s = 615" in out
     assert "ci_run_longest_s = 250 (" in out and "function/sf_cold" in out
     assert "bench salvo function: 1 runs, sum 250 s, longest 250 s" in out
 
@@ -68,7 +71,7 @@ def test_longest_in_either_order(tmp_path):
 def test_limits_fail(tmp_path):
     roots = build(tmp_path)
     assert ci_time.main([str(r) for r in roots] + ["--max-sum", "5400", "--max-run", "600"]) == 0
-    assert ci_time.main([str(r) for r in roots] + ["--max-sum", "494"]) == 1
+    assert ci_time.main([str(r) for r in roots] + ["--max-sum", "614"]) == 1
     assert ci_time.main([str(r) for r in roots] + ["--max-run", "249"]) == 1
 
 
@@ -82,6 +85,12 @@ def test_missing_folder_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     (tmp_path / "empty" / "spec").mkdir(parents=True)
     assert ci_time.main([str(tmp_path / "empty")]) == 1
+
+
+def test_unfinished_command_fails(tmp_path):
+    build(tmp_path, ["salvo spec/model/tt command.log.cmd@0 gm/run.sp@1 gm/run.log@2"])
+    with pytest.raises(ci_time.CiTimeError, match="command.log"):
+        ci_time.ci_time([tmp_path / "salvo"])
 
 
 def test_unfinished_run_fails(tmp_path):

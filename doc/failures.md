@@ -724,9 +724,14 @@ again here.
     periods, pad_pd 0.023 -> 0.027 V, t_wake 1.4925 us both), pd tt 175 s (idd_pd 0.0444 uA,
     idd_pd_clk 16.42, pad_pd 0.036 V, t_wake 1.502 us; CI run of c0fcd0a 0.0444, 16.13, 0.030,
     1.502, 4.5 to 6 minutes then); thd tt 58 -> 22 s, ss_cold
-    90 -> 19 s; slew tt 46 -> 30 s, sf_cold 40 -> 31 s, ss_cold 51 -> 23 s. .ci/run now prints
-    the sum of all run folders' lengths and the longest run (measure/ci_time.py) and fails over
-    5 400 s or 600 s.
+    90 -> 19 s; slew tt 46 -> 30 s, sf_cold 40 -> 31 s, ss_cold 51 -> 23 s; new: slew_ol 18 to
+    22 s a corner, thd in 10 samples 423 s (11 runs, three runs sharing the machine), iq in 10
+    samples 72 s (12 runs). An estimate, not a CI run: review H11's 7 200 s with function and pd
+    scaled by their sf_cold ratios (0.565, 0.717), thd and slew by theirs (about 0.3 and 0.6) and
+    the new runs added comes to about 5 300 to 5 500 s; the longest runs are function and pd at
+    sf_cold (454 and 425 s here; the CI run of c0fcd0a was 9 % slower than this machine on
+    function at sf_cold). .ci/run now prints the sum of all run folders' lengths and the longest
+    run (measure/ci_time.py) and fails over 5 400 s or 600 s: the next CI run decides.
 95. **The slew bench's recovery check compared one step with the wrong input** (slew bench,
     every corner). The full-range steps were 1 and 2 us apart (0.05 V at 128 us, vdd-0.05 V at
     129 us), and the supply current read 1.8 to 2.0 us after the step at 128 us fell after the
