@@ -42,8 +42,10 @@
 * (pA; nothing a row reads).
 .param sky130_fd_pr__nfet_g5v0d10v5__ajunction_mult=1 sky130_fd_pr__nfet_g5v0d10v5__pjunction_mult=1
 .param sky130_fd_pr__pfet_g5v0d10v5__ajunction_mult=1 sky130_fd_pr__pfet_g5v0d10v5__pjunction_mult=1
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__diode_pw2nd_11v0.model.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__diode_pd2nw_11v0.model.spice
+* The two diode model cards (the kit's device library, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/
+* spice/sky130_fd_pr__diode_pw2nd_11v0.model.spice and ..._pd2nw_11v0.model.spice) are included by
+* the configurations' [spice] include (signoff/salvo.toml, signoff/salvo_core.toml), where the
+* kit's path is known; a deck sees only $ROOT.
 .subckt salvo_tb_esd_pad P_CORE VSSA VSSD AMUXBUS_B AMUXBUS_A VDDIO_Q
 + VDDIO VSWITCH VSSIO VDDA VCCD VCCHIB VSSIO_Q P_PAD
 * (R0, the metal5 strap P_PAD to P_CORE: left out, see above)

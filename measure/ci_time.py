@@ -1,7 +1,7 @@
 """CI time: the sum of the run folders' lengths of sign-off runs, and the longest run.
 
-    python3 measure/ci_time.py build/signoff/salvo build/signoff/salvo_core [--max-sum 5400]
-        [--max-run 600]
+    python3 measure/ci_time.py build/signoff/salvo build/signoff/salvo_core [--budget-sum 5400]
+        [--budget-run 600]
 
 Each run of a bench is a folder under a sign-off run's folder (spec/BENCH/RUN/ and the faults'
 reruns alike) that holds its deck (run.sp, with its log run.log) or, for a command bench, its
@@ -17,8 +17,12 @@ Printed:
     ci_run_longest_s = L           the longest, followed by its folder
     and, for each bench, its runs' sum and longest ("bench BENCH: N runs, sum S s, longest L s").
 
-Exit 1 when a given folder is missing or holds no run, when a run folder has no log (run.log or
-command.log: a run that never ended), when the sum exceeds --max-sum or a run exceeds --max-run.
+    ci_run_sum_budget: S s of B s, within|OVER      with --budget-sum (printed, not a gate)
+    ci_run_longest_budget: L s of B s, within|OVER  with --budget-run
+
+Exit 1 when a given folder is missing or holds no run, or when a run folder has no log (run.log
+or command.log: a run that never ended). The budgets are printed against, never enforced: a
+run's seconds follow the machine's load, and CI gates on counts and figures.
 """
 
 import argparse
@@ -87,8 +91,8 @@ def ci_time(roots):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("roots", nargs="+", help="sign-off run folders (build/signoff/NAME)")
-    ap.add_argument("--max-sum", type=float, default=None, help="largest allowed sum, s")
-    ap.add_argument("--max-run", type=float, default=None, help="largest allowed run, s")
+    ap.add_argument("--budget-sum", type=float, default=None, help="budget of the sum, s")
+    ap.add_argument("--budget-run", type=float, default=None, help="budget of one run, s")
     args = ap.parse_args(argv)
     try:
         records, total, longest = ci_time(args.roots)
@@ -105,17 +109,14 @@ def main(argv=None):
     print("ci_runs = %d" % len(records))
     print("ci_run_sum_s = %.0f" % total)
     print("ci_run_longest_s = %.0f (%s)" % (longest[3], longest[1]))
-    rc = 0
-    if args.max_sum is not None and total > args.max_sum:
-        print("error: ci_time: the runs sum to %.0f s, over %.0f s" % (total, args.max_sum),
-              file=sys.stderr)
-        rc = 1
-    if args.max_run is not None and longest[3] > args.max_run:
-        print("error: ci_time: the longest run, %s, took %.0f s, over %.0f s"
-              % (longest[1], longest[3], args.max_run), file=sys.stderr)
-        rc = 1
-    return rc
-
+    # the budgets are printed against, not enforced: a run's seconds follow the machine's load
+    if args.budget_sum is not None:
+        print("ci_run_sum_budget: %.0f s of %.0f s, %s" % (total, args.budget_sum,
+              "within" if total <= args.budget_sum else "OVER"))
+    if args.budget_run is not None:
+        print("ci_run_longest_budget: %.0f s of %.0f s, %s" % (longest[3], args.budget_run,
+              "within" if longest[3] <= args.budget_run else "OVER"))
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -68,11 +68,20 @@ def test_longest_in_either_order(tmp_path):
     assert longest[3] == pytest.approx(300) and longest[1].parent.name == "b2"
 
 
-def test_limits_fail(tmp_path):
+def test_budgets_printed_not_enforced(tmp_path, capsys):
+    # the sum is 615 s and the longest run 250 s: each budget is read on its own side of them
     roots = build(tmp_path)
-    assert ci_time.main([str(r) for r in roots] + ["--max-sum", "5400", "--max-run", "600"]) == 0
-    assert ci_time.main([str(r) for r in roots] + ["--max-sum", "614"]) == 1
-    assert ci_time.main([str(r) for r in roots] + ["--max-run", "249"]) == 1
+    args = [str(r) for r in roots]
+    assert ci_time.main(args + ["--budget-sum", "5400", "--budget-run", "600"]) == 0
+    out = capsys.readouterr().out
+    assert "ci_run_sum_budget: 615 s of 5400 s, within" in out
+    assert "ci_run_longest_budget: 250 s of 600 s, within" in out
+    assert ci_time.main(args + ["--budget-sum", "614", "--budget-run", "249"]) == 0
+    out = capsys.readouterr().out
+    assert "ci_run_sum_budget: 615 s of 614 s, OVER" in out
+    assert "ci_run_longest_budget: 250 s of 249 s, OVER" in out
+    assert ci_time.main(args + ["--budget-sum", "615"]) == 0
+    assert "615 s of 615 s, within" in capsys.readouterr().out
 
 
 def test_missing_folder_fails(tmp_path):

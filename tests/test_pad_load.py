@@ -3,11 +3,13 @@
 salvo_tb_esd_pad must be the kit cell's netlist with two changes: the metal5 strap R0 is left
 out (the bench ties P_PAD to P_CORE), and each diode's area and pj are scaled by 1e-12 and 1e-6
 (.option scale=1e-6, squared for an area, which ngspice does not apply to a diode). The diode
-cards must be the kit's device library's, included from $PDK_ROOT. The kit's file is read from $PDK_ROOT (default /opt/pdk, as .ci/run); a
+cards must be the kit's device library's, included by each configuration's [spice] include from
+$PDK_ROOT. The kit's file is read from $PDK_ROOT (default /opt/pdk, as .ci/run); a
 missing file fails.
 """
 
 import os
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -55,13 +57,16 @@ def test_transcription_matches_kit():
         assert set(oparams) == set(params) == {"area", "pj"}
         assert oparams["area"] == pytest.approx(params["area"] * 1e-12, rel=1e-9), name
         assert oparams["pj"] == pytest.approx(params["pj"] * 1e-6, rel=1e-9), name
-    # the cards come from the kit's device library, and the files exist there
+    # the cards come from the kit's device library, the files exist there, and every
+    # configuration that runs a bench with the pad load includes them by $PDK_ROOT
     for model in sorted({m for _, m, _ in el.values()}):
         card = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/spice" \
             / (model + ".model.spice")
         assert card.is_file(), card
-        assert ".include %s" % card in text.replace(os.environ.get("PDK_ROOT", "/opt/pdk"), "/opt/pdk") \
-            or ".include /opt/pdk/sky130A/libs.ref/sky130_fd_pr/spice/%s.model.spice" % model in text
+        for conf in ("signoff/salvo.toml", "signoff/salvo_core.toml"):
+            with open(ROOT / conf, "rb") as f:
+                inc = tomllib.load(f)["spice"]["include"]
+            assert "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/%s.model.spice" % model in inc, conf
 
 
 def test_parser_sees_a_wrong_scale():
