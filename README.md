@@ -206,8 +206,9 @@ noise ac loop gm slew slew_ol thd iq offset mux irefoff biasloop model pd)
 at one corner through `signoff sim`; `make signoff` runs the whole sign-off; `.ci/run` is CI
 (tests, then the sign-off, then the datasheet from that run's records into build/datasheet/,
 then the CI's work from the run folders: the sum of every run's length, deck written to last
-file, and the longest run, by measure/ci_time.py, failing over 5 400 s summed or 600 s for one
-run; then it prints `signoff/pending`). Every bench that holds the pad loads it with the kit's
+file, and the longest run, by measure/ci_time.py, printed against the budget of 5 400 s summed
+and 600 s for one run (a missing record fails; the seconds themselves gate nothing); then it
+prints `signoff/pending`). Every bench that holds the pad loads it with the kit's
 analog pad cell sky130_ef_io__analog_esd_pad and the 10 pF (benches/pad_load.sp).
 
 .ci/run on a clean clone with an empty HOME took 1661 s (27 min 41 s) on 8 cores on
