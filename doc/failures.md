@@ -921,3 +921,11 @@ again here.
     32.90 %, ss_cold 33.33 -> 33.26 %. The largest supply current over the slow ramp
     (idd_cm_max_ua, design review H12): tt 539.6 uA at 1.644 V, sf_cold 467.6 at 1.604 V,
     ss_cold 476.7 at 1.596 V (iq at 0.9 V, tt: 470.9); the curve is idd_cm.txt in the run folder.
+96. **The pad load named the kit by a fixed path** (benches/pad_load.sp as first written). The
+    two diode model cards were included from /opt/pdk, where this machine keeps the kit; a
+    machine whose $PDK_ROOT differs would have simulated every bench without them or failed.
+    A deck sees only $ROOT (signoff substitutes no other variable in a deck). Fix: the cards
+    are included by the [spice] include of signoff/salvo.toml and signoff/salvo_core.toml from
+    $PDK_ROOT, and tests/test_pad_load.py checks that both configurations name them. The model
+    bench's decks take them through the same configuration (`signoff sim signoff/salvo.toml
+    model --corner tt`: model_bandwidth 3.53 %, extracted core of the resized circuit).
