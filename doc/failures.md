@@ -908,7 +908,8 @@ again here.
     the new runs added comes to about 5 300 to 5 500 s; the longest runs are function and pd at
     sf_cold (454 and 425 s here; the CI run of c0fcd0a was 9 % slower than this machine on
     function at sf_cold). .ci/run now prints the sum of all run folders' lengths and the longest
-    run (measure/ci_time.py) and fails over 5 400 s or 600 s: the next CI run decides.
+    run (measure/ci_time.py) against the budget of 5 400 s and 600 s, printed and not a gate (a
+    run's seconds follow the machine's load): the next CI run decides.
 95. **The slew bench's recovery check compared one step with the wrong input** (slew bench,
     every corner). The full-range steps were 1 and 2 us apart (0.05 V at 128 us, vdd-0.05 V at
     129 us), and the supply current read 1.8 to 2.0 us after the step at 128 us fell after the
