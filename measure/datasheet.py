@@ -794,12 +794,13 @@ def write_plots(run, out_dir):
     def folders(bench, at=()):
         return {c: run.folder(bench, run_folder(c, at)) for c in corners}
 
+    def corner_series(fs, curve):
+        """One line a corner of a curve (x, y) read from each corner's folder."""
+        return [curve(f) + (c, styles[c]) for c, f in fs.items()]
+
     # gm against common mode
     fs = folders("gm")
-    series = []
-    for c, f in fs.items():
-        x, y = gm_curve(f)
-        series.append((x, y, c, styles[c]))
+    series = corner_series(fs, gm_curve)
     name = "datasheet_gm.png"
     plot(os.path.join(out_dir, name), series, "input common mode (V)", "input-stage gm (uS)",
          "Input-stage gm against common mode")
@@ -824,10 +825,7 @@ def write_plots(run, out_dir):
                               " at CM %s V" % PLOT_VCM)))
 
     fs = folders("noise", at)
-    series = []
-    for c, f in fs.items():
-        x, y = noise_curve(f)
-        series.append((x, y, c, styles[c]))
+    series = corner_series(fs, noise_curve)
     name = "datasheet_noise.png"
     plot(os.path.join(out_dir, name), series, "frequency (Hz)", "output noise (nV/rtHz)",
          "Output noise density at the pad", xlog=True)
@@ -859,10 +857,7 @@ def write_plots(run, out_dir):
                               ", ".join(sorted({bench_view("slew", f) for f in fs.values()})))))
 
     fs = folders("slew")
-    series = []
-    for c, f in fs.items():
-        x, y = idd_cm_curve(f)
-        series.append((x, y, c, styles[c]))
+    series = corner_series(fs, idd_cm_curve)
     name = "datasheet_idd.png"
     plot(os.path.join(out_dir, name), series, "input (source) voltage (V)",
          "supply current (uA)", "Supply current against the input common mode")
