@@ -52,8 +52,8 @@ THD_PERIODS = 1
 THD_HARMONICS = 9
 THD_FLOOR_DBC = -130            # the THD plot's lower edge
 PLOT_VCM = "0.9"                # common mode of the ac, noise and thd curves
-STEP_RISE_US = 96.0             # the slew bench's mid-rail steps (VDD/2 -+ 0.25 V and back)
-STEP_FALL_US = 100.0
+STEP_RISE_US = 34.5             # the slew bench's mid-rail steps (VDD/2 - 0.25 V -> VDD/2 + 0.25 V and back)
+STEP_FALL_US = 37.0
 STEP_BEFORE_US = 0.05           # the step plot's window about each step
 STEP_AFTER_US = 0.4
 

@@ -259,7 +259,7 @@ def test_noise_curve_in_nv(tmp_path):
 def test_step_curve_in_us(tmp_path):
     copy_case("slew_mid.txt", tmp_path / "slew_mid.txt")
     t, pad, src = ds.step_curve(tmp_path)
-    assert t == pytest.approx([95.5, 96.0, 96.005, 96.1, 100.0, 100.005, 100.1, 101.5], rel=1e-12)
+    assert t == pytest.approx([34.0, 34.5, 34.505, 34.6, 37.0, 37.005, 37.1, 38.5], rel=1e-12)
     assert pad[2] == 0.70 and src[2] == 1.15           # pad lags its source, not the other way
     assert pad[5] == 1.10 and src[5] == 0.65
 
@@ -292,7 +292,7 @@ def test_edge_window_known():
     ("noise_pad.txt", ds.noise_curve, lambda s: s.replace("6.0000000000e-08", "6.0e-0x"), "number"),
     ("slew_mid.txt", ds.step_curve, lambda s: s.replace("v(s_in0)", "v(in0)"), "columns"),
     ("slew_mid.txt", ds.step_curve, lambda s: "\n".join(s.splitlines()[:2]) + "\n", "rows"),
-    ("slew_mid.txt", ds.step_curve, lambda s: s.replace("1.0000000000e-04", "9.0000000000e-05"), "rise"),
+    ("slew_mid.txt", ds.step_curve, lambda s: s.replace("3.7000000000e-05", "3.3000000000e-05"), "rise"),
     ("ac_pad.txt", ds.ac_curve, lambda s: s.replace("1.0000000000e+03", "0.0000000000e+00"), "frequency"),
     ("idd_cm.txt", ds.idd_cm_curve, lambda s: s.replace("idd_ua", "idd"), "columns"),
     ("idd_cm.txt", ds.idd_cm_curve, lambda s: s.replace("v(s_in0)          idd_ua", "idd_ua            v(s_in0)"), "columns"),
