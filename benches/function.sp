@@ -111,7 +111,9 @@ Xpadload pad vdd vss salvo_tb_pad_load
 
 * Gear integration: under the trapezoidal rule the kit's flip-flops in salvo_ctrl took wrong
 * states on some edges (doc/failures.md)
-.option method=gear
+* KLU, ngspice's sparse solver for large circuits (never with .noise, which it breaks): the same
+* figures as the default solver in a third less time (doc/failures.md, 97)
+.option method=gear klu
 .save v(pad) i(Vdd) v(xdut.hold) v(xdut.xport.xmux.ng0) v(xdut.xport.xmux.ng1)
 + v(xdut.xport.xmux.ng2) v(xdut.xport.xmux.ng3)
 * the times that .control measures from, taken from the .param line above

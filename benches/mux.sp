@@ -80,7 +80,9 @@ XCi oi vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .control
 let vv = @vdd[dc]
 let itest = 10u
-dc vsw 0 $&vv 0.005
+* a 10 mV grid: the same R_on peak as a 5 mV grid (661.7 Ohm at 1.05 V, ss_cold, extracted-core
+* configuration, schematic mux) in half the time (doc/failures.md, 97)
+dc vsw 0 $&vv 0.01
 rusage time
 let r0 = ((v(i0a)-v(o0a)) - (v(i0b)-v(o0b)))/(2*itest)
 let r1 = ((v(i1a)-v(o1a)) - (v(i1b)-v(o1b)))/(2*itest)

@@ -97,7 +97,9 @@ Cqdd qdd 0 1u
 
 * Gear integration: under the trapezoidal rule the kit's flip-flops in salvo_ctrl took wrong
 * states on some edges (doc/failures.md)
-.option method=gear
+* KLU, ngspice's sparse solver for large circuits (never with .noise, which it breaks): the same
+* figures as the default solver in a third less time (doc/failures.md, 97)
+.option method=gear klu
 .save v(pad) i(Vdd) v(qdd) v(xdut.bias_ok) v(xdut.en_amp) v(xdut.hold) v(xdut.en_mux)
 * the times that .control measures from, taken from the .param line above
 .csparam tclk={tclk}

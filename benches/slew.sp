@@ -74,6 +74,9 @@ Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_por
 Xpadload pad vdd vss salvo_tb_pad_load
 
 .save v(pad) v(s_in0) v(vdd) i(Vdd) i(Viref) v(xdut.isl) v(xdut.isr) v(xdut.irt1) v(xdut.irt2) v(xdut.irb1) v(xdut.irb2)
+* KLU, ngspice's sparse solver for large circuits (never with .noise, which it breaks): the same
+* figures as the default solver in a third less time (doc/failures.md, 97)
+.option klu
 .control
 tran 2n 62u 0 10n
 let idd = -i(Vdd)

@@ -10,7 +10,9 @@ SALVO thd bench: 1.0 Vpp, 100 kHz sine at {vcm} through the mux to the pad, 10 p
 .include $ROOT/benches/iref_source.sp
 .include $ROOT/benches/pad_load.sp
 .param vcm=0.9
-.options reltol=1e-5 vntol=1e-7
+* KLU, ngspice's sparse solver for large circuits (never with .noise, which it breaks): the same
+* figures as the default solver in a third less time (doc/failures.md, 97)
+.options reltol=1e-5 vntol=1e-7 klu
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 * the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone

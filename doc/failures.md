@@ -930,3 +930,15 @@ again here.
     $PDK_ROOT, and tests/test_pad_load.py checks that both configurations name them. The model
     bench's decks take them through the same configuration (`signoff sim signoff/salvo.toml
     model --corner tt`: model_bandwidth 3.53 %, extracted core of the resized circuit).
+97. **CI's runs summed over their budget** (clean-clone .ci/run of commit bad3559, 2026-12-25
+    13:53 UTC, 8 cores: both configurations SIGNOFF PASS in 966 s, but the run folders summed
+    to 6 252 s against 5 400, and function at sf_cold took 611 s against 600; function 1 836 s
+    over its five runs, pd 1 602, slew 559, thd 540, mux 343). Cause: the transistor-level
+    logic's clocked periods in function and pd, solved with ngspice's default sparse solver,
+    and the mux bench's DC sweep on a 5 mV grid (about 60 s of its 66 at each corner). Fix:
+    `.option klu` in the function, pd, slew and thd decks (never in a .noise deck), and the mux
+    sweep on a 10 mV grid. Runs on one thread, three sharing the machine: function at sf_cold
+    449 -> 305 s, every printed figure the same but hold_pad_v (1.3328 -> 1.3362 mV); pd at
+    sf_cold 475 s in the CI run -> 237 s, pd_pad 29.649 -> 29.653 mV, the other figures the
+    same; slew at sf_cold and thd at tt and ss_cold: the same figures as the CI run; mux at
+    ss_cold 66 -> 30 s, ron_max_ohm 661.709 on both grids (a 20 mV grid read 657.4: not taken).
