@@ -209,3 +209,68 @@ Round 4: review of the plan for the drawn core, the model and the logic (G1 to G
      - crossings can't run from signoff/
      - crossings/salvo_crossings.toml lives outside signoff/ with its own corners; ``make crossings`` drives ``signoff sim`` on it and writes doc/crossings.md
      - handled
+
+Round 5: review of the signed-off port (H1 to H12)
+---------------------------------------------------
+
+Found after the specification stood, on the port as signed off (commit 7a195b3). "CI run" in this
+table is the clean-clone .ci/run of commit 688980d (2026-12-25, both configurations SIGNOFF PASS):
+salvo_core from its extracted layout as redrawn (H6 to H10), salvo_mux, salvo_bias and salvo_pad
+from their schematics, the gm bench from the three stages' schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 55 20
+
+   * - id
+     - finding
+     - bench or run that shows it
+     - status
+   * - H1
+     - THD fails under ordinary mismatch (-51.5 dBc in one of 10 samples on the extracted core)
+     - mended at the cause (doc/failures.md 80, 81): the N pair 8/1 -> 16/2 a device (two 8/2 halves), both pairs' degeneration resistors as res_high_po_5p73 (the kit's contact-resistance mismatch is a fixed share of a narrow body's value), the summing mirrors' gate area raised (top 140/0.7 -> 240/0.85, bottom 24/1 -> 32/2 a device), weighed against gm_ratio. Row ``thd_mismatch`` (thd bench, 10 fixed-seed samples at tt, at most -55 dBc in every sample): -66.1 to -62.5 dBc (CI run); ``thd`` at the five corners -65.8 to -62.4 dBc. Design target gm_ratio at most 1.5: 1.239 to 1.474 (sf_cold); ``gm_ratio_mismatch`` 1.29 to 1.41 (tt). Offset (stretch): -10.2 / +10.3 mV at 3 sigma over 30 samples (was -17.1 / +17.5)
+     - handled, extracted core; offset stretch row missed by 0.3 mV (signoff/pending)
+   * - H2
+     - supply current over its limit under mismatch (508.8 uA in one of 10 samples)
+     - salvo_bias's tail lines at half current and its replicas resized (doc/failures.md 82, 83: the trip lines kept at 10 uA, where half current lost one gm sample's operating point); output stage near 100 uA. Rows ``iq_mismatch`` (at most 500 uA) and ``iq_output_mismatch`` (66.7 to 150 uA), 10 samples at tt: 439.8 to 482.4 uA and 96.2 to 116.9 uA (CI run); ``iq`` 442.4 uA at tt (design target 450); ``iq_output`` 77.6 (ss_cold) to 117.7 uA (ff_hot). The replicas are drawn beside the devices they copy when the bias block is drawn (architecture section 7, step C)
+     - handled, extracted core
+   * - H3
+     - rail_slew measures bandwidth, not slew
+     - slew bench: every step 0.5 V at every supply (doc/failures.md 91); ``rail_slew`` 1.035 (fs_hot) to 1.320 (ss_cold 1.072, was 1.007). New bench benches/slew_ol.sp: the drawn core open loop (closed at DC by a bench L and C), driven symmetrically by two step sizes about CM 0.2, 0.9 and 1.6 V, both edges, slopes read away from the rails (doc/failures.md 93). Stretch row ``slew_ol_ratio`` (rail over mid-rail, worse edge, at least 1.5): 1.620 (tt), 1.666 (ss_cold), 1.546 (sf_cold), 1.519 (fs_hot), 1.211 (ff_hot); better edge 1.60 to 1.71 (1.23 at ff_hot); the two step sizes agree within 2.0 to 6.1 %, 16.2 % at ff_hot, where CM 1.6 V is 0.29 V from vdd and the larger step brings the P pair in (CI run). The closed-loop 30-70 % rates stay printed (slew bench)
+     - handled; slew_ol_ratio missed at ff_hot (stretch, signoff/pending)
+   * - H4
+     - the noise analysis misplaced the source; the band stopped inside the loop's bandwidth
+     - F6 corrected (round 3): the summing mirrors are 87 % of the in-band noise power at tt. The mirrors' gm/I lowered as far as the fold headroom allows (bottom 8/2 units; doc/failures.md 84, 85): in-band noise 110.8 uVrms at tt (115.1 before, schematic), 86.5 (sf_cold) to 127.8 (fs_hot), ``noise_any_cm`` 89.5 to 132.8 (CI run); split at tt after: bottom mirror 49.8 %, top 36.0 %, pairs 7.9 %. Row ``noise_wide`` (10 kHz to 100 MHz, at most 200 uVrms): 125.8 (ss_cold) to 183.5 (ff_hot), 153.7 at tt (CI run). The datasheet states that the kit's poly resistor model has no flicker noise and that the degeneration resistors carry DC (a comment beside XRN1, XRN2, XRD1, XRD2 too)
+     - rows met; the design target of 100 uVrms in band at every corner missed (127.8 at fs_hot): the mirrors' current, I_b plus half a pair's, against the pairs' gm sets it (doc/failures.md 84)
+   * - H5
+     - no real protection at the pad
+     - salvo_pad's comments call XMCN and XMCP what they are (secondary protection behind R_iso); every bench holding the pad loads it with the kit's sky130_ef_io__analog_esd_pad through benches/pad_load.sp beside the 10 pF (its diodes at their scaled geometry, 0.40 to 0.43 pF; doc/failures.md 92, 96); the datasheet names the pad cell and what protects the pad
+     - handled
+   * - H6
+     - the drawn core's floorplan makes sensitive nets long
+     - layout/salvo_core.py redrawn by signal flow (input, summing, output blocks; doc/failures.md 100 to 110): 222.3 x 106.2 um, 23 617 um2 (salvo_core.area_um2, CI run; 65 517 before); fold straps dn1/dn2 39.0/39.0 um, dp1/dp2 28.5/28.5 um, irt2 165.1 um (printed by ``make layout``); inp and inm on the left edge, routed alike; the enable nets kept 2 um from gp, gn and the Miller nodes by a check in the script. The N pair is one row A B B A between dummies (common centroid along the row), not the two-row quad: the quad cost 1 347 um2 and left 36 um2 of the budget (doc/failures.md 109); the P pair stays a quad
+     - handled, extracted core
+   * - H7
+     - output and supply straps at minimum width
+     - the output devices face to face on one 1.88 um metal3 out strap with via arrays, son, vdd and the rails 1.35 um; doc/straps.md (written by the script): every strap on the shorted pad's 9 mA path within the kit's densities
+     - handled, drawn
+   * - H8
+     - dummies behind their own rings
+     - one ring for each matched group, units abutted at the diffusion spacing, dummy units at the rows' ends tied to the ring (layout/salvo_core.py, doc/salvo_core_layout.png)
+     - handled, drawn
+   * - H9
+     - Miller capacitors' bottom plates on the high-impedance nodes
+     - CM1 and CM2 with their top plates on cpn and gn and their bottom plates on zp and zn, in cells/salvo_output.sp and the layout; LVS matches (``signoff run signoff/salvo_core.toml``, CI run); the planted fault miller_cap_one_unit made again for the new script and caught by ``phase_margin`` (CI run)
+     - handled
+   * - H10
+     - guard rings tied on one side
+     - every ring strapped all round in metal1 and tied at four points or more; a substrate wall between the summing and the output blocks (layout/salvo_core.py); DRC clean in both decks (CI run)
+     - handled, drawn
+   * - H11
+     - CI time on a smaller machine
+     - function and pd with the clock in bursts, shorter windows and fewer points (doc/failures.md 94, 95); KLU in the function, pd, slew and thd decks and the mux sweep on a 10 mV grid (97); .ci/run prints the run folders' sum and the longest run (measure/ci_time.py) against the budget of 5 400 s and 600 s. CI run of bad3559: 6 252 s summed, function at sf_cold 611 s (over both); CI run of 688980d: 209 runs, 3 808 s summed, the longest function at sf_cold, 334 s; 602 s on 8 cores; no corner or row dropped
+     - handled
+   * - H12
+     - supply current away from mid-rail stated nowhere
+     - the slew bench writes the supply current (vdd pin and iref) over its slow common-mode ramp (idd_cm.txt) and prints its largest value: 439.8 (sf_cold) to 568.6 uA (ff_hot), 508.8 uA at tt at 1.65 V (CI run); the datasheet plots it at each corner and has the slewing-current section, the 100 MHz noise row and the pad cell
+     - handled

@@ -727,7 +727,7 @@ SLEW_OL_WORDS = {
 }
 for _cm, _v in (("0p2", "0.2"), ("0p9", "0.9"), ("1p6", "1.6")):
     for _e in ("rise", "fall"):
-        for _d, _dv in (("da", "0.25"), ("db", "0.4")):
+        for _d, _dv in (("da", "0.4"), ("db", "0.6")):      # benches/slew_ol.sp's .param da db
             SLEW_OL_WORDS["sr_ol_%s_%s_%s" % (_cm, _e, _d)] = (
                 "slope at CM %s V, %s edge, differential step %s V, V/us"
                 % (_v, "rising" if _e == "rise" else "falling", _dv))

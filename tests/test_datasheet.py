@@ -572,3 +572,15 @@ def test_every_pin_of_the_cells_has_words():
     for cell in cells:
         path = ROOT / "cells" / (cell + ".sp")
         assert [p for p in ds.subckt_pins(path, cell) if p not in ds.PIN_WORDS] == []
+
+
+def test_slew_ol_words_name_the_decks_step_sizes():
+    # the words of the open-loop slew figures quote the deck's two differential steps
+    import re
+    text = (ROOT / "benches" / "slew_ol.sp").read_text()
+    m = re.search(r"^\.param .*\bda=(\S+) db=(\S+)", text, re.M)
+    assert m, "benches/slew_ol.sp: no .param da db"
+    da, db = m.group(1), m.group(2)
+    assert ds.SLEW_OL_WORDS["sr_ol_0p9_rise_da"].endswith("differential step %s V, V/us" % da)
+    assert ds.SLEW_OL_WORDS["sr_ol_1p6_fall_db"].endswith("differential step %s V, V/us" % db)
+    assert ds.SLEW_OL_WORDS["sr_ol_0p2_fall_da"].startswith("slope at CM 0.2 V, falling edge")

@@ -81,7 +81,7 @@ ends of the three summing-branch sense resistors (for the benches), the output n
 | salvo_mux | cells/salvo_mux.sp | not drawn | - | - |
 | salvo_bias | cells/salvo_bias.sp | not drawn | - | - |
 | salvo_pad | cells/salvo_pad.sp | not drawn | - | - |
-| salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), DRC clean in the kit's KLayout deck and Magic's full rules, LVS match | capacitance (Magic), simulated in every row whose bench holds the core | model/salvo_buf.va (Verilog-A, OpenVAF), fitted at each corner by the model bench; model/salvo_core_model.sp puts it in salvo_core's port list |
+| salvo_core (salvo_input, salvo_sum, salvo_output) | cells/salvo_core.sp and its three stages | layout/salvo_core.py (`make layout`), drawn by signal flow, 23 617 um^2, DRC clean in the kit's KLayout deck and Magic's full rules, LVS match; straps in doc/straps.md | capacitance (Magic), simulated in every row whose bench holds the core | model/salvo_buf.va (Verilog-A, OpenVAF), fitted at each corner by the model bench; model/salvo_core_model.sp puts it in salvo_core's port list |
 | salvo_port | cells/salvo_port.sp (a level above) | - | - | - |
 | salvo_ctrl (control logic) | rtl/salvo_ctrl.sv (SystemVerilog) | placed and routed by the kit's stock OpenROAD flow, sky130hd (`flow/run.sh`; GDS in build/flow, not committed) | cells/salvo_ctrl.sp: the routed netlist as the kit's hd cells (flow/spice_netlist.py), no wire capacitance | the logic bench's reference model (benches/logic_tb.sv) |
 | salvo (port with control logic) | cells/salvo.sp (a level above salvo_port and salvo_ctrl) | - | - | - |
@@ -105,55 +105,65 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds each row's least, typ
 value over the corners with its run; the table below is its summary.
 
 Figures from `signoff run signoff/salvo.toml` and `signoff run signoff/salvo_core.toml` of
-2026-12-25, 08:56 to 09:24 UTC (the clean-clone CI run of commit c0fcd0a, whose datasheet figures, as
-printed there, equal those of the run of a5803ec at 08:21 to 08:41 UTC, at the five locked corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V
--40 C; fs_hot fs 1.71 V 85 C; ff_hot ff 1.89 V 85 C). View: "extracted core" is salvo_core from
-its extracted layout with salvo_mux, salvo_bias and salvo_pad from their schematics (signoff's
-status column says "met on the schematic" for these rows because three of the four blocks are
-schematics); "stages" is the gm bench, which holds the three stages' schematics. The full table,
-with each row's corner, is build/signoff/salvo/spec/table.md after a run.
+2026-12-25, 14:29 to 14:40 UTC (the clean-clone CI run of commit 688980d), at the five locked
+corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V -40 C; fs_hot fs 1.71 V 85 C; ff_hot ff
+1.89 V 85 C. View: "extracted core" is salvo_core from its extracted layout with salvo_mux,
+salvo_bias and salvo_pad from their schematics (signoff's status column says "met on the
+schematic" for these rows because three of the four blocks are schematics); "stages" is the gm
+bench, which holds the three stages' schematics. Every bench that holds the pad loads it with the
+kit's analog pad cell and 10 pF. Mismatch rows take 10 fixed-seed samples (offset 30). The full
+table, with each row's corner, is build/signoff/salvo/spec/table.md after a run.
 
 | Row | Limit | Worst (corner) | Range over the corners | View | Status |
 |---|---|---|---|---|---|
-| noise (CM 0.9 V) | <= 200 uVrms | 133.5 (ff_hot) | 89.1 to 133.5 | extracted core | met |
-| noise_any_cm (CM 0.2, 1.6 V) | <= 200 uVrms | 137.5 (fs_hot, 1.6 V) | 94.1 to 137.5 | extracted core | met |
-| spot_noise at 1 MHz (stretch) | <= 20 nV/rtHz | 47.1 (fs_hot) | 29.4 to 47.1 | extracted core | missed (stretch) |
-| bandwidth | >= 5 MHz | 8.17 (fs_hot, 1.6 V) | 8.17 to 16.0 | extracted core | met |
-| phase_margin | >= 50 deg | 71.35 (sf_cold) | 71.35 to 78.98 | extracted core | met |
-| gm_ratio | <= 1.6 | 1.512 (sf_cold) | 1.216 to 1.512 | stages | met |
-| gm_ratio_mismatch (10 samples, tt) | <= 1.6 | 1.413 | 1.332 to 1.413 | stages | met |
-| branch_min | >= 25 % | 32.97 (sf_cold) | 32.97 to 62.57 | extracted core | met |
-| rail_slew | >= 1 | 1.007 (ss_cold) | 1.007 to 1.236 | extracted core | met |
-| thd (1 Vpp, 100 kHz) | <= -55 dBc | -61.2 (ss_cold) | -66.7 to -61.2 | extracted core | met |
-| iq (tt) | <= 500 uA | 470.9 | - | extracted core | met |
-| offset, 3 sigma, 30 samples (stretch) | within 10 mV | -17.1 / +17.5 | - | extracted core | missed (stretch) |
-| function_tt | <= 3 mV | 0.338 | - | extracted core | met |
-| function | <= 5 mV | 0.521 (ff_hot) | 0.236 to 0.521 | extracted core | met |
+| noise (CM 0.9 V, 10 kHz to 10 MHz) | <= 200 uVrms | 127.8 (fs_hot) | 86.5 to 127.8 | extracted core | met |
+| noise_any_cm (CM 0.2, 1.6 V) | <= 200 uVrms | 132.8 (fs_hot, 1.6 V) | 89.5 to 132.8 | extracted core | met |
+| noise_wide (10 kHz to 100 MHz) | <= 200 uVrms | 183.5 (ff_hot) | 125.8 to 183.5 | extracted core | met |
+| spot_noise at 1 MHz (stretch) | <= 20 nV/rtHz | 44.4 (fs_hot) | 28.1 to 44.4 | extracted core | missed (stretch) |
+| bandwidth | >= 5 MHz | 8.81 (fs_hot, 1.6 V) | 8.81 to 17.9 | extracted core | met |
+| phase_margin | >= 50 deg | 67.3 (sf_cold, 0.2 V) | 67.3 to 76.8 | extracted core | met |
+| gm_ratio | <= 1.6 | 1.474 (sf_cold) | 1.239 to 1.474 | stages | met |
+| gm_ratio_mismatch (tt) | <= 1.6 | 1.406 | 1.292 to 1.406 | stages | met |
+| branch_min | >= 25 % | 31.77 (ss_cold) | 31.77 to 63.0 | extracted core | met |
+| rail_slew (0.5 V steps at every supply) | >= 1 | 1.035 (fs_hot) | 1.035 to 1.320 | extracted core | met |
+| slew_ol_ratio (open loop, worse edge; stretch) | >= 1.5 | 1.211 (ff_hot) | 1.211 to 1.666 | extracted core | missed at ff_hot (stretch) |
+| thd (1 Vpp, 100 kHz) | <= -55 dBc | -62.4 (ss_cold) | -65.8 to -62.4 | extracted core | met |
+| thd_mismatch (tt) | <= -55 dBc | -62.5 | -66.1 to -62.5 | extracted core | met |
+| iq (tt) | <= 500 uA | 442.4 | - | extracted core | met |
+| iq_mismatch (tt) | <= 500 uA | 482.4 | 439.8 to 482.4 | extracted core | met |
+| offset, 3 sigma, 30 samples (stretch) | within 10 mV | -10.2 / +10.3 | - | extracted core | missed (stretch) |
+| function_tt | <= 3 mV | 0.479 | - | extracted core | met |
+| function | <= 5 mV | 0.940 (ff_hot) | 0.280 to 0.940 | extracted core | met |
 | mux_ron | <= 1500 ohm | 661.7 (ss_cold) | 129.8 to 661.7 | schematic | met |
-| latch_recovery | <= 10 % | 6.83 (sf_cold) | 2.77 to 6.83 | extracted core | met |
-| latch_recovery_mismatch (10 samples, sf_cold) | <= 10 % | 7.95 | 6.17 to 7.95 | extracted core | met |
-| branch_min_mismatch (10 samples, sf_cold) | >= 25 % | 31.88 | 31.88 to 42.66 | extracted core | met |
-| tail_max | <= 4.2 I_U | 4.089 (ss_cold) | 3.938 to 4.089 | stages | met |
-| tail_min_rail (stretch) | >= 3.6 I_U | 3.575 (ff_hot) | 3.575 to 3.688 | stages | missed (stretch) |
-| gm_flat_mid (stretch) | <= 1.12 | 1.302 (ss_cold) | 1.103 to 1.302 | stages | missed (stretch) |
-| iq_output | 66.7 to 150 uA | 139.2 (ff_hot) | 95.0 to 139.2 | extracted core | met |
-| iref_absent_idd | <= 5 uA | 0.620 (ff_hot) | 0.0016 to 0.620 | extracted core | met |
+| latch_recovery | <= 10 % | 2.82 (ff_hot) | 1.40 to 2.82 | extracted core | met |
+| latch_recovery_mismatch (sf_cold) | <= 10 % | 1.89 | 1.45 to 1.89 | extracted core | met |
+| branch_min_mismatch (sf_cold) | >= 25 % | 29.75 | 29.75 to 40.52 | extracted core | met |
+| tail_max | <= 4.2 I_U | 4.072 (ff_hot) | 3.947 to 4.072 | stages | met |
+| tail_min_rail (stretch) | >= 3.6 I_U | 3.531 (ff_hot) | 3.531 to 3.710 | stages | missed (stretch) |
+| gm_flat_mid (stretch) | <= 1.12 | 1.244 (ss_cold) | 1.102 to 1.244 | stages | missed (stretch) |
+| iq_output | 66.7 to 150 uA | 77.6 (ss_cold) | 77.6 to 117.7 | extracted core | met |
+| iq_output_mismatch (tt) | 66.7 to 150 uA | 96.2 | 96.2 to 116.9 | extracted core | met |
+| iref_absent_idd | <= 5 uA | 0.626 (ff_hot) | 0.0014 to 0.626 | extracted core | met |
 | iref_absent_ok | <= 0.1 V | 6.8e-5 (ff_hot) | - | extracted core | met |
-| hold_pad (function bench through the logic) | <= 0.1 V | 2.9e-5 (sf_cold) | -3.6e-4 to 2.9e-5 | extracted core | met |
-| bias_loop_overshoot | <= 23 % | 0.284 (sf_cold) | - | schematic (salvo_bias) | met |
-| pd_idd (clock stopped, tt) | <= 1 uA | 0.044 | 0.014 to 0.587 (stretch row at every corner) | extracted core, logic as transistors | met |
-| pd_idd_clock (50 MHz, stretch) | <= 1 uA | 21.4 (ff_hot) | 13.9 to 21.4 | extracted core, logic as transistors | missed (stretch) |
-| pd_pad | <= 0.1 V | 0.040 (fs_hot) | 0.023 to 0.040 | extracted core, logic as transistors | met |
-| wake_up (pd falling to pad within 1 %) | <= 10 us | 1.51 (fs_hot) | 1.49 to 1.51 | extracted core, logic as transistors | met |
-| core_phase_margin (salvo_core.toml) | >= 50 deg | 71.41 (sf_cold) | 71.41 to 79.0 | extracted core | met |
-| model_bandwidth | <= 15 % | 10.16 (ff_hot, CM 0.2 V) | 2.81 to 10.16 | model against extracted core | met |
+| hold_pad (function bench through the logic) | <= 0.1 V | 1.3e-3 (sf_cold) | -5.1e-4 to 1.3e-3 | extracted core | met |
+| bias_loop_overshoot | <= 23 % | 1.31 (ss_cold) | 0.21 to 1.31 | schematic (salvo_bias) | met |
+| pd_idd (clock stopped, tt) | <= 1 uA | 0.042 | 0.014 to 0.600 (stretch row at every corner) | extracted core, logic as transistors | met |
+| pd_idd_clock (50 MHz, stretch) | <= 1 uA | 20.0 (ff_hot) | 14.0 to 20.0 | extracted core, logic as transistors | missed (stretch) |
+| pd_pad | <= 0.1 V | 0.053 (fs_hot) | 0.030 to 0.053 | extracted core, logic as transistors | met |
+| wake_up (pd falling to pad within 1 %) | <= 10 us | 1.50 (fs_hot) | 1.48 to 1.50 | extracted core, logic as transistors | met |
+| core_phase_margin (salvo_core.toml) | >= 50 deg | 67.3 (sf_cold) | 67.3 to 76.8 | extracted core | met |
+| model_bandwidth | <= 15 % | 6.27 (ss_cold) | 3.53 to 6.27 | model against extracted core | met |
 | logic_bench, logic_reset (RTL) | 0 failures, 0 unknown | 0, 0 | no corner | RTL (Icarus) | met |
 | flow_setup, flow_hold (slow and fast, 5 % derate) | >= 0 ns | 12.30, 0.090 | no corner | routed netlist | met |
 | flow_violations | 0 | 0 | no corner | routed netlist | met |
 | flow_netlist, logic_gate_bench, logic_gate_reset | 0 | 0, 0, 0 | no corner | routed netlist | met |
 
+Beside the rows (the same CI run): the supply current over the slow common-mode ramp peaks at
+439.8 (sf_cold) to 568.6 uA (ff_hot), 508.8 uA at tt near 1.65 V (slew bench, idd_cm_max_ua; the
+datasheet plots it at each corner), against iq 442.4 uA at 0.9 V.
+
 salvo_core.toml: DRC (the kit's KLayout deck and Magic's full rules) zero errors, LVS match,
-capacitance extracted, area 65 517 um^2, the layout fault caught: SIGNOFF PASS. salvo.toml: every
+capacitance extracted, area 23 617 um^2, the layout fault caught: SIGNOFF PASS. salvo.toml: every
 row met, the three planted faults caught, the stretch rows of signoff/pending printed as missed:
 SIGNOFF PASS. Both from the one CI run named above.
 
@@ -211,13 +221,13 @@ and 600 s for one run (a missing record fails; the seconds themselves gate nothi
 prints `signoff/pending`). Every bench that holds the pad loads it with the kit's
 analog pad cell sky130_ef_io__analog_esd_pad and the 10 pF (benches/pad_load.sp).
 
-.ci/run on a clean clone with an empty HOME took 1661 s (27 min 41 s) on 8 cores on
-2026-12-25, 08:56 to 09:24 UTC (commit c0fcd0a), and 1256 s for commit a5803ec at 08:21 to
-08:41 UTC; both ended SIGNOFF PASS on both configurations. The function bench through the logic
-and the pd bench set its length: at sf_cold 1085 and 913 s on one thread in the later run (871
-and 730 s in the earlier one, eight runs sharing the eight cores either way), close to the
-30-minute aim. doc/datasheet.md is from the later run (`make datasheet DS_RUN=... DS_CORE_RUN=...`
-on its records).
+.ci/run on a clean clone with an empty HOME took 602 s (10 min 2 s) on 8 cores on 2026-12-25,
+14:29 to 14:40 UTC (commit 688980d), both configurations SIGNOFF PASS. Its 209 runs summed to
+3 808 s of one core (budget 5 400 s: about 32 minutes of runs on a 2-core machine), the longest the
+function bench at sf_cold, 334 s (budget 600 s); .ci/run prints both from the run folders
+(measure/ci_time.py). The run of commit bad3559 before it summed to 6 252 s with function at
+sf_cold 611 s (doc/failures.md 97). doc/datasheet.md is from the run of 688980d (`make datasheet
+DS_RUN=... DS_CORE_RUN=...` on its records).
 
 ## Documents
 
@@ -226,8 +236,10 @@ on its records).
   power-down figures at each corner, curves and layout), generated by `measure/datasheet.py`
   (`make datasheet`) from a sign-off run's records, with its plots `doc/datasheet_*.png`.
 - `doc/design_review.rst`: the design review's findings (R1 to R14, the second review's two cases,
-  F1 to F8 on the first circuit, G1 to G5 on the plan for the drawn core), the run that shows each
-  handled, and its status.
+  F1 to F8 on the first circuit, G1 to G5 on the plan for the drawn core, H1 to H12 on the
+  signed-off port), the run that shows each handled, and its status.
+- `doc/straps.md`: the drawn core's straps on the output current's path, each sized for a pad
+  shorted to a rail (written by layout/salvo_core.py, `make layout`).
 - `doc/crossings.md`, `doc/mismatch.md`: records of `make crossings` and `make mismatch`.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/model_records.md`: records on the model (make model-records), generated.

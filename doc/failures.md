@@ -941,4 +941,7 @@ again here.
     449 -> 305 s, every printed figure the same but hold_pad_v (1.3328 -> 1.3362 mV); pd at
     sf_cold 475 s in the CI run -> 237 s, pd_pad 29.649 -> 29.653 mV, the other figures the
     same; slew at sf_cold and thd at tt and ss_cold: the same figures as the CI run; mux at
-    ss_cold 66 -> 30 s, ron_max_ohm 661.709 on both grids (a 20 mV grid read 657.4: not taken).
+    ss_cold 66 -> 30 s, ron_max_ohm 661.709 on both grids (a 20 mV grid read 657.4: not taken);
+    at the other corners the 10 mV grid reads up to 0.6 Ohm less (sf_cold 511.6 -> 511.0, CI runs
+    of bad3559 and 688980d). The CI run of 688980d: 3 808 s summed, function at sf_cold 334 s the
+    longest run, 602 s on 8 cores.
