@@ -268,7 +268,7 @@ from their schematics, the gm bench from the three stages' schematics.
      - handled, drawn
    * - H11
      - CI time on a smaller machine
-     - function and pd with the clock in bursts, shorter windows and fewer points (doc/failures.md 94, 95); KLU in the function, pd, slew and thd decks and the mux sweep on a 10 mV grid (97); .ci/run prints the run folders' sum and the longest run (measure/ci_time.py) against the budget of 5 400 s and 600 s. CI run of bad3559: 6 252 s summed, function at sf_cold 611 s (over both); CI run of 688980d: 209 runs, 3 808 s summed, the longest function at sf_cold, 334 s; 602 s on 8 cores; no corner or row dropped
+     - function and pd with the clock in bursts, shorter windows and fewer points (doc/failures.md 94, 95); KLU in the function, pd, slew and thd decks and the mux sweep on a 10 mV grid (97); .ci/run prints the run folders' sum and the longest run (measure/ci_time.py) against the budget of 5 400 s and 600 s. CI run of bad3559: 6 252 s summed, function at sf_cold 611 s (over both); CI run of 688980d: 209 runs, 3 808 s summed, the longest function at sf_cold, 334 s; 602 s on 8 cores; no corner or row dropped. Clean-clone CI run of 581c8b1: the same figures, 4 327 s summed, the longest 374 s, 667 s on 8 cores
      - handled
    * - H12
      - supply current away from mid-rail stated nowhere

@@ -226,8 +226,12 @@ analog pad cell sky130_ef_io__analog_esd_pad and the 10 pF (benches/pad_load.sp)
 3 808 s of one core (budget 5 400 s: about 32 minutes of runs on a 2-core machine), the longest the
 function bench at sf_cold, 334 s (budget 600 s); .ci/run prints both from the run folders
 (measure/ci_time.py). The run of commit bad3559 before it summed to 6 252 s with function at
-sf_cold 611 s (doc/failures.md 97). doc/datasheet.md is from the run of 688980d (`make datasheet
-DS_RUN=... DS_CORE_RUN=...` on its records).
+sf_cold 611 s (doc/failures.md 97). The last clean-clone run, of commit 581c8b1 (the datasheet's
+words, the pending list and the records of `make crossings` and `make mismatch` after 688980d),
+took 667 s at 14:54 to 15:05 UTC, summed 4 327 s with the longest run 374 s (function at
+sf_cold), and printed the same values.csv figures on both configurations, SIGNOFF PASS.
+doc/datasheet.md is from the run of 688980d (`make datasheet DS_RUN=... DS_CORE_RUN=...` on its
+records).
 
 ## Documents
 
