@@ -566,6 +566,14 @@ extracted core, with mux, bias and pad network as schematics) unless an entry sa
     (biasloop) or that hold none (model, logic, flow) take a fixed view, tested in
     tests/test_datasheet.py; the others still read theirs from their records.
 
+72. **The datasheet stopped on the step plot** (clean-clone .ci/run of commit bad3559: "curve
+    from 34 to 38.5 us does not cover 95.95 to 96.4 us"). The slew bench's steps had moved
+    (2.5 us apart, the mid-rail step at 34.5 us and back at 37 us; doc/failures.md 95) while
+    measure/datasheet.py still cut its window at 96 and 100 us. The generator failed, as it
+    must on a record that does not cover its window. Fix: STEP_RISE_US and STEP_FALL_US at 34.5
+    and 37 us, the test's slew_mid.txt case at those times; the CI run of 688980d wrote the
+    datasheet.
+
 ## Power-down and the top cell salvo (pd bench, function bench on salvo)
 
 The port alone was measured first (a scratch deck outside the project, on salvo_port with the
