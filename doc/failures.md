@@ -805,7 +805,10 @@ None of these figures is from the extracted core.
     its substrate ring taken as 2.6 um between outlines, so 4.6 um well to well); XMKT, the
     follower sinks and XMLL in one row over XMLR, which starts right of the top mirror; the
     substrate wall up to the top mirror. 222.3 x 106.2 um, 23 617 um2 (`signoff run
-    signoff/salvo_core.toml`, salvo_core.area_um2), DRC and LVS clean.
+    signoff/salvo_core.toml`, salvo_core.area_um2), DRC and LVS clean. With the other moves
+    and the N pair kept as its two-row quad, `make layout` gave 24 964 um2, 36 um2 under the
+    budget: the one row was taken for the margin, at the cost of the quad's cross-coupling in
+    the second direction (the P pair stays a quad).
 110. **Fold straps of one pair unequal again** (`make layout` after 109: dn1 37.7 um, dn2
     37.0 um). The N pair's one row gives each of dn1 and dn2 one track there against two in
     the top mirror's group, so the net whose spine lay nearer the N pair drew its two mirror
