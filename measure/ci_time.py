@@ -118,5 +118,6 @@ def main(argv=None):
               "within" if longest[3] <= args.budget_run else "OVER"))
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main())

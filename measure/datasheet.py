@@ -856,13 +856,13 @@ def write_plots(run, out_dir):
                   _figure_ref(run, "slew", corners, [run_time(f) for f in fs.values()],
                               ", ".join(sorted({bench_view("slew", f) for f in fs.values()})))))
 
-    fs = folders("slew")
+    # the same slew runs as the step plot's
     series = corner_series(fs, idd_cm_curve)
     name = "datasheet_idd.png"
     plot(os.path.join(out_dir, name), series, "input (source) voltage (V)",
          "supply current (uA)", "Supply current against the input common mode")
     plots.append((name, "Supply current of the port (vdd pin and iref) against the input, on the "
-                  "slow ramp 0.1 V to 1.7 V and back (0.04 V/us, the port following in unity "
+                  "slow ramp 0.1 V to 1.7 V and back (0.16 V/us, the port following in unity "
                   "gain): the 1:3 mirrors add the diverted tails near either rail. " +
                   _figure_ref(run, "slew", corners, [run_time(f) for f in fs.values()],
                               ", ".join(sorted({bench_view("slew", f) for f in fs.values()})))))

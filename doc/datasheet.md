@@ -280,7 +280,7 @@ Step response: the source steps VDD/2 - 0.25 V to VDD/2 + 0.25 V at 34.5 us and 
 
 ![datasheet_idd.png](datasheet_idd.png)
 
-Supply current of the port (vdd pin and iref) against the input, on the slow ramp 0.1 V to 1.7 V and back (0.04 V/us, the port following in unity gain): the 1:3 mirrors add the diverted tails near either rail. `signoff run signoff/salvo.toml`, bench slew, tt, ss_cold, sf_cold, fs_hot, ff_hot, run of 2026-12-25 14:30 to 14:31 UTC; view: extracted core
+Supply current of the port (vdd pin and iref) against the input, on the slow ramp 0.1 V to 1.7 V and back (0.16 V/us, the port following in unity gain): the 1:3 mirrors add the diverted tails near either rail. `signoff run signoff/salvo.toml`, bench slew, tt, ss_cold, sf_cold, fs_hot, ff_hot, run of 2026-12-25 14:30 to 14:31 UTC; view: extracted core
 
 ![datasheet_thd.png](datasheet_thd.png)
 
