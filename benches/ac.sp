@@ -38,6 +38,9 @@ Xpadload pad vdd vss salvo_tb_pad_load
 
 .control
 op
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+let irefu = 1e6*i(Viref)
+echo "iref_ua = $&irefu"
 ac dec 50 1k 1G
 let g = db(v(pad)/v(s_in0))
 meas ac g0 find g at=1e3

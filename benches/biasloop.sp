@@ -58,9 +58,12 @@ Vinj0 ninj0 0 dc 0
 Vinj ninj ninj0 pwl(0 0 {t1} 0 {t1+te} {dv} {t2} {dv} {t2+te} 0)
 Rinj ninj xdut.xbias.i4p 1meg
 
-.save v(xdut.xbias.i4p) v(xdut.xbias.xbab.p2)
+.save v(xdut.xbias.i4p) v(xdut.xbias.xbab.p2) i(Viref)
 .control
 op
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+let irefu = 1e6*i(Viref)
+echo "iref_ua = $&irefu"
 let v0 = v(xdut.xbias.i4p)
 alter Vinj0 dc = $&v0
 tran 0.05n 420n 0 0.05n

@@ -52,9 +52,13 @@ Xpadload pad vdd vss salvo_tb_pad_load
 .csparam vddc={vdd}
 .csparam nhold={hold_clocks}
 .save v(pad) v(xdut.bias_ok) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.van)
-+ v(xdut.vap) v(xdut.vrn) v(xdut.vrp) v(en_amp)
++ v(xdut.vap) v(xdut.vrn) v(xdut.vrp) v(en_amp) i(Viref)
 .control
 tran 5n 8u 0 20n
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+meas tran irefa avg i(Viref) from=7.5u to=8u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 let half = vddc/2
 meas tran ten when v(en_amp)=$&half rise=1
 meas tran tok when v(xdut.bias_ok)=$&half rise=1

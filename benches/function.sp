@@ -114,7 +114,7 @@ Xpadload pad vdd vss salvo_tb_pad_load
 * KLU, ngspice's sparse solver for large circuits (never with .noise, which it breaks): the same
 * figures as the default solver in a third less time (doc/failures.md, 97)
 .option method=gear klu
-.save v(pad) i(Vdd) v(xdut.hold) v(xdut.xport.xmux.ng0) v(xdut.xport.xmux.ng1)
+.save v(pad) i(Vdd) i(Viref) v(xdut.hold) v(xdut.xport.xmux.ng0) v(xdut.xport.xmux.ng1)
 + v(xdut.xport.xmux.ng2) v(xdut.xport.xmux.ng3)
 * the times that .control measures from, taken from the .param line above
 .csparam tpd={tpd}
@@ -122,6 +122,10 @@ Xpadload pad vdd vss salvo_tb_pad_load
 .csparam tw={tw}
 .control
 tran 10n 19u 0 20n
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+meas tran irefa avg i(Viref) from=18u to=19u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 let idd = -i(Vdd)
 * hold high, amplifier on, mux open: from tpd + 0.3 us to 20 ns before hold falls (hold's fall
 * is looked for from 5 ns ahead of pd falling)

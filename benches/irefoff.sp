@@ -38,9 +38,13 @@ Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_por
 * the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
 Xpadload pad vdd vss salvo_tb_pad_load
 
-.save i(Vdd) v(bias_ok) v(xdut.out) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vdd)
+.save i(Vdd) i(Viref) v(bias_ok) v(xdut.out) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vdd)
 .control
 tran 10n 20u 0 50n
+* the current into the iref pin with the bench's source turned off (iref absent)
+meas tran irefa avg i(Viref) from=18u to=20u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 let idd = -i(Vdd)
 meas tran iddq avg idd from=18u to=20u
 meas tran okv avg v(bias_ok) from=18u to=20u

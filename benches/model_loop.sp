@@ -61,6 +61,9 @@ Ii 0 inm dc 0 ac 0
 
 .control
 op
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+let irefu = 1e6*i(Viref)
+echo "iref_ua = $&irefu"
 ac dec 40 0.01 1G
 let tv = -v(out)/v(inm)
 let padr = abs(v(pad)/v(out))

@@ -43,9 +43,13 @@ Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_por
 * the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
 Xpadload pad vdd vss salvo_tb_pad_load
 
-.save v(s_in0) v(pad)
+.save v(s_in0) v(pad) i(Viref)
 .control
 tran 1n 16u 0 10n
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+meas tran irefa avg i(Viref) from=15u to=16u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 set wr_singlescale
 set wr_vecnames
 wrdata slew.txt v(s_in0) v(pad)

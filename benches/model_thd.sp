@@ -43,9 +43,13 @@ Xpadload pad vdd vss salvo_tb_pad_load
 
 * 5 us of power-up, then six periods; steps of a 2000th of a period
 .tran {1/(2000*f0)} {5u+6/f0} 0 {1/(2000*f0)}
-.save v(pad)
+.save v(pad) i(Viref)
 .control
 run
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+meas tran irefa avg i(Viref) from=5u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 linearize v(pad)
 set wr_singlescale
 set wr_vecnames

@@ -49,6 +49,9 @@ Xpadload pad vdd vss salvo_tb_pad_load
 
 .control
 op
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+let irefu = 1e6*i(Viref)
+echo "iref_ua = $&irefu"
 let vo = v(pad)
 echo "pad_dc_v = $&vo"
 noise v(pad) V0 dec 40 10k 10MEG

@@ -36,9 +36,13 @@ Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_por
 * the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
 Xpadload pad vdd vss salvo_tb_pad_load
 
-.save v(pad) v(s_in0)
+.save v(pad) v(s_in0) i(Viref)
 .control
 tran 10n 10u 0 20n
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+meas tran irefa avg i(Viref) from=8u to=10u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 let d = v(pad) - v(s_in0)
 meas tran vos avg d from=8u to=10u
 let vm = 1000*vos

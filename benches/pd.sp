@@ -100,12 +100,16 @@ Cqdd qdd 0 1u
 * KLU, ngspice's sparse solver for large circuits (never with .noise, which it breaks): the same
 * figures as the default solver in a third less time (doc/failures.md, 97)
 .option method=gear klu
-.save v(pad) i(Vdd) v(qdd) v(xdut.bias_ok) v(xdut.en_amp) v(xdut.hold) v(xdut.en_mux)
+.save v(pad) i(Vdd) i(Viref) v(qdd) v(xdut.bias_ok) v(xdut.en_amp) v(xdut.hold) v(xdut.en_mux)
 * the times that .control measures from, taken from the .param line above
 .csparam tclk={tclk}
 .csparam tpd={tpd}
 .control
 tran 10n 16.2u 0 20n
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp), awake
+meas tran irefa avg i(Viref) from=15.6u to=16.1u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 let idd = -i(Vdd)
 * windows: clock stopped, 4.5 to 5 us; clocked, the 0.1 us (5 periods) ending 5 ns ahead of
 * pd falling (t0); awake, 15.6 to 16.1 us

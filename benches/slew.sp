@@ -79,6 +79,10 @@ Xpadload pad vdd vss salvo_tb_pad_load
 .option klu
 .control
 tran 2n 62u 0 10n
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+meas tran irefa avg i(Viref) from=5u to=62u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 let idd = -i(Vdd)
 let vddv = vecmax(v(vdd))
 let bl = v(xdut.isl) - v(xdut.isr)

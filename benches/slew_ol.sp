@@ -86,7 +86,7 @@ Lf out inm 1e9
 Cf nf 0 1
 .option method=gear
 
-.save v(out) v(inm) v(vdd)
+.save v(out) v(inm) v(vdd) i(Viref)
 .csparam th={th}
 .control
 * const-plot results (made before the first analysis, seen from every later plot): the slopes
@@ -99,10 +99,14 @@ let srb = vector(3)
 let acc = vector(2)
 let acc[0] = 0
 let acc[1] = 0
+* the reference current into the iref pin at each common mode (benches/iref_source.sp)
+let irefcm = vector(3)
 set c = 0
 foreach cmv 0.2 0.9 1.6
   alter Vcm dc = $cmv
   tran 1n 3.5u 0 2n
+  meas tran irefa avg i(Viref) from=0 to=0.5u
+  let irefcm[$c] = 1e6*irefa
   let vddv = v(vdd)[0]
   let vlo = vddv/2 - 0.3
   let vhi = vddv/2 + 0.3
@@ -140,6 +144,8 @@ foreach cmv 0.2 0.9 1.6
 end
 let dce = acc[0]
 echo "dc_err_mv = $&dce"
+let irefu = irefcm[1]
+echo "iref_ua = $&irefu"
 if acc[1] > 0
   echo "error: slew_ol bench: an edge did not cross vdd/2 -+ 0.3 V at the output"
 else

@@ -42,9 +42,13 @@ Xdut in0 in1 in2 in3 s0 s1 en_mux en_amp hold iref pad bias_ok vdd vss salvo_por
 * the pad cell with its ESD diodes and the 10 pF outside (benches/pad_load.sp)
 Xpadload pad vdd vss salvo_tb_pad_load
 
-.save v(pad)
+.save v(pad) i(Viref)
 .control
 tran 5n 25u 0 5n
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+meas tran irefa avg i(Viref) from=20u to=25u
+let irefu = 1e6*irefa
+echo "iref_ua = $&irefu"
 linearize v(pad)
 set wr_singlescale
 set wr_vecnames

@@ -956,3 +956,17 @@ again here.
     at the other corners the 10 mV grid reads up to 0.6 Ohm less (sf_cold 511.6 -> 511.0, CI runs
     of bad3559 and 688980d). The CI run of 688980d: 3 808 s summed, function at sf_cold 334 s the
     longest run, 602 s on 8 cores.
+111. **The benches fed 9 uA into iref, and at 10 uA the rail slew missed at ss_cold**
+    (benches/iref_source.sp, every bench that holds the port; slew bench at ss_cold). The pin
+    tables give iref as 10 uA into the pin, but the benches' source, a 4/2 pfet mirror behind its
+    pd switch, sat with its diode at V_SG 1.40 V and its output at V_SD 1.04 V (tt): it
+    delivered 8.70 (ss_cold) to 9.19 uA (ff_hot), 8.99 at tt, and 8.81 to 9.27 uA in the 10
+    mismatch samples at tt (op point of the source alone on a 4/2 nfet diode), so every bias
+    current of the port ran about 10 % low. Fix of the bench: lvt mirror devices 20/4 with 0.3 V
+    of source degeneration (res_high_po_0p69 l=60) and a twin of the pd switch in the diode's
+    leg, always on: 9.97 to 10.02 uA at the five corners, 9.96 to 10.02 uA in the 10 samples;
+    every bench prints the current it feeds as iref_ua. `signoff run signoff/salvo.toml` of the
+    tree with the new source (2026-12-25, 22:53 to 23:16 UTC): rail_slew 0.979 at ss_cold
+    (sr_bot_rise 11.01 against sr_mid_rise 11.24 V/us), the other rows met; iq 488.0 uA at tt
+    (442.4 at 8.99 uA), iq_mismatch 474.8 to 493.3 uA in its 10 samples; the stretch row offset
+    met (-9.21 / +8.73 mV at three sigma; -10.2 / +10.3 at 8.99 uA).
