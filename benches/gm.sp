@@ -33,15 +33,17 @@ SALVO gm bench: input-stage transconductance against common mode, 0 V to VDD, up
 .include $ROOT/cells/salvo_sum.sp
 .include $ROOT/cells/salvo_output.sp
 .include $ROOT/benches/pad_load.sp
+.include $ROOT/benches/iref_source.sp
 .param cm0=0.9
 
 Vdd vdd 0 {vdd}
 * the reference source runs from its own supply (the transceiver's), so that idd is the port's vdd pin alone
 Vddr vddr 0 {vdd}
 Vss vss 0 0
-Iref0 nrefd 0 10u
-XMr1 nrefd nrefd vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 iref nrefd vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the benches' 10 uA reference source (benches/iref_source.sp), on, through the ammeter Viref
+Xref nrefo pdn vddr salvo_tb_iref
+Vpd pdn 0 0
+Viref nrefo iref 0
 Vhi c_hi 0 {vdd}
 Ren c_hi en 1k
 Rhold 0 hold 1k
@@ -82,6 +84,9 @@ let acc[2] = 1
 let acc[3] = 0
 let npt = 49
 op
+* the reference current into the iref pin (the bench's source, benches/iref_source.sp)
+let irefu = 1e6*i(Viref)
+echo "iref_ua = $&irefu"
 let acc[5] = v(vdd)
 let dv = acc[5]/(npt - 1)
 let vtop = acc[5] + 1e-6

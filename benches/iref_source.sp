@@ -5,9 +5,8 @@
 * current it reads as iref_ua).
 * It delivers 10 uA into the pin at every corner: 9.97 to 10.02 uA into the pin's nfet diode
 * (0.72 to 0.80 V) over the five corners, 9.96 to 10.02 uA in 10 mismatch samples at tt (an op
-* point of this cell alone on a 4/2 nfet diode). A plain 4/2 pfet mirror delivered 8.7 to
-* 9.2 uA: its diode sat at V_SG 1.4 V and its output at V_SD 1.04 V (doc/failures.md 111).
-*   - lvt mirror devices, W/L 20/4: V_SG about 0.8 V at 10 uA, L 4 for output resistance
+* point of this cell alone on a 4/2 nfet diode; doc/failures.md 111).
+*   - lvt mirror devices, W/L 20/4: V_SG 0.82 V at 10 uA (tt), L 4 for output resistance
 *   - source degeneration 0.3 V (res_high_po_0p69 l=60, about 30 kOhm): the current is set by
 *     the two resistors' match, the output resistance is raised by about 1 + gm R = 10, and the
 *     output keeps 0.5 V of V_SD above the pin at 1.71 V, -40 C

@@ -107,7 +107,7 @@ DUMMY_NF, P_PAIR_DUMMY_NF = 1, 2
 # the kit's model, is the least part of the value); XRW 0p35 l=180 drawn as a snake
 # of R_W segments (Magic extracts the snake's l, bends included, within 0.1 % of 180); XRL XRT
 # XRB 5p73 l=0.51 (Magic's P+poly.1a refuses l 0.5); XRG 5p73; XRZ1 XRZ2 1p41
-R_N, R_D, R_S, R_G, R_Z = 17.57, 21.36, 0.51, 1.0, 1.0
+R_N, R_D, R_S, R_G, R_Z = 17.57, 17, 0.51, 1.0, 1.0
 R_N_MODEL, R_D_MODEL = "5p73", "5p73"
 R_W = (15.23, 12)
 # salvo_output XCM1A..D, XCM2A..D (cap_mim_m3_1): each array 2 x 2 units of C_UNIT x C_UNIT um

@@ -970,3 +970,26 @@ again here.
     (sr_bot_rise 11.01 against sr_mid_rise 11.24 V/us), the other rows met; iq 488.0 uA at tt
     (442.4 at 8.99 uA), iq_mismatch 474.8 to 493.3 uA in its 10 samples; the stretch row offset
     met (-9.21 / +8.73 mV at three sigma; -10.2 / +10.3 at 8.99 uA).
+    Cause of the miss, on the slew deck at ss_cold with the voltages across XRD1 and XRD2 saved
+    (extracted netlist, the run's own .spiceinit): before the bottom rail's rising step each
+    carries 60 mV; at the pad's 30 % crossing 7 and 93 mV, at its 70 % crossing 29 and 74 mV:
+    one P device still carries 28 % of the tail, so the edge is not slewing over the window. The
+    mid-rail step at ss_cold starts at 0.605 V, under the lower trip (0.67 V), where part of the
+    N tail is already handed to the P side: its rising slope is 17 % above its falling one.
+    Tried on the same deck, with only the extracted netlist's devices changed: XRD1/XRD2 l 21.36
+    -> 19, 18, 17, 14: 1.008, 1.020, 1.032, 1.076 (the mid-rail rise falls and the bottom rise
+    grows as the resistors shrink); the PMOS 1:3 diode MQ0 narrower (54 and 51 um against 57),
+    more bottom-rail tail: 0.989 and 1.000, since the mid-rail rise grows with it (not taken).
+    Fix: XRD1/XRD2 res_high_po_5p73 l 21.36 -> 17 (about 1.27 -> 1.0 kOhm at tt), in
+    cells/salvo_input.sp and layout/salvo_core.py (DRC clean, LVS match, area 23 617 um2). gm
+    bench at 10 uA, before -> after: gm_flat_mid at ss_cold 1.247 -> 1.327 (+6.4 %), tail_min_rail
+    3.532 -> 3.533, gm_ratio 1.476 -> 1.446 (l 14 read gm_flat_mid 1.396 at ss_cold, over a
+    tenth worse: not taken). `signoff run` of both configurations with the mended circuit
+    (2026-12-25 23:41 UTC, SIGNOFF PASS both): rail_slew 1.026 (fs_hot) to 1.289 (ff_hot),
+    1.031 at ss_cold; spot_noise 43.5 -> 42.3 nV/rtHz at fs_hot; slew_ol_ratio 1.232 -> 1.219 at
+    ff_hot; pd_idd_clock unchanged; thd at ss_cold -61.1 -> -59.5 dBc (limit -55). The stretch
+    row offset read -14.4 / +12.0 mV (-9.2 / +8.7 before): the shorter resistors renumbered the
+    extracted devices (XRD2 X183 -> X180), so each fixed seed draws another sample. On the 30
+    folders of the new run with only XRD1/XRD2 set back to l=21.36 (the same draws) the offset
+    reads -14.7 / +12.3 mV: the change itself moves it by less than 0.4 mV; a sigma estimated
+    from 30 samples has a standard error of about 13 %, and the two sets of draws differ by 47 %.
