@@ -274,3 +274,22 @@ from their schematics, the gm bench from the three stages' schematics.
      - supply current away from mid-rail stated nowhere
      - the slew bench writes the supply current (vdd pin and iref) over its slow common-mode ramp (idd_cm.txt) and prints its largest value: 439.8 (sf_cold) to 568.6 uA (ff_hot), 508.8 uA at tt at 1.65 V (CI run); the datasheet plots it at each corner and has the slewing-current section, the 100 MHz noise row and the pad cell
      - handled
+
+Found after round 5: the reference current
+------------------------------------------
+
+"CI run" here is the clean-clone .ci/run of commit a57910c (2026-12-26, both configurations
+SIGNOFF PASS, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 55 20
+
+   * - id
+     - finding
+     - bench or run that shows it
+     - status
+   * - I1
+     - benches fed 9 uA into iref; at 10 uA rail slew missed at ss_cold
+     - benches/iref_source.sp feeds 9.97 to 10.02 uA; XRD1/XRD2 l 21.36 -> 17 (doc/failures.md 111); CI run: rail_slew 1.026 (fs_hot) to 1.289
+     - handled, extracted core

@@ -105,62 +105,69 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds each row's least, typ
 value over the corners with its run; the table below is its summary.
 
 Figures from `signoff run signoff/salvo.toml` and `signoff run signoff/salvo_core.toml` of
-2026-12-25, 14:29 to 14:40 UTC (the clean-clone CI run of commit 688980d), at the five locked
+2026-12-26, 00:21 to 00:47 UTC (the clean-clone CI run of commit a57910c), at the five locked
 corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V -40 C; fs_hot fs 1.71 V 85 C; ff_hot ff
-1.89 V 85 C. View: "extracted core" is salvo_core from its extracted layout with salvo_mux,
+1.89 V 85 C, with 10 uA into iref (the benches' reference source, benches/iref_source.sp, fed
+9.97 to 10.02 uA in the nominal runs and 9.92 to 10.07 uA in the mismatch samples; every bench
+prints it as iref_ua). View: "extracted core" is salvo_core from its extracted layout with salvo_mux,
 salvo_bias and salvo_pad from their schematics (signoff's status column says "met on the
 schematic" for these rows because three of the four blocks are schematics); "stages" is the gm
 bench, which holds the three stages' schematics. Every bench that holds the pad loads it with the
 kit's analog pad cell and 10 pF. Mismatch rows take 10 fixed-seed samples (offset 30). The full
 table, with each row's corner, is build/signoff/salvo/spec/table.md after a run.
 
+iq counts the port's vdd pin and the 10 uA into iref, with the logic static (clock stopped). A
+running clock adds the logic's own switching current on the same vdd: no row holds it with the
+port awake; in power-down it is 14.0 to 20.0 uA at 50 MHz, 16.4 uA at tt (row pd_idd_clock). A
+supply budget for salvo with its clock running takes iq and the logic's current together.
+
 | Row | Limit | Worst (corner) | Range over the corners | View | Status |
 |---|---|---|---|---|---|
-| noise (CM 0.9 V, 10 kHz to 10 MHz) | <= 200 uVrms | 127.8 (fs_hot) | 86.5 to 127.8 | extracted core | met |
-| noise_any_cm (CM 0.2, 1.6 V) | <= 200 uVrms | 132.8 (fs_hot, 1.6 V) | 89.5 to 132.8 | extracted core | met |
-| noise_wide (10 kHz to 100 MHz) | <= 200 uVrms | 183.5 (ff_hot) | 125.8 to 183.5 | extracted core | met |
-| spot_noise at 1 MHz (stretch) | <= 20 nV/rtHz | 44.4 (fs_hot) | 28.1 to 44.4 | extracted core | missed (stretch) |
-| bandwidth | >= 5 MHz | 8.81 (fs_hot, 1.6 V) | 8.81 to 17.9 | extracted core | met |
-| phase_margin | >= 50 deg | 67.3 (sf_cold, 0.2 V) | 67.3 to 76.8 | extracted core | met |
-| gm_ratio | <= 1.6 | 1.474 (sf_cold) | 1.239 to 1.474 | stages | met |
-| gm_ratio_mismatch (tt) | <= 1.6 | 1.406 | 1.292 to 1.406 | stages | met |
-| branch_min | >= 25 % | 31.77 (ss_cold) | 31.77 to 63.0 | extracted core | met |
-| rail_slew (0.5 V steps at every supply) | >= 1 | 1.035 (fs_hot) | 1.035 to 1.320 | extracted core | met |
-| slew_ol_ratio (open loop, worse edge; stretch) | >= 1.5 | 1.211 (ff_hot) | 1.211 to 1.666 | extracted core | missed at ff_hot (stretch) |
-| thd (1 Vpp, 100 kHz) | <= -55 dBc | -62.4 (ss_cold) | -65.8 to -62.4 | extracted core | met |
-| thd_mismatch (tt) | <= -55 dBc | -62.5 | -66.1 to -62.5 | extracted core | met |
-| iq (tt) | <= 500 uA | 442.4 | - | extracted core | met |
-| iq_mismatch (tt) | <= 500 uA | 482.4 | 439.8 to 482.4 | extracted core | met |
-| offset, 3 sigma, 30 samples (stretch) | within 10 mV | -10.2 / +10.3 | - | extracted core | missed (stretch) |
-| function_tt | <= 3 mV | 0.479 | - | extracted core | met |
-| function | <= 5 mV | 0.940 (ff_hot) | 0.280 to 0.940 | extracted core | met |
+| noise (CM 0.9 V, 10 kHz to 10 MHz) | <= 200 uVrms | 123.0 (fs_hot) | 84.0 to 123.0 | extracted core | met |
+| noise_any_cm (CM 0.2, 1.6 V) | <= 200 uVrms | 132.7 (fs_hot, 1.6 V) | 81.0 to 132.7 | extracted core | met |
+| noise_wide (10 kHz to 100 MHz) | <= 200 uVrms | 180.8 (ff_hot) | 124.4 to 180.8 | extracted core | met |
+| spot_noise at 1 MHz (stretch) | <= 20 nV/rtHz | 42.3 (fs_hot) | 27.3 to 42.3 | extracted core | missed (stretch) |
+| bandwidth | >= 5 MHz | 8.90 (fs_hot, 1.6 V) | 8.90 to 18.4 | extracted core | met |
+| phase_margin | >= 50 deg | 66.4 (ff_hot, 0.2 V) | 66.4 to 77.5 | extracted core | met |
+| gm_ratio | <= 1.6 | 1.446 (sf_cold) | 1.211 to 1.446 | stages | met |
+| gm_ratio_mismatch (tt) | <= 1.6 | 1.385 | 1.320 to 1.385 | stages | met |
+| branch_min | >= 25 % | 40.30 (ss_cold) | 40.30 to 64.4 | extracted core | met |
+| rail_slew (0.5 V steps with 2 ns edges: 0.05 to 0.55 V, VDD-0.55 to VDD-0.05 V, VDD/2-0.25 to VDD/2+0.25 V; slope over 30-70 % of each step at the pad, each rail's edge over the same edge at mid-rail) | >= 1 | 1.026 (fs_hot) | 1.026 to 1.289 | extracted core | met |
+| slew_ol_ratio (open loop, worse edge; stretch) | >= 1.5 | 1.219 (ff_hot) | 1.219 to 1.683 | extracted core | missed at ff_hot (stretch) |
+| thd (1 Vpp, 100 kHz) | <= -55 dBc | -59.5 (ss_cold) | -65.0 to -59.5 | extracted core | met |
+| thd_mismatch (tt) | <= -55 dBc | -60.5 | -64.7 to -60.5 | extracted core | met |
+| iq (tt; vdd pin and the 10 uA into iref, logic static) | <= 500 uA | 487.9 | - | extracted core | met |
+| iq_mismatch (tt; as iq) | <= 500 uA | 498.1 | 474.7 to 498.1 | extracted core | met |
+| offset, 3 sigma, 30 samples (stretch) | within 10 mV | -14.4 / +12.0 | - | extracted core | missed (stretch) |
+| function_tt | <= 3 mV | 0.448 | - | extracted core | met |
+| function | <= 5 mV | 0.893 (ff_hot) | 0.264 to 0.893 | extracted core | met |
 | mux_ron | <= 1500 ohm | 661.7 (ss_cold) | 129.8 to 661.7 | schematic | met |
-| latch_recovery | <= 10 % | 2.82 (ff_hot) | 1.40 to 2.82 | extracted core | met |
-| latch_recovery_mismatch (sf_cold) | <= 10 % | 1.89 | 1.45 to 1.89 | extracted core | met |
-| branch_min_mismatch (sf_cold) | >= 25 % | 29.75 | 29.75 to 40.52 | extracted core | met |
+| latch_recovery | <= 10 % | 2.99 (ff_hot) | 1.47 to 2.99 | extracted core | met |
+| latch_recovery_mismatch (sf_cold) | <= 10 % | 1.75 | 1.42 to 1.75 | extracted core | met |
+| branch_min_mismatch (sf_cold) | >= 25 % | 39.96 | 39.96 to 44.28 | extracted core | met |
 | tail_max | <= 4.2 I_U | 4.072 (ff_hot) | 3.947 to 4.072 | stages | met |
-| tail_min_rail (stretch) | >= 3.6 I_U | 3.531 (ff_hot) | 3.531 to 3.710 | stages | missed (stretch) |
-| gm_flat_mid (stretch) | <= 1.12 | 1.244 (ss_cold) | 1.102 to 1.244 | stages | missed (stretch) |
-| iq_output | 66.7 to 150 uA | 77.6 (ss_cold) | 77.6 to 117.7 | extracted core | met |
-| iq_output_mismatch (tt) | 66.7 to 150 uA | 96.2 | 96.2 to 116.9 | extracted core | met |
-| iref_absent_idd | <= 5 uA | 0.626 (ff_hot) | 0.0014 to 0.626 | extracted core | met |
+| tail_min_rail (stretch) | >= 3.6 I_U | 3.533 (ff_hot) | 3.533 to 3.712 | stages | missed (stretch) |
+| gm_flat_mid (stretch) | <= 1.12 | 1.327 (ss_cold) | 1.133 to 1.327 | stages | missed (stretch) |
+| iq_output | 66.7 to 150 uA | 89.7 (ss_cold) | 89.7 to 127.6 | extracted core | met |
+| iq_output_mismatch (tt) | 66.7 to 150 uA | 105.8 | 105.8 to 112.9 | extracted core | met |
+| iref_absent_idd | <= 5 uA | 0.761 (ff_hot) | 0.039 to 0.761 | extracted core | met |
 | iref_absent_ok | <= 0.1 V | 6.8e-5 (ff_hot) | - | extracted core | met |
-| hold_pad (function bench through the logic) | <= 0.1 V | 1.3e-3 (sf_cold) | -5.1e-4 to 1.3e-3 | extracted core | met |
-| bias_loop_overshoot | <= 23 % | 1.31 (ss_cold) | 0.21 to 1.31 | schematic (salvo_bias) | met |
+| hold_pad (function bench through the logic) | <= 0.1 V | 1.6e-4 (sf_cold) | -4.8e-4 to 1.6e-4 | extracted core | met |
+| bias_loop_overshoot | <= 23 % | 1.39 (ss_cold) | 0.13 to 1.39 | schematic (salvo_bias) | met |
 | pd_idd (clock stopped, tt) | <= 1 uA | 0.042 | 0.014 to 0.600 (stretch row at every corner) | extracted core, logic as transistors | met |
 | pd_idd_clock (50 MHz, stretch) | <= 1 uA | 20.0 (ff_hot) | 14.0 to 20.0 | extracted core, logic as transistors | missed (stretch) |
 | pd_pad | <= 0.1 V | 0.053 (fs_hot) | 0.030 to 0.053 | extracted core, logic as transistors | met |
-| wake_up (pd falling to pad within 1 %) | <= 10 us | 1.50 (fs_hot) | 1.48 to 1.50 | extracted core, logic as transistors | met |
-| core_phase_margin (salvo_core.toml) | >= 50 deg | 67.3 (sf_cold) | 67.3 to 76.8 | extracted core | met |
-| model_bandwidth | <= 15 % | 6.27 (ss_cold) | 3.53 to 6.27 | model against extracted core | met |
+| wake_up (pd falling to pad within 1 %) | <= 10 us | 1.49 (fs_hot) | 1.47 to 1.49 | extracted core, logic as transistors | met |
+| core_phase_margin (salvo_core.toml) | >= 50 deg | 66.5 (ff_hot) | 66.5 to 77.6 | extracted core | met |
+| model_bandwidth | <= 15 % | 9.19 (ss_cold) | 6.08 to 9.19 | model against extracted core | met |
 | logic_bench, logic_reset (RTL) | 0 failures, 0 unknown | 0, 0 | no corner | RTL (Icarus) | met |
 | flow_setup, flow_hold (slow and fast, 5 % derate) | >= 0 ns | 12.30, 0.090 | no corner | routed netlist | met |
 | flow_violations | 0 | 0 | no corner | routed netlist | met |
 | flow_netlist, logic_gate_bench, logic_gate_reset | 0 | 0, 0, 0 | no corner | routed netlist | met |
 
 Beside the rows (the same CI run): the supply current over the slow common-mode ramp peaks at
-439.8 (sf_cold) to 568.6 uA (ff_hot), 508.8 uA at tt near 1.65 V (slew bench, idd_cm_max_ua; the
-datasheet plots it at each corner), against iq 442.4 uA at 0.9 V.
+503.8 (sf_cold) to 616.2 uA (ff_hot), 562.8 uA at tt near 1.64 V (slew bench, idd_cm_max_ua; the
+datasheet plots it at each corner), against iq 487.9 uA at 0.9 V.
 
 salvo_core.toml: DRC (the kit's KLayout deck and Magic's full rules) zero errors, LVS match,
 capacitance extracted, area 23 617 um^2, the layout fault caught: SIGNOFF PASS. salvo.toml: every
@@ -221,17 +228,17 @@ and 600 s for one run (a missing record fails; the seconds themselves gate nothi
 prints `signoff/pending`). Every bench that holds the pad loads it with the kit's
 analog pad cell sky130_ef_io__analog_esd_pad and the 10 pF (benches/pad_load.sp).
 
-.ci/run on a clean clone with an empty HOME took 602 s (10 min 2 s) on 8 cores on 2026-12-25,
-14:29 to 14:40 UTC (commit 688980d), both configurations SIGNOFF PASS. Its 209 runs summed to
-3 808 s of one core (budget 5 400 s: about 32 minutes of runs on a 2-core machine), the longest the
-function bench at sf_cold, 334 s (budget 600 s); .ci/run prints both from the run folders
-(measure/ci_time.py). The run of commit bad3559 before it summed to 6 252 s with function at
-sf_cold 611 s (doc/failures.md 97). The last clean-clone run, of commit 581c8b1 (the datasheet's
-words, the pending list and the records of `make crossings` and `make mismatch` after 688980d),
-took 667 s at 14:54 to 15:05 UTC, summed 4 327 s with the longest run 374 s (function at
-sf_cold), and printed the same values.csv figures on both configurations, SIGNOFF PASS.
-doc/datasheet.md is from the run of 688980d (`make datasheet DS_RUN=... DS_CORE_RUN=...` on its
-records).
+.ci/run on a clean clone with an empty HOME took 1 546 s (25 min 46 s) on 8 cores on
+2026-12-26, 00:21 to 00:47 UTC (commit a57910c), both configurations SIGNOFF PASS. Its 209 runs
+summed to 10 334 s of one core, the longest the function bench at sf_cold, 719 s: over the
+budget of 5 400 s summed (about 32 minutes of runs on a 2-core machine) and 600 s for one run,
+which signoff/pending lists. This machine runs the same decks about 2.3 times slower per core
+than the one of the earlier runs: the mux bench, whose deck holds no reference source, took 71 s
+at tt alone against 30 s at ss_cold there (three runs sharing that machine), and the function
+bench at tt alone took 314 s with the benches' reference source and 323 s with the former one
+(doc/failures.md 112). .ci/run
+prints the sum and the longest run from the run folders (measure/ci_time.py). doc/datasheet.md
+is from the run of a57910c (`make datasheet DS_RUN=... DS_CORE_RUN=...` on its records).
 
 ## Documents
 
@@ -241,7 +248,7 @@ records).
   (`make datasheet`) from a sign-off run's records, with its plots `doc/datasheet_*.png`.
 - `doc/design_review.rst`: the design review's findings (R1 to R14, the second review's two cases,
   F1 to F8 on the first circuit, G1 to G5 on the plan for the drawn core, H1 to H12 on the
-  signed-off port), the run that shows each handled, and its status.
+  signed-off port, I1 on the reference current), the run that shows each handled, and its status.
 - `doc/straps.md`: the drawn core's straps on the output current's path, each sized for a pad
   shorted to a rail (written by layout/salvo_core.py, `make layout`).
 - `doc/crossings.md`, `doc/mismatch.md`: records of `make crossings` and `make mismatch`.

@@ -993,3 +993,13 @@ again here.
     folders of the new run with only XRD1/XRD2 set back to l=21.36 (the same draws) the offset
     reads -14.7 / +12.3 mV: the change itself moves it by less than 0.4 mV; a sigma estimated
     from 30 samples has a standard error of about 13 %, and the two sets of draws differ by 47 %.
+112. **CI's runs over their budget on this machine** (clean-clone .ci/run of commit a57910c,
+    2026-12-26 00:21 UTC, 8 cores: both configurations SIGNOFF PASS in 1 546 s, but the run
+    folders summed to 10 334 s against 5 400, and function at sf_cold took 719 s against 600).
+    Cause: the machine, not the decks. The same decks, one ngspice each with the run's own
+    .spiceinit and nothing else running: mux at tt 71 s (its deck holds no reference source;
+    30 s at ss_cold in the runs of failure 97, three sharing that machine); function at tt 314 s
+    with the benches' new reference source and 323 s with the former 4/2 mirror. Under the full
+    sign-off, eight runs at once, function took 570 to 1 015 s a corner (`signoff run` of
+    2026-12-25 23:41 UTC). Not mended: the sum and the longest run stay listed in
+    signoff/pending; the seconds gate nothing in CI.
