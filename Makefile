@@ -87,16 +87,18 @@ endef
 # crossings: each block's shortest benches (mux; irefoff, iq; gm; loop, function, slew) once
 # at each crossing, nominal matching (--samples 0)
 CROSS_CONFIG := crossings/salvo_crossings.toml
+# runs at once (one core each): make crossings CROSS_JOBS=8 on an 8-core machine
+CROSS_JOBS ?= 2
 CROSSINGS := ss_hot ff_lowv_hot ff_cold sf_hot fs_cold ss_cold_rlow ff_hot_rhigh
 CROSS_BENCHES := mux irefoff iq gm loop function slew
 CROSS_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).rc))
 
 crossings: $(VENV)/bin/python build/gds/salvo_core.gds
 	rm -rf build/crossings
-	$(MAKE) -j2 crossings-runs
+	$(MAKE) -j$(CROSS_JOBS) crossings-runs
 	$(VENV)/bin/python measure/crossings.py --config $(CROSS_CONFIG) --records build/crossings \
 	  --corners $(subst $(eval) ,$(comma),$(CROSSINGS)) --benches $(subst $(eval) ,$(comma),$(CROSS_BENCHES)) \
-	  --made-by "make crossings" --out doc/crossings.md
+	  --made-by "make crossings CROSS_JOBS=$(CROSS_JOBS)" --out doc/crossings.md
 
 crossings-runs: $(CROSS_RUNS)
 
@@ -106,15 +108,17 @@ build/crossings/%.rc:
 # mismatch: gm with 10 fixed-seed samples at each corner (row gm_ratio_mismatch); slew with 10
 # at sf_cold (rows latch_recovery_mismatch, branch_min_mismatch, which signoff/salvo.toml holds)
 MISMATCH_CONFIG := signoff/salvo.toml
+# runs at once (two cores each): make mismatch MISMATCH_JOBS=4 on an 8-core machine
+MISMATCH_JOBS ?= 1
 MISMATCH_CORNERS := tt ss_cold sf_cold fs_hot ff_hot
 MISMATCH_RUNS := $(foreach c,$(MISMATCH_CORNERS),build/mismatch/gm.$(c).rc) build/mismatch/slew.sf_cold.rc
 
 mismatch: $(VENV)/bin/python build/gds/salvo_core.gds
 	rm -rf build/mismatch
-	$(MAKE) -j1 mismatch-runs
+	$(MAKE) -j$(MISMATCH_JOBS) mismatch-runs
 	$(VENV)/bin/python measure/mismatch.py --config $(MISMATCH_CONFIG) --records build/mismatch \
 	  --runs $(subst $(eval) ,$(comma),$(notdir $(basename $(MISMATCH_RUNS)))) \
-	  --made-by "make mismatch" --out doc/mismatch.md
+	  --made-by "make mismatch MISMATCH_JOBS=$(MISMATCH_JOBS)" --out doc/mismatch.md
 
 mismatch-runs: $(MISMATCH_RUNS)
 

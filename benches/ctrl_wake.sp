@@ -51,7 +51,7 @@ Xpadload pad vdd vss salvo_tb_pad_load
 
 .csparam vddc={vdd}
 .csparam nhold={hold_clocks}
-.save v(pad) v(xdut.bias_ok) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.van)
+.save v(pad) v(bias_ok) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.van)
 + v(xdut.vap) v(xdut.vrn) v(xdut.vrp) v(en_amp) i(Viref)
 .control
 tran 5n 8u 0 20n
@@ -61,7 +61,7 @@ let irefu = 1e6*irefa
 echo "iref_ua = $&irefu"
 let half = vddc/2
 meas tran ten when v(en_amp)=$&half rise=1
-meas tran tok when v(xdut.bias_ok)=$&half rise=1
+meas tran tok when v(bias_ok)=$&half rise=1
 let tok_ns = 1e9*(tok - ten)
 echo "t_ok_ns = $&tok_ns"
 * settling of the bias lines: the last time each is outside 1 % of its value at 8 us

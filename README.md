@@ -195,9 +195,11 @@ which needs `make layout` first). Its last line is the verdict: only
     make layout-png   # doc/salvo_core_layout.png from that GDS
     make core_loop    # the drawn core's loop bench on its extracted netlist (CORNER=tt)
     make crossings    # each block's shortest benches at the seven crossings of the ranges
-                      # (crossings/salvo_crossings.toml, outside CI): doc/crossings.md
+                      # (crossings/salvo_crossings.toml, outside CI): doc/crossings.md;
+                      # CROSS_JOBS runs at once (2 by default)
     make mismatch     # the gm ratio in 10 fixed-seed samples at each corner, the slew bench's
-                      # sample rows at sf_cold: doc/mismatch.md
+                      # sample rows at sf_cold: doc/mismatch.md; MISMATCH_JOBS runs at once
+                      # (1 by default, two cores each)
     make logic        # the control logic in Icarus: self-checking bench and reset test (RTL)
     make flow         # the logic through the stock OpenROAD flow (sky130hd, slow and fast
                       # corners, 5 % derate): slacks, routing violations, the committed netlist

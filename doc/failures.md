@@ -1003,3 +1003,8 @@ again here.
     sign-off, eight runs at once, function took 570 to 1 015 s a corner (`signoff run` of
     2026-12-25 23:41 UTC). Not mended: the sum and the longest run stay listed in
     signoff/pending; the seconds gate nothing in CI.
+113. **`make ctrl_wake` stopped at its first measure** (outside CI; seen when the deck was given
+    its iref_ua print, and the same at ee0c9b7): the deck read v(xdut.bias_ok), but bias_ok is a
+    port of salvo_port tied to the bench's node bias_ok, so no such vector exists and every
+    figure after it was void. Fix: the deck reads v(bias_ok). `make ctrl_wake` at tt
+    (2026-12-26, schematic): it runs to its end and prints iref_ua 9.99 and t_wake_us 1.51.
