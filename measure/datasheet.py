@@ -949,8 +949,8 @@ def build(args, work):
     # conditions
     L += ["## Conditions", "",
           "Supply 1.71 to 1.89 V, -40 to 85 C; each input driven through 1 kOhm; 10 uA into iref "
-          "(the benches' reference source, benches/iref_source.sp; each bench prints the current it "
-          "feeds as iref_ua); the pad bonded "
+          "(the benches' reference source, benches/iref_source.sp; each bench that feeds iref prints "
+          "the current as iref_ua); the pad bonded "
           "through %s and loaded with 10 pF outside. The rows iq and iq_mismatch count the vdd pin "
           "and the 10 uA into iref with the logic static (clock stopped); a running clock adds the "
           "logic's own switching current, which the row pd_idd_clock shows in power-down. Every row is simulated at the %d corners of the specification's locked "

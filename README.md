@@ -108,8 +108,8 @@ Figures from `signoff run signoff/salvo.toml` and `signoff run signoff/salvo_cor
 2026-12-26, 00:21 to 00:47 UTC (the clean-clone CI run of commit a57910c), at the five locked
 corners: tt; ss_cold ss 1.71 V -40 C; sf_cold sf 1.71 V -40 C; fs_hot fs 1.71 V 85 C; ff_hot ff
 1.89 V 85 C, with 10 uA into iref (the benches' reference source, benches/iref_source.sp, fed
-9.97 to 10.02 uA in the nominal runs and 9.92 to 10.07 uA in the mismatch samples; every bench
-prints it as iref_ua). View: "extracted core" is salvo_core from its extracted layout with salvo_mux,
+9.97 to 10.02 uA in the nominal runs and 9.92 to 10.07 uA in the mismatch samples; each bench
+that feeds iref prints it as iref_ua). View: "extracted core" is salvo_core from its extracted layout with salvo_mux,
 salvo_bias and salvo_pad from their schematics (signoff's status column says "met on the
 schematic" for these rows because three of the four blocks are schematics); "stages" is the gm
 bench, which holds the three stages' schematics. Every bench that holds the pad loads it with the

@@ -35,7 +35,7 @@ Pins of the top cell `salvo` (`cells/salvo.sp`), in the order of its subcircuit.
 
 ## Conditions
 
-Supply 1.71 to 1.89 V, -40 to 85 C; each input driven through 1 kOhm; 10 uA into iref (the benches' reference source, benches/iref_source.sp; each bench prints the current it feeds as iref_ua); the pad bonded through the kit's analog pad cell with its ESD diodes, sky130_ef_io__analog_esd_pad (a metal5 strap and five diodes each to the I/O supply and to ground; benches/pad_load.sp, its I/O supply tied to the port's vdd and vss) and loaded with 10 pF outside. The rows iq and iq_mismatch count the vdd pin and the 10 uA into iref with the logic static (clock stopped); a running clock adds the logic's own switching current, which the row pd_idd_clock shows in power-down. Every row is simulated at the 5 corners of the specification's locked limits (signoff/salvo.limits.toml), unless the row names fewer; mismatch rows take fixed-seed samples, nominal rows none.
+Supply 1.71 to 1.89 V, -40 to 85 C; each input driven through 1 kOhm; 10 uA into iref (the benches' reference source, benches/iref_source.sp; each bench that feeds iref prints the current as iref_ua); the pad bonded through the kit's analog pad cell with its ESD diodes, sky130_ef_io__analog_esd_pad (a metal5 strap and five diodes each to the I/O supply and to ground; benches/pad_load.sp, its I/O supply tied to the port's vdd and vss) and loaded with 10 pF outside. The rows iq and iq_mismatch count the vdd pin and the 10 uA into iref with the logic static (clock stopped); a running clock adds the logic's own switching current, which the row pd_idd_clock shows in power-down. Every row is simulated at the 5 corners of the specification's locked limits (signoff/salvo.limits.toml), unless the row names fewer; mismatch rows take fixed-seed samples, nominal rows none.
 
 Protection: the pad cell's diodes are the primary ESD protection of the pad. The pad network's clamps (salvo_pad's grounded-gate nfet XMCN and gate-at-vdd pfet XMCP, thin-oxide devices of 20 um) are secondary protection behind R_iso, which limits their current. The IP holds no rail clamp: the chip's pad ring provides it.
 
