@@ -238,7 +238,10 @@ which signoff/pending lists. This machine runs the same decks about 2.3 times sl
 than the one of the earlier runs: the mux bench, whose deck holds no reference source, took 71 s
 at tt alone against 30 s at ss_cold there (three runs sharing that machine), and the function
 bench at tt alone took 314 s with the benches' reference source and 323 s with the former one
-(doc/failures.md 112). .ci/run
+(doc/failures.md 112). The last clean-clone run, of commit 8c2d560 (the records of `make
+crossings` and `make mismatch`, `make ctrl_wake` mended, words), took 1 358 s at 01:17 to 01:40
+UTC on 2026-12-26, summed 8 708 s with the longest run 580 s (function at sf_cold), and printed
+the same values.csv figures on both configurations, SIGNOFF PASS. .ci/run
 prints the sum and the longest run from the run folders (measure/ci_time.py). doc/datasheet.md
 is from the run of a57910c (`make datasheet DS_RUN=... DS_CORE_RUN=...` on its records).
 
